@@ -8,5 +8,5 @@ vvpr vpr 0 {vpr_pin}
 rsrcp sigp inp {rsrc}
 rsrcn sign inn {rsrc}
 
-xch vdd 0 inp inn vmid vpr out rstb cmp_en trim5 trim4 trim3 trim2 trim1 trim0 clk cmp channel
+xch vdd 0 inp inn vmid vpr out rstb done cmp_en trim5 trim4 trim3 trim2 trim1 trim0 clk cmp channel
 cload out 0 {cload}

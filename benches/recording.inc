@@ -1,5 +1,6 @@
 * logic held in record mode at mid code
 vrstb rstb 0 {vdd}
+vdone done 0 {vdd}
 vcmp_en cmp_en 0 0
 vclk clk 0 0
 vtrim5 trim5 0 {vdd}

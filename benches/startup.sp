@@ -18,7 +18,7 @@ xbias vdd_bias 0 vbn vbp bias
 * Their gate capacitance and local bias diodes hang on vbn and vbp and slow the start.
 vmid_src vmid 0 pwl(0 0 {tdelay} 0 {tdelay+tramp} {vmid})
 vpr vpr 0 0.85
-xpre vdd 0 0 0 vmid vpr 0 vbn vbp pre preamp
+xpre vdd 0 0 0 vmid vpr 0 0 vbn vbp pre pre preamp
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
 xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
 xcmp vdd 0 out vmid 0 0 cmp comparator

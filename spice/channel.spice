@@ -1,10 +1,10 @@
 * mekspikefront channel: the five analog blocks and the logic's nets
 
-.subckt channel vdd vss inp inn vmid vpr out rstb cmp_en trim5 trim4 trim3 trim2 trim1 trim0
+.subckt channel vdd vss inp inn vmid vpr out rstb done cmp_en trim5 trim4 trim3 trim2 trim1 trim0
 + clk cmp
 
 xbias vdd vss vbn vbp bias
-xpre vdd vss inp inn vmid vpr rstb vbn vbp pre preamp
+xpre vdd vss inp inn vmid vpr rstb done vbn vbp pre pre preamp
 xgain vdd vss pre vmid fb vbn vbp out gain_stage
 xdac vdd vss trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp fb trim_dac
 xcmp vdd vss out vmid clk cmp_en cmp comparator

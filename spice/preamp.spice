@@ -2,7 +2,7 @@
 
 * one input side: C1 in, C2, pseudo-resistors and reset switch from x to ref
 * Both sides use this cell, so switch charge and junction leakage cancel to first order.
-.subckt preamp_side in x ref vpr swg dmg
+.subckt preamp_side in x ref vpr swg vdd
 
 * input capacitor, top plate on the OTA side
 XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
@@ -19,27 +19,28 @@ XPR2 ref vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.4
 * reset switch and dummy
 * Short channel with the n-well on the low-impedance side keeps Ron near 26 kOhm at
 * slow_cold, where Vsg is only vmid. The switch is split in two halves on either side of
-* the half-size dummy, so every x diffusion lies between two gates. Their field-edge
+* an off dummy gate, so every x diffusion lies between two gates. Their field-edge
 * sidewall, whose leakage at fast_hot would otherwise set a low corner near 30 Hz, is then
-* only the diffusion ends. The dummy turns on one inverter after the switch turns off and
-* takes up its channel charge.
+* only the diffusion ends. The switch fades out slowly, so its channel charge leaves
+* while the island is still joined to ref and the dummy has nothing to take up. It stays
+* off, since turning it on would only add charge at the end of the release.
 XSWA x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=5.58 ps=10.58   $ two halves, Ron 2.7 kOhm at tt
 XSWB x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=5.58 ps=10.58
-XDM x dmg x ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0 as=0 pd=0 ps=0                      $ half of the switch, diffusions shared with it
+XDM x vdd x ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0 as=0 pd=0 ps=0                       $ off, diffusions shared with the switch
 
 .ends preamp_side
 
 * bias gate filter: an off pfet (gate, source and well on in, far above 1e11 Ohm) into
-* 5 pF to vdd, a corner well below 1 Hz, bypassed by a switch while swg is low (reset).
+* 5 pF to vdd, a corner well below 1 Hz, bypassed by a switch while run is low (reset).
 * Every junction on out has its well on in, so no leakage current pulls out away.
-.subckt preamp_filter vdd in out swg
+.subckt preamp_filter vdd in out run
 XR out in in in sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ Vsg = 0, subthreshold only
-XS out swg in in sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum switch, 13 uV of charge on 5 pF
+XS out run in in sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42     $ minimum switch, 13 uV of charge on 5 pF
 XC out vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=24                                    $ 4.9 pF to vdd, so the gate holds its Vsg when vdd moves
 .ends preamp_filter
 
 * two-stage Miller OTA, inp non-inverting
-.subckt preamp_ota vdd vss inp inn vbn vbp swg out
+.subckt preamp_ota vdd vss inp inn vbn vbp run out
 * vbp is unused; the port keeps the common bias interface
 
 * OTA tail bias, 1 uA from vbn into an lvt diode
@@ -51,7 +52,7 @@ XTD vtail vtail vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40
 * the reference's 1/f mirrored 16 times gave 1.7 uVrms at the input. The filter takes it
 * out while recording. In reset it is bypassed, so the bias settles at power-up and the
 * tail current is the same in both modes.
-XFT vdd vtail vtf swg preamp_filter
+XFT vdd vtail vtf run preamp_filter
 XT cs vtf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 16 uA, Vsd,sat near 0.1 V for slow_cold headroom
 
 * OTA input pair, 8 uA a side
@@ -89,7 +90,7 @@ XM4C n4b d1 vss vss sky130_fd_pr__nfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 
 * bypass switch still turns on at slow_cold.
 XGN vgd vbn vss vss sky130_fd_pr__nfet_01v8 W=7 L=20 ad=2.03 as=2.03 pd=14.58 ps=14.58            $ 1 uA from vbn, as XTN
 XGD vgd vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ lvt, so vgd stays near 1 V at slow_cold
-XFG vdd vgd vbpf swg preamp_filter
+XFG vdd vgd vbpf run preamp_filter
 XM6 out d2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ load's W/L and current, so d2 sits at d1; large area keeps its 1/f off the input
 XM7 out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 8 times XGD
 
@@ -99,20 +100,49 @@ XRZ nz out vss sky130_fd_pr__res_high_po W=0.35 L=50                      $ abou
 
 .ends preamp_ota
 
-.subckt preamp vdd vss inp inn vmid vpr rstb vbn vbp pre
+.subckt preamp vdd vss inp inn vmid vpr rstb done vbn vbp pre prefb
+* pre is the OTA output, prefb the far end of the reference side's feedback. The channel
+* joins them; the stability bench opens the loop between them.
 
-* reset drive: rstb -> rst -> swg -> dmg
+* logic inputs
 XIR1P rst rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIR1N rst rstb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIR2P swg rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIR2N swg rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIR3P dmg swg vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIR3N dmg swg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIR2P run rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIR2N run rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIR3P runb run vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIR3N runb run vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIDP doneb done vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* switch gate ramp
+* Once rstb rises, a replica of the switch, with its source on vmid and its gate on swg,
+* draws a current proportional to the switch's own conductance, and the mirrors return
+* it as the charge current of swg. The replica is a stack of two devices, so its upper
+* device works at a few UT of drain voltage like the switch itself. A single device at
+* 0.6 V drew 3.5 to 9 times UT/R through DIBL and sped the ramp up as it went; the stack
+* draws 1.0 to 1.4 times UT/R at every corner. The switch resistance therefore rises at a
+* share of one e-fold per R times C2 that stays below 1 at every corner. The share grows
+* as the switch goes deeper into subthreshold, where its slope steepens. The bias filters
+* open one inverter before the ramp starts.
+* done snaps the gate to vdd, which freezes both islands, and their overlap charges
+* cancel through the equal island capacitances. rstb low pulls the gate down at once.
+XGPD swg rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ closes the switches within nanoseconds; long, for little leakage at fast_hot
+XGSN swg doneb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ snap at done; at L = 0.15 its leakage outran the ramp at fast_hot
+XRRA rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ replica stack, half the switch width
+XRRB rp swg rs vmid sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRE rp run rd vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ replica off in reset
+XRN rd rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ small gates, so the mirrors follow sub-nA currents within microseconds
+XRM pd rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPM1 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ two units of the diode, twice the replica current
+XRPM2 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPE swg runb ch vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ charge path off in reset
+XCG swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=15                                           $ 310 fF with about 60 fF of gates, the ramp's timing capacitor
 
 * electrode side to vmid, reference side across the feedback path
-XSIDEP inp xp vmid vpr swg dmg preamp_side
-XSIDEN inn xn pre vpr swg dmg preamp_side
+XSIDEP inp xp vmid vpr swg vdd preamp_side
+XSIDEN inn xn prefb vpr swg vdd preamp_side
 
-XOTA vdd vss xp xn vbn vbp swg pre preamp_ota
+XOTA vdd vss xp xn vbn vbp run pre preamp_ota
 
 .ends preamp
