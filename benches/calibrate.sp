@@ -3,43 +3,64 @@ calibrate: power-up, offset search and release of the whole channel
 .include fixture.inc
 .include logic.inc
 
-* supply ramp, then en once the bias has had 60 us
+* supply ramp, then en once the bias has had 60 us, clear of a clock edge
 .param ramp = 10u
-.param en_at = {ramp + 60u}
+.param en_at = {ramp + 61u}
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvmid vmid_src 0 pwl(0 0 {ramp} {vmid})
-vsigp sigp 0 dc 0
-vsign sign 0 dc 0
+
+* source thermal noise
+* The kit's devices are silent in transient, so the noise that the release freezes
+* onto the islands comes from the two 20 kOhm source models alone. Each carries a
+* seeded Gaussian step of sqrt(2kTR/step), a density of 4kTR up to 1/(2 step), from
+* before the search to the end of the window. The input pads band-limit it at 1.6 MHz,
+* well below the 10 MHz that the 50 ns step reaches. A .param cannot read the
+* temperature, so the B-sources scale unit steps by it.
+.param noise_step = 50n
+vunitp unitp 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)
+vunitn unitn 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)
+bsigp sigp 0 v = sqrt(2 * 1.380649e-23 * (temper + 273.15) * {rsrc} / {noise_step}) * v(unitp)
+bsign sign 0 v = sqrt(2 * 1.380649e-23 * (temper + 273.15) * {rsrc} / {noise_step}) * v(unitn)
 
 .control
 set num_threads=1
 * vntol 1e-5 lies far below reltol times any working node voltage. It only relaxes the
 * nodes near zero during the supply ramp, which otherwise takes ten times as long.
 option gmin=1e-15 vntol=1e-5
-save v(vdd) v(out) v(vmid) v(en) v(done) v(rstb) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1u 380u
+save v(vdd) v(out) v(vmid) v(en) v(done) v(rstb) v(xch.xpre.swg) v(sigp)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 1u 360u
 let supply = vecmax(v(vdd))
 let half = supply / 2
+let error = 1000 * (v(out) - v(vmid))
 
 * error before trim, idle at code 32
-let error = 1000 * (v(out) - v(vmid))
-meas tran before_mv find error at=69u
+meas tran t_en when v(en)=$&half rise=1
+let before_at = t_en - 1u
+meas tran before_mv find error at=$&before_at
 let error_before_mv = abs(before_mv)
 print error_before_mv
 
-* calibration time
-meas tran t_en when v(en)=$&half rise=1
+* calibration time, to the end of the release
 meas tran t_done when v(done)=$&half rise=1
+meas tran t_release when v(rstb)=$&half rise=1
 let cal_time_us = 1e6 * (t_done - t_en)
-print cal_time_us
+let release_us = 1e6 * (t_done - t_release)
+print cal_time_us release_us
 
-* error after trim, from 10 us to 200 us after release
-let from = t_done + 10e-6
-let to = t_done + 200e-6
+* switch gate just before done snaps it
+let gate_at = t_done - 20n
+meas tran release_gate_v find v(xch.xpre.swg) at=$&gate_at
+print release_gate_v
+
+* error after trim, over the 190 us that follow done
+* The mean, because the sources' wideband noise at out belongs to the noise row.
+let to = t_done + 190e-6
 let magnitude = abs(error)
-meas tran error_after_mv max magnitude from=$&from to=$&to
-meas tran mean_after_mv avg error from=$&from to=$&to
-print error_after_mv mean_after_mv
+meas tran mean_after_mv avg error from=$&t_done to=$&to
+meas tran error_peak_mv max magnitude from=$&t_done to=$&to
+let error_after_mv = abs(mean_after_mv)
+print error_after_mv mean_after_mv error_peak_mv
 
 * final code
 meas tran b5 find v(trim5) at=$&to
@@ -50,5 +71,10 @@ meas tran b1 find v(trim1) at=$&to
 meas tran b0 find v(trim0) at=$&to
 let trim_code = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 print trim_code
+
+* applied noise, as a check of its level
+meas tran noise_rms rms v(sigp) from=$&t_en to=$&to
+let noise_rms_uv = 1e6 * noise_rms
+print noise_rms_uv
 .endc
 .end

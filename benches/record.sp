@@ -4,7 +4,7 @@ record: calibrated channel amplifying a 1 kHz sine
 .include logic.inc
 
 .param ramp = 10u
-.param en_at = {ramp + 60u}
+.param en_at = {ramp + 61u}
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvmid vmid_src 0 pwl(0 0 {ramp} {vmid})
 vsigp sigp 0 dc 0 sin(0 100u 1k)

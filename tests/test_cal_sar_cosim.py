@@ -23,7 +23,7 @@ EDGE_TOLERANCE = 100e-9
 
 
 def reference_search(offset):
-    """Trial codes applied on the 3rd to 8th rising edge, and the final code."""
+    """Trial codes in the order they are decided, and the final code."""
     code, trials = 32, []
     for bit in range(5, -1, -1):
         trials.append(code)
@@ -91,37 +91,56 @@ def check_idle(waves, when):
         assert level(waves, name, when) == 0, f"{name} is high in idle at {when * 1e6:.2f} us"
 
 
+def timing(waves, start):
+    """Edges of the logic's timing table for an enable at start.
+
+    rst_n comes on the second clock edge of either polarity after en. The six
+    decisions are read on the rising edges that follow, rstb rises on the last of
+    them, and done on the falling edge two and a half periods later.
+    """
+    time = waves["time"]
+    up = rising(time, waves["v(clk)"], start)
+    down = falling(time, waves["v(clk)"], start)
+    both = np.sort(np.concatenate([up, down]))
+    released = both[1]
+    reads = up[up > released + EDGE_TOLERANCE][:6]
+    done = down[down > reads[-1] + 2 * PERIOD][0]
+    return released, reads, done
+
+
 def check_calibration(waves, offset, vmid, start, stop):
     time = waves["time"]
-    edges = rising(time, waves["v(clk)"], start)
+    released, reads, done_edge = timing(waves, start)
     trials, final = reference_search(offset)
 
-    # comparator enable on the third edge
+    # comparator enable on the second edge of either polarity
     cmp_en_up = rising(time, waves["v(cmp_en)"], start)
-    assert len(cmp_en_up) and abs(cmp_en_up[0] - edges[2]) < EDGE_TOLERANCE, "cmp_en did not rise on the third edge"
-    assert level(waves, "v(cmp_en)", edges[2] - 1e-6) == 0
+    assert len(cmp_en_up) and abs(cmp_en_up[0] - released) < EDGE_TOLERANCE, "cmp_en did not rise on the second edge"
+    assert level(waves, "v(cmp_en)", released - 1e-6) == 0
 
-    # one trial code per edge, held through the falling-edge decision
+    # one trial code for each read, held through its decision
     for number, trial in enumerate(trials):
-        middle = edges[2 + number] + PERIOD / 4
+        middle = reads[number] - PERIOD / 4 if number == 0 else reads[number - 1] + PERIOD / 4
         assert code_at(waves, middle) == trial, f"trial {number + 1} is {code_at(waves, middle)}, not {trial}"
         assert level(waves, "v(cmp_en)", middle) == 1
-        assert level(waves, "v(done)", middle) == 0
+        assert level(waves, "v(rstb)", middle) == 0
 
-    # done, rstb and cmp_en together on the ninth edge
-    done_up = rising(time, waves["v(done)"], start)
-    assert len(done_up), "done never rose"
-    assert np.count_nonzero(edges <= done_up[0]) == 9, "done did not rise on the ninth edge"
-    assert 0 < done_up[0] - edges[8] < EDGE_TOLERANCE
+    # rstb with the last read, done two and a half periods later
     rstb_up = rising(time, waves["v(rstb)"], start)
     cmp_en_down = falling(time, waves["v(cmp_en)"], start)
-    assert len(rstb_up) and abs(rstb_up[0] - done_up[0]) < 20e-9, "rstb did not rise with done"
-    assert len(cmp_en_down) and abs(cmp_en_down[0] - done_up[0]) < 20e-9, "cmp_en did not fall with done"
+    assert len(rstb_up) and 0 < rstb_up[0] - reads[-1] < EDGE_TOLERANCE, "rstb did not rise on the last read"
+    assert len(cmp_en_down) and abs(cmp_en_down[0] - rstb_up[0]) < 20e-9, "cmp_en did not fall with rstb"
+    done_up = rising(time, waves["v(done)"], start)
+    assert len(done_up), "done never rose"
+    assert 0 < done_up[0] - done_edge < EDGE_TOLERANCE, "done did not rise on its falling edge"
+    assert level(waves, "v(done)", done_edge - 1e-6) == 0
+    assert done_up[0] - start <= 95e-6 + EDGE_TOLERANCE, f"done {1e6 * (done_up[0] - start):.2f} us after en"
 
     # result held while recording
     for when in np.linspace(done_up[0] + 1e-6, stop - 1e-6, 5):
         assert code_at(waves, when) == final, f"trim left {final} while recording"
         assert level(waves, "v(rstb)", when) == 1 and level(waves, "v(cmp_en)", when) == 0
+        assert level(waves, "v(done)", when) == 1
 
     # The search keeps the highest code that still leaves out above vmid, so
     # the residual lies between zero and one step, not within half a step.

@@ -27,23 +27,27 @@ bcode code 0 v = (v(trim5) > {vdd/2} ? 32 : 0) + (v(trim4) > {vdd/2} ? 16 : 0)
 + + (v(trim1) > {vdd/2} ? 2 : 0) + (v(trim0) > {vdd/2} ? 1 : 0)
 bout out 0 v = {vmid} + {offset} - (v(code) - 31.5) * 8m
 
-* comparator, decides on the falling edge and is held low while cmp_en is low
+* comparator, decides while clk is low and cmp_en high, held low while cmp_en is low
+* It is level-sensitive like the StrongARM, which evaluates at once when cmp_en rises
+* during the low half of the clock.
 asense [%vd(out vmid)] [above_d] sense
 ainv_clk clk_d clkb_d inverter
 ainv_en cmp_en_d hold_d inverter
+aeval [clkb_d cmp_en_d] evaluate_d and2
 alow low_d pulldown
-adecide above_d clkb_d low_d hold_d cmp_q_d cmp_qb_d decision
+adecide above_d evaluate_d low_d hold_d cmp_q_d cmp_qb_d decision
 abridge_cmp [cmp_q_d] [cmp] cal_sar_out
 .model sense adc_bridge in_low=0 in_high=0 rise_delay=1n fall_delay=1n
 .model inverter d_inverter rise_delay=1n fall_delay=1n
 .model pulldown d_pulldown
-.model decision d_dff clk_delay=1n set_delay=1n reset_delay=1n
+.model and2 d_and rise_delay=1n fall_delay=1n
+.model decision d_dlatch data_delay=1n enable_delay=1n set_delay=1n reset_delay=1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 280u 0 1u
+tran 0.1u 300u 0 1u
 wrdata cal_sar_cosim.dat v(clk) v(en) v(cmp) v(out) v(rstb) v(cmp_en) v(done)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
