@@ -7,7 +7,7 @@ CAL_SAR_SOURCES := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 
-.PHONY: rtl sizing sizing-check main signoff pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -37,13 +37,23 @@ sizing-check:
 		cmp $$table $(BUILD)/sizing/$$(basename $$table) || { echo "$$table is stale: run make sizing"; exit 1; }; \
 	done
 
+# drawn preamp core
+# PYTHON_EXE, where set, is the kits' Python, which may lack gdstk.
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(BUILD)/gds/preamp.gds
+
+$(BUILD)/gds/preamp.gds: layout/preamp.py
+	$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
+	$(PYTHON) layout/preamp.py $@
+
 # calibrate, then record a 1 kHz sine, at the typical corner
 main: rtl
 	signoff sim $(MAIN_CONFIG) calibrate --corner tt
 	signoff sim $(MAIN_CONFIG) record --corner tt
 
 # whole sign-off of every configuration
-signoff: rtl
+signoff: rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -1,0 +1,944 @@
+#!/usr/bin/env python3
+"""Layout of the preamp core in SKY130, drawn flat with gdstk."""
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "capm": (89, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut between two layers: name, size, space, inset from the pad edge
+CUTS = {
+    "li": ("licon", 0.17, 0.17, 0.08),
+    "met1": ("mcon", 0.17, 0.19, 0.06),
+    "met2": ("via1", 0.15, 0.17, 0.085),
+    "met3": ("via2", 0.20, 0.20, 0.085),
+    "met4": ("via3", 0.20, 0.20, 0.09),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+GRID = 0.005
+
+top = gdstk.Cell("preamp")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, kind = LAYERS[layer]
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+    return x0, y0, x1, y1
+
+
+def label(layer, text, x, y):
+    number, kind = TEXTS[layer]
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space):
+    """Centre the largest array of square cuts that fits in the box."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    columns = max(1, math.floor((x1 - x0 + space) / (size + space) + 1e-6))
+    rows = max(1, math.floor((y1 - y0 + space) / (size + space) + 1e-6))
+    left = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            rect(layer, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    """Pads on every layer from low to high over one box, with the cuts between them."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    names = ["poly"] + METALS
+    layers = names[names.index(low):names.index(high) + 1]
+    for layer in layers:
+        rect(layer, x0, y0, x1, y1)
+    for upper in layers[1:]:
+        name, size, space, inset = CUTS[upper]
+        cuts(name, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
+
+
+def wire(layer, points, width):
+    """Manhattan path through the points, squared off at both ends."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        half = width / 2
+        rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+# Transistors
+# A row is one diffusion stripe with vertical gates. The source and drain
+# stripes carry a met1 strap that the caller extends to its buses, and each
+# gate gets a contact head beyond the diffusion, or one poly bar for all.
+
+SD = 0.36
+
+
+class Row:
+    pass
+
+
+def mos(x0, y0, w, l, nets, gates, pfet, heads="top", bar=False, lvt=False, sd=SD):
+    lengths = l if isinstance(l, list) else [l] * len(gates)
+    starts = [x0 + (i + 1) * sd + sum(lengths[:i]) for i in range(len(gates))]
+    length = len(nets) * sd + sum(lengths)
+    row = Row()
+    row.x0, row.y0, row.x1, row.y1 = x0, y0, x0 + length, y0 + w
+    row.sd = [(x0 + i * sd + sum(lengths[:i]) + sd / 2, net) for i, net in enumerate(nets)]
+    row.gates = [(start, start + gate, net) for start, gate, net in zip(starts, lengths, gates)]
+    rect("diff", x0, y0, x0 + length, y0 + w)
+    rect("psdm" if pfet else "nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + w + 0.125)
+    if lvt:
+        rect("lvtn", x0 - 0.18, y0 - 0.18, x0 + length + 0.18, y0 + w + 0.18)
+
+    # source and drain stripes
+    for x, net in row.sd:
+        cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, y0 + w - 0.1, 0.17, 0.17)
+        rect("li", x - 0.085, y0, x + 0.085, y0 + w)
+        cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06, 0.17, 0.19)
+        rect("met1", x - 0.16, y0, x + 0.16, y0 + w)
+
+    # gate heads
+    up = 1 if heads == "top" else -1
+    edge = y0 + w if up > 0 else y0
+    far = y0 - 0.13 if up > 0 else y0 + w + 0.13
+    row.pads = []
+    for gx0, gx1, net in row.gates:
+        rect("poly", gx0, far, gx1, edge + up * 0.55)
+        if bar:
+            continue
+        centre = (gx0 + gx1) / 2
+        px0, px1 = (gx0, gx1) if gx1 - gx0 >= 0.27 else (centre - 0.135, centre + 0.135)
+        rect("poly", px0, edge + up * 0.22, px1, edge + up * 0.55)
+        cuts("licon", px0 + 0.05, edge + up * 0.3, px1 - 0.05, edge + up * 0.47, 0.17, 0.17)
+        rect("li", px0, edge + up * 0.22, px1, edge + up * 0.55)
+        cuts("mcon", px0 + 0.05, edge + up * 0.3, px1 - 0.05, edge + up * 0.47, 0.17, 0.19)
+        mx0, mx1 = (px0, px1) if px1 - px0 >= 0.29 else (centre - 0.145, centre + 0.145)
+        row.pads.append((*rect("met1", mx0, edge + up * 0.24, mx1, edge + up * 0.53), net))
+    if bar:
+        bx0, bx1 = row.gates[0][0], row.gates[-1][1]
+        bx0, bx1 = min(bx0, (bx0 + bx1) / 2 - 0.2), max(bx1, (bx0 + bx1) / 2 + 0.2)
+        rect("poly", bx0, edge + up * 0.22, bx1, edge + up * 0.55)
+        cuts("licon", bx0 + 0.05, edge + up * 0.3, bx1 - 0.05, edge + up * 0.47, 0.17, 0.17)
+        rect("li", bx0, edge + up * 0.22, bx1, edge + up * 0.55)
+        cuts("mcon", bx0 + 0.05, edge + up * 0.3, bx1 - 0.05, edge + up * 0.47, 0.17, 0.19)
+        row.pads.append((*rect("met1", bx0, edge + up * 0.24, bx1, edge + up * 0.53), row.gates[0][2]))
+    px0 = min(pad[0] for pad in row.pads) if row.pads else x0
+    px1 = max(pad[2] for pad in row.pads) if row.pads else x0 + length
+    rect("npc", px0 - 0.1, edge + up * 0.2, px1 + 0.1, edge + up * 0.57)
+    row.head = edge + up * 0.385
+    return row
+
+
+def tap(x0, y0, x1, y1, ntype):
+    """Well or substrate tie with its contacts up to met1."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    rect("tap", x0, y0, x1, y1)
+    rect("nsdm" if ntype else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = x1 - x0 >= y1 - y0
+    if horizontal:
+        cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.17)
+    else:
+        cuts("licon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12, 0.17, 0.17)
+    rect("li", x0, y0, x1, y1)
+    cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
+    rect("met1", x0, y0, x1, y1)
+
+
+def drop(x, y_from, y_to, width=0.32):
+    """met1 strap from a pin down or up to a met2 bus centred at y_to."""
+    rect("met1", x - width / 2, min(y_from, y_to) - 0.16, x + width / 2, max(y_from, y_to) + 0.16)
+    stack(x - 0.16, y_to - 0.16, x + 0.16, y_to + 0.16, "met1", "met2")
+
+
+def bus(x0, x1, y, width=0.5, layer="met2"):
+    rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+# MIM capacitors
+# A unit is capm over its own met3 plate; the plate may be part of a larger
+# met3 sheet drawn by the caller. via3 ties the capm to the met4 top plate.
+
+def mim(x0, y0, w=10.0, l=10.0, plate=True):
+    rect("capm", x0, y0, x0 + w, y0 + l)
+    if plate:
+        rect("met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
+    cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 1.8)
+    rect("met4", x0, y0, x0 + w, y0 + l)
+
+
+# High-sheet poly resistor
+# The body (polyres, 66/13) sets L. Each head holds one 0.19 x 2.0 um licon
+# slot, which the kit requires for this resistor.
+
+def hipo(x0, y0, length, w=0.35, horizontal=False):
+    def r(layer, a0, b0, a1, b1):
+        return rect(layer, b0, a0, b1, a1) if horizontal else rect(layer, a0, b0, a1, b1)
+
+    head = 2.16
+    r("poly", x0, y0 - head, x0 + w, y0 + length + head)
+    r("polyres", x0, y0, x0 + w, y0 + length)
+    grow = (1.27 - w) / 2
+    r("rpm", x0 - grow, y0 - head - 0.2, x0 + w + grow, y0 + length + head + 0.2)
+    r("psdm", x0 - 0.11, y0 - head - 0.11, x0 + w + 0.11, y0 + length + head + 0.11)
+    r("npc", x0 - 0.095, y0 - head - 0.095, x0 + w + 0.095, y0 + length + head + 0.095)
+    ends = []
+    for bottom in (y0 - head, y0 + length):
+        r("licon", x0 + 0.08, bottom + 0.08, x0 + w - 0.08, bottom + head - 0.08)
+        r("li", x0, bottom, x0 + w, bottom + head)
+        if horizontal:
+            cuts("mcon", bottom + 0.1, x0 + 0.09, bottom + head - 0.1, x0 + w - 0.09, 0.17, 0.19)
+        else:
+            cuts("mcon", x0 + 0.09, bottom + 0.1, x0 + w - 0.09, bottom + head - 0.1, 0.17, 0.19)
+        ends.append(r("met1", x0, bottom + 0.04, x0 + w, bottom + head - 0.04))
+    return ends
+
+
+def tap_li(x0, y0, x1, y1, ntype):
+    """Tie with contacts up to li only, for a place that met1 crosses."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    rect("tap", x0, y0, x1, y1)
+    rect("nsdm" if ntype else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 >= y1 - y0:
+        cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.17)
+    else:
+        cuts("licon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12, 0.17, 0.17)
+    rect("li", x0, y0, x1, y1)
+
+
+def sd_drops(row, buses, edge=None):
+    """Each source or drain strap to the bus of its net (edge: the diffusion side it leaves from)."""
+    for x, net in row.sd:
+        if net in buses:
+            start = edge if edge is not None else (row.y0 if buses[net] < row.y0 else row.y1)
+            drop(x, start, buses[net])
+
+
+def gate_drops(row, buses):
+    for x0, y0, x1, y1, net in row.pads:
+        if net in buses:
+            drop((x0 + x1) / 2, (y0 + y1) / 2, buses[net])
+
+
+def via23(x, y, size=0.5):
+    stack(x - size / 2, y - size / 2, x + size / 2, y + size / 2, "met2", "met3")
+
+
+def via34(x, y, size=0.5):
+    stack(x - size / 2, y - size / 2, x + size / 2, y + size / 2, "met3", "met4")
+
+
+def via12(x, y, size=0.32):
+    stack(x - size / 2, y - size / 2, x + size / 2, y + size / 2, "met1", "met2")
+
+
+def vline(layer, x, y0, y1, width):
+    rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def hline(layer, y, x0, x1, width):
+    rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def region(layer, polygons):
+    number, kind = LAYERS[layer]
+    for polygon in polygons:
+        polygon.layer, polygon.datatype = number, kind
+        top.add(polygon)
+
+
+def box(x0, y0, x1, y1):
+    return gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+# Input capacitor field
+# Both sides' C1 and C2 units sit on one 12 um pitch, mirrored about x = 0,
+# with column k counted outward from the axis. Each side holds 7 x 15 slots:
+# C2 in the middle slot, C1 in 100 others, and the four corners as dummies
+# whose plates are both on the island, so that every island unit sees the
+# same neighbours. A ring of dummy units tied to vss surrounds both sides.
+# C1 shares one met3 sheet per side, cut back 1.34 um around the other
+# plates. The island's met4 is a grid of unit pads and 1 um straps.
+
+PITCH = 12.0
+COLUMNS, ROWS = 7, 15
+C2_SLOT = (3, 7)
+CORNERS = {(0, 0), (COLUMNS - 1, 0), (0, ROWS - 1), (COLUMNS - 1, ROWS - 1)}
+
+
+def slot(side, k, r):
+    """Lower left corner of a unit's capm."""
+    u = k * PITCH + 1
+    return (u if side > 0 else -u - 10), r * PITCH + 1
+
+
+def island_unit(side, k, r, exits):
+    """A unit on its own met3 plate, widened below for the cuts in exits."""
+    x, y = slot(side, k, r)
+    mim(x, y, plate=False)
+    rect("met3", x - 0.14, y - 0.55, x + 10.14, y + 10.14)
+    rect("met4", x, y - 0.5, x + 10, y + 10)
+    spots = {}
+    for number, kind in enumerate(exits):
+        cx = x + 5 + (0, 1.5, -1.5)[number]
+        if kind == "via3":
+            rect("via3", cx - 0.1, y - 0.4, cx + 0.1, y - 0.2)
+        else:
+            rect("via2", cx - 0.1, y - 0.4, cx + 0.1, y - 0.2)
+            rect("met2", cx - 0.25, y - 0.55, cx + 0.25, y - 0.05)
+        spots[kind] = (cx, y - 0.3)
+    return spots
+
+
+def input_field():
+    exits = {}
+    for side in (-1, 1):
+        sheet = [box(*slot(side, 0, 0), *slot(side, 0, 0))]
+        x0, y0 = slot(side, 0, 0)
+        x1, y1 = slot(side, COLUMNS - 1, ROWS - 1)
+        sheet = [box(min(x0, x1) - 0.3, y0 - 0.3, max(x0, x1) + 10.3, y1 + 10.3)]
+        holes = []
+        for k in range(COLUMNS):
+            for r in range(ROWS):
+                x, y = slot(side, k, r)
+                if (k, r) == C2_SLOT or (k, r) in CORNERS:
+                    holes.append(box(x - 1.34, y - 1.34, x + 11.34, y + 11.34))
+                else:
+                    mim(x, y, plate=False)
+                # met4 straps to the next unit outward and upward
+                if k < COLUMNS - 1:
+                    hline("met4", y + 5, x + (10 if side > 0 else -2), x + (12 if side > 0 else 0), 1.0)
+                if r < ROWS - 1:
+                    vline("met4", x + 5, y + 10, y + 12, 1.0)
+        region("met3", gdstk.boolean(sheet, holes, "not"))
+
+        # island dummies in the corners; the inner bottom one takes the island out
+        for k, r in CORNERS:
+            kinds = ["via2", "via3"] if (k, r) == (0, 0) else ["via3"]
+            spots = island_unit(side, k, r, kinds)
+            if (k, r) == (0, 0):
+                exits["x", side] = spots["via2"]
+        exits["ref", side] = island_unit(side, *C2_SLOT, ["via2"])["via2"]
+
+        # C1 bottom plate out through the ring on met2
+        x, y = slot(side, COLUMNS - 2, 7)
+        gap_x = x + (11 if side > 0 else -1)
+        stack(gap_x - 0.25, y + 10.75, gap_x + 0.25, y + 11.25, "met2", "met3")
+        exits["in", side] = (gap_x, y + 11)
+
+    # dummy ring, both plates on vss
+    outer = box(-(COLUMNS + 1) * PITCH + 0.7, -PITCH + 0.7, (COLUMNS + 1) * PITCH - 0.7, (ROWS + 1) * PITCH - 0.7)
+    inner = box(-COLUMNS * PITCH - 0.7, -0.7, COLUMNS * PITCH + 0.7, ROWS * PITCH + 0.7)
+    frame = gdstk.boolean([outer], [inner], "not")
+    region("met3", [polygon.copy() for polygon in frame])
+    region("met4", [polygon.copy() for polygon in frame])
+    for side in (-1, 1):
+        ring = [(COLUMNS, r) for r in range(-1, ROWS + 1)] + [(k, r) for k in range(COLUMNS) for r in (-1, ROWS)]
+        for k, r in ring:
+            x, y = slot(side, k, r)
+            mim(x, y, plate=False)
+            # short the plates in the gap beside each unit
+            gx = x + (11 if side > 0 else -1)
+            if k < COLUMNS:
+                rect("via3", gx - 0.1, y + 4.9, gx + 0.1, y + 5.1)
+    return exits
+
+
+# Reset switches and pseudo-resistors
+# Both sides are mirror images, so each island sees the same switch gate
+# wiring. From the field down: island bus, reference bus, the switch and
+# pseudo-resistor rows, then the swg, vdd and vpr buses that cross the axis.
+
+Y_ISLAND, Y_REF = -13.5, -14.3
+Y_ROWS = -15.2
+Y_SWG, Y_VDD, Y_VPR = -21.5, -22.3, -23.1
+X_LINE = 6.0
+X_VSS, X_VDD = 90.0, 94.0
+
+
+def side_cells(side, exits):
+    def at(u):
+        return side * u
+
+    # field exits down to the buses
+    xe, ye = exits["x", side]
+    vline("met2", xe, Y_ISLAND - 0.25, ye, 0.5)
+    xr, yr = exits["ref", side]
+    vline("met2", xr, Y_REF - 0.25, yr, 0.5)
+    xi, yi = exits["in", side]
+    hline("met2", yi, xi, at(97.5), 0.5)
+
+    hline("met2", Y_ISLAND, at(X_LINE - 0.25), at(13.84), 0.5)
+    hline("met2", Y_REF, at(7.6), at(-X_VMID + 0.25), 0.5)
+    if side < 0:
+        via23(X_VMID, Y_REF)
+    via23(at(X_LINE), Y_ISLAND)
+
+    # switch halves around the off dummy
+    length = 4 * SD + 3 * 0.15
+    start = 9.0 if side > 0 else -9.0 - length
+    switch = mos(start, Y_ROWS - 5, 5, 0.15, ["ref", "x", "x", "ref"], ["swg", "vdd", "swg"], pfet=True, heads="bottom")
+    sd_drops(switch, {"x": Y_ISLAND, "ref": Y_REF})
+    gate_drops(switch, {"swg": Y_SWG, "vdd": Y_VDD})
+    tap_u = 11.3
+    tap(at(tap_u), Y_ROWS - 5, at(tap_u + 0.41), Y_ROWS, True)
+    drop(at(tap_u + 0.205), Y_ROWS, Y_REF)
+    rect("nwell", at(8.82), Y_ROWS - 5.18, at(tap_u + 0.41 + 0.18), Y_ROWS + 0.18)
+
+    # pseudo-resistors in their own small well, tapped to the shared source
+    length = 3 * SD + 2 * 1.0
+    start = 13.5 if side > 0 else -13.5 - length
+    nets = ["x", "mid", "ref"] if side > 0 else ["ref", "mid", "x"]
+    pseudo = mos(start, Y_ROWS - 0.42, 0.42, 1.0, nets, ["vpr", "vpr"], pfet=True, heads="bottom", bar=True)
+    sd_drops(pseudo, {"x": Y_ISLAND, "ref": Y_REF}, edge=Y_ROWS - 0.21)
+    gate_drops(pseudo, {"vpr": Y_VPR})
+    mid = pseudo.sd[1][0]
+    tap(mid - 0.205, Y_ROWS + 0.27, mid + 0.205, Y_ROWS + 0.68, True)
+    rect("li", mid - 0.085, Y_ROWS - 0.42, mid + 0.085, Y_ROWS + 0.68)
+    rect("nwell", pseudo.x0 - 0.18, Y_ROWS - 0.6, pseudo.x1 + 0.18, Y_ROWS + 0.86)
+
+
+def reset_buses():
+    hline("met2", Y_SWG, -11.2, 11.2, 0.5)
+    hline("met2", Y_VDD, -X_VDD - 0.3, X_VDD + 0.3, 0.5)
+    hline("met2", Y_VPR, -16.2, 16.2, 0.5)
+    for side in (-1, 1):
+        via23(side * X_VDD, Y_VDD)
+    label("met2", "vpr", -16.0, Y_VPR)
+
+
+# Input pair
+# 2 x 2000 um in units of two 10 um fingers that share a drain. Each of the
+# five rows runs ABBA (odd rows BAAB) over 40 units, with a dummy gate tied
+# to cs at both ends, so both sides share one centroid. A is XM1 (gate xn,
+# drain d1), B is XM2 (gate xp, drain d2). The well is cs.
+
+PAIR_ROWS, PAIR_UNITS, FINGER = 5, 40, 10.0
+PAIR_TOP, PAIR_PITCH = -36.0, 16.0
+X_D, X_CS = 20.0, 35.0
+
+
+def pair():
+    length = (2 * PAIR_UNITS + 3) * SD + (2 * PAIR_UNITS + 2) * 1.0
+    x0 = -length / 2
+    bottom = PAIR_TOP - PAIR_PITCH * (PAIR_ROWS - 1)
+    for row_index in range(PAIR_ROWS):
+        y0 = PAIR_TOP - PAIR_PITCH * row_index
+        order = "ABBA" if row_index % 2 == 0 else "BAAB"
+        nets, gates = ["cs", "cs"], ["cs"]
+        for unit in range(PAIR_UNITS):
+            kind = order[unit % 4]
+            drain, gate = ("d1", "xn") if kind == "A" else ("d2", "xp")
+            nets += [drain, "cs"]
+            gates += [gate, gate]
+        nets.append("cs")
+        gates.append("cs")
+        row = mos(x0, y0, FINGER, 1.0, nets, gates, pfet=True, lvt=True)
+        buses = {"cs": y0 - 0.9, "d1": y0 - 1.7, "d2": y0 - 2.5, "xn": y0 + FINGER + 1.2, "xp": y0 + FINGER + 2.0}
+        sd_drops(row, buses)
+        gate_drops(row, buses)
+        for net, y in buses.items():
+            hline("met2", y, x0, x0 + length, 0.5)
+
+        # dummy gates to the outer source through li
+        for (sx, _), (gx0, gx1, _) in ((row.sd[0], row.gates[0]), (row.sd[-1], row.gates[-1])):
+            rect("li", sx - 0.085, y0 + FINGER, sx + 0.085, y0 + FINGER + 0.55)
+            rect("li", min(sx - 0.085, gx0), y0 + FINGER + 0.22, max(sx + 0.085, gx1), y0 + FINGER + 0.55)
+
+        # well tie below the row
+        tap(x0, y0 - 3.5, x0 + length, y0 - 3.1, True)
+        for side in (-1, 1):
+            via12(side * X_CS, y0 - 3.3)
+            via23(side * X_CS, y0 - 3.3)
+            via23(side * X_CS, buses["cs"])
+            via23(side * X_LINE, buses["xp" if side < 0 else "xn"])
+            via23(side * X_D, buses["d1" if side < 0 else "d2"])
+    rect("nwell", x0 - 0.6, bottom - 3.7, x0 + length + 0.6, PAIR_TOP + FINGER + 0.8)
+    return x0, x0 + length, bottom
+
+
+# Tail
+# Sixteen 20/4 lvt fingers between vdd and cs, gates on vtf, with the
+# diode XTD at the right end in the same vdd well.
+
+TAIL_TOP = -107.3
+
+
+def tail():
+    tap(-41.0, TAIL_TOP + 1.6, 41.0, TAIL_TOP + 2.0, True)
+    hline("met2", TAIL_TOP + 1.8, -41.0, 41.0, 0.4)
+    y_cs = TAIL_TOP + 0.8
+    length = 17 * SD + 16 * 4.0
+    nets = ["vdd" if i % 2 == 0 else "cs" for i in range(17)]
+    tail_row = mos(-length / 2, TAIL_TOP - 20, 20, 4.0, nets, ["vtf"] * 16, pfet=True, heads="bottom", bar=True, lvt=True)
+    for x, net in tail_row.sd:
+        drop(x, TAIL_TOP, y_cs if net == "cs" else TAIL_TOP + 1.8)
+    hline("met2", y_cs, -length / 2, length / 2, 0.5)
+    for side in (-1, 1):
+        via23(side * X_CS, y_cs)
+
+    diode = mos(length / 2 + 0.27, TAIL_TOP - 20, 20, 4.0, ["vdd", "vtail"], ["vtail"], pfet=True, heads="bottom", bar=True, lvt=True)
+    drop(diode.sd[0][0], TAIL_TOP, TAIL_TOP + 1.8)
+    rect("psdm", length / 2, TAIL_TOP - 20.125, diode.x0, TAIL_TOP + 0.125)
+    x_tail = diode.sd[1][0]
+    rect("met1", diode.gates[0][0], TAIL_TOP - 20.53, x_tail + 0.16, TAIL_TOP - 20.24)
+    rect("met1", x_tail - 0.16, TAIL_TOP - 20.53, x_tail + 0.16, TAIL_TOP - 20)
+
+    bottom = TAIL_TOP - 21.1
+    tap(-41.0, bottom - 0.4, 41.0, bottom, True)
+    rect("nwell", -41.2, bottom - 0.6, 41.2, TAIL_TOP + 2.2)
+    return tail_row, diode, bottom - 0.6
+
+
+# Mirror load
+# XM3A-C and XM4A-C, three 60/20 devices in series per side, as eight
+# strips of 7.5 um. Each strip holds one chain per side, the chain order
+# swapped strip to strip (LR RL RL LR), so both sides share a centroid.
+# Strips come in pairs around their seven buses, gates (d1) on poly bars at
+# the outer edges. The lower strip of a pair sits 1 um right of the upper
+# one, so that their straps to the shared buses never meet.
+
+LOAD_NETS = ["d1", "n3a", "n3b", "vss", "n4b", "n4a", "d2"]
+LOAD_X = {"d1": -20.0, "d2": 20.0, "n3a": -50.0, "n3b": -42.0, "n4b": 42.0, "n4a": 50.0, "vss": -30.0}
+LOAD_W = 7.5
+X_D2_LEFT = -12.0
+
+
+def loads(top_y):
+    length = 7 * SD + 6 * 20.0
+    x0 = -length / 2
+    taps = []
+    y = top_y
+    for pair_index, order in enumerate("LRRL"):
+        taps.append(y + 1.2)
+        first = LOAD_NETS if order == "L" else LOAD_NETS[::-1]
+        upper = mos(x0 - 0.5, y - LOAD_W, LOAD_W, 20.0, first, ["d1"] * 6, pfet=False, heads="top", bar=True)
+        buses = {net: y - LOAD_W - 0.9 - 0.8 * i for i, net in enumerate(LOAD_NETS)}
+        lower_top = y - LOAD_W - 0.9 - 0.8 * 6 - 0.9
+        lower = mos(x0 + 0.5, lower_top - LOAD_W, LOAD_W, 20.0, first[::-1], ["d1"] * 6, pfet=False, heads="bottom", bar=True)
+        sd_drops(upper, buses)
+        sd_drops(lower, buses)
+        for net, bus_y in buses.items():
+            hline("met2", bus_y, x0 - 0.5, x0 + length + 0.5, 0.5)
+            via23(LOAD_X[net], bus_y)
+            if net == "vss":
+                via23(-LOAD_X[net], bus_y)
+            if net == "d2":
+                via23(X_D2_LEFT, bus_y)
+        for row in (upper, lower):
+            via12(-X_D, row.head)
+            via23(-X_D, row.head)
+        y = lower_top - LOAD_W - 2.4
+    taps.append(y + 1.2)
+    for tap_y in taps:
+        tap(x0 - 1.0, tap_y - 0.2, x0 + length + 1.0, tap_y + 0.2, False)
+        for side in (-1, 1):
+            via12(side * 30.0, tap_y, 0.32)
+            via23(side * 30.0, tap_y)
+        tie_rail(tap_y, x0 - 1.0, x0 + length + 1.0, X_VSS)
+    for net, x in LOAD_X.items():
+        vline("met3", x, taps[-1] - 0.25, taps[0] + 0.25, 0.6)
+    vline("met3", 30.0, taps[-1] - 0.25, taps[0] + 0.25, 0.6)
+    return taps[-1] - 0.2, taps[0]
+
+
+# Long nets between the bands, on met3 (x positions)
+X_RUN, X_VTF, X_VTAIL = 52.0, 48.0, 46.0
+X_VBPF, X_VGD, X_PRE = 18.0, 8.0, -36.0
+X_VMID = -64.0
+
+
+def tail_filter(tail_row, diode):
+    """Bias filter of the tail gate, in its own well on vtail, beside the diode."""
+    y_vtail, y_vtf = TAIL_TOP + 0.8, TAIL_TOP - 0.2
+    top = TAIL_TOP - 1.0
+    row = mos(43.0, top - 0.42, 0.42, [1.0, 0.15], ["vtail", "vtf", "vtail"], ["vtail", "run"], pfet=True, heads="bottom")
+    for x, net in row.sd:
+        drop(x, top - 0.21, y_vtail if net == "vtail" else y_vtf)
+    tap(45.6, top - 0.42, 46.01, top, True)
+    drop(45.805, top - 0.21, y_vtail)
+    rect("nwell", 42.82, top - 0.66, 46.19, top + 0.18)
+    # XR's gate on its source, XS's gate out to run
+    sx = row.sd[0][0]
+    gx0, gx1, _ = row.gates[0]
+    rect("met1", sx - 0.16, top - 0.42 - 0.53, gx1, top - 0.42 - 0.24)
+    rect("met1", sx - 0.16, top - 0.42 - 0.53, sx + 0.16, top - 0.21)
+    px0, py0, px1, py1, _ = row.pads[1]
+    hline("met1", (py0 + py1) / 2, px0, X_RUN + 0.16, 0.29)
+    via12(X_RUN, (py0 + py1) / 2)
+    via23(X_RUN, (py0 + py1) / 2)
+
+    # diode drain up to the vtail bus
+    drop(diode.sd[1][0], TAIL_TOP, y_vtail)
+    hline("met2", y_vtail, diode.sd[1][0] - 0.25, X_VTAIL + 0.3, 0.5)
+    hline("met2", y_vtf, row.sd[1][0] - 0.25, X_VTF + 0.3, 0.5)
+    via23(X_VTAIL, y_vtail)
+    via23(X_VTF, y_vtf)
+
+    # tail gate bar out to the vtf line
+    bar_y = tail_row.head
+    via12(tail_row.gates[-1][1] - 0.3, bar_y)
+    hline("met2", bar_y, tail_row.gates[-1][1] - 0.5, X_VTF + 0.3, 0.4)
+    via23(X_VTF, bar_y)
+
+    # vdd bus out to the trunks
+    hline("met2", TAIL_TOP + 1.8, -X_VDD - 0.3, X_VDD + 0.3, 0.4)
+    for side in (-1, 1):
+        via23(side * X_VDD, TAIL_TOP + 1.8)
+
+
+def tie_rail(y, x0, x1, x_trunk):
+    """A tap strip from x0 to x1 carried out on met2 to the trunks on both sides."""
+    for end, side in ((x0 + 0.3, -1), (x1 - 0.3, 1)):
+        via12(end, y)
+        hline("met2", y, min(end, side * x_trunk) - 0.25, max(end, side * x_trunk) + 0.25, 0.5)
+        via23(side * x_trunk, y)
+
+
+# Second stage and bias
+# XM6 (two 10/20 fingers) and the XTN/XGN pair share one substrate band;
+# XM7, XGD and the second bias filter share the vdd band below it.
+
+def output_band(top_y):
+    diff_top = top_y
+    xm6 = mos(-43.5, diff_top - 10, 10, 20.0, ["vss", "pre", "vss"], ["d2", "d2"], pfet=False, heads="top", bar=True)
+    sd_drops(xm6, {"vss": diff_top - 10.9, "pre": diff_top - 11.7})
+    hline("met2", diff_top - 10.9, xm6.x0, xm6.x1, 0.5)
+    hline("met2", diff_top - 11.7, xm6.x0, xm6.x1, 0.5)
+    via12(X_D2_LEFT, xm6.head)
+    via23(X_D2_LEFT, xm6.head)
+    via23(-30.0, diff_top - 10.9)
+    via23(X_PRE, diff_top - 11.7)
+
+    bias = mos(2.4, diff_top - 7, 7, 20.0, ["vtail", "vss", "vgd"], ["vbn", "vbn"], pfet=False, heads="top", bar=True)
+    buses = {"vtail": diff_top - 7.9, "vss": diff_top - 8.7, "vgd": diff_top - 9.5}
+    sd_drops(bias, buses)
+    for net, y in buses.items():
+        hline("met2", y, bias.x0, bias.x1 if net != "vtail" else X_VTAIL + 0.3, 0.5)
+    via23(30.0, buses["vss"])
+    via23(X_VTAIL, buses["vtail"])
+    via23(X_VGD, buses["vgd"])
+    label("met1", "vbn", (bias.gates[0][0] + bias.gates[0][1]) / 2, bias.head)
+
+    rail = diff_top - 12.6
+    tap(-44.0, rail - 0.2, 44.0, rail + 0.2, False)
+    tie_rail(rail, -44.0, 44.0, X_VSS)
+    for side in (-1, 1):
+        via12(side * 30.0, rail)
+        via23(side * 30.0, rail)
+    return {"bottom": rail - 0.2, "rail": rail, "xm6": xm6.head, "pre": diff_top - 11.7,
+            "vtail": buses["vtail"], "vgd": buses["vgd"]}
+
+
+def vdd_band(top_y):
+    ties = top_y - 0.4
+    tap(-41.0, ties - 0.2, 8.0, ties + 0.2, True)
+    tie_rail(ties, -41.0, 8.0, X_VDD)
+    y_pre = ties - 0.8
+    diff_top = ties - 1.5
+    nets = ["vdd" if i % 2 == 0 else "pre" for i in range(9)]
+    xm7 = mos(-40.0, diff_top - 4, 4, 4.0, nets, ["vbpf"] * 8, pfet=True, heads="bottom", bar=True, lvt=True)
+    for x, net in xm7.sd:
+        drop(x, diff_top, ties if net == "vdd" else y_pre)
+    hline("met2", y_pre, xm7.x0, xm7.x1, 0.4)
+    via23(X_PRE, y_pre)
+
+    xgd = mos(2.4, diff_top - 4, 4, 4.0, ["vdd", "vgd"], ["vgd"], pfet=True, heads="bottom", bar=True, lvt=True)
+    drop(xgd.sd[0][0], diff_top, ties)
+    x_vgd = xgd.sd[1][0]
+    rect("met1", xgd.gates[0][0], diff_top - 4.53, x_vgd + 0.16, diff_top - 4.24)
+    rect("met1", x_vgd - 0.16, diff_top - 4.53, x_vgd + 0.16, diff_top)
+    drop(x_vgd, diff_top, y_pre)
+    hline("met2", y_pre, x_vgd - 0.25, 13.1, 0.4)
+    via23(X_VGD, y_pre)
+
+    # second bias filter, well on vgd
+    fg_top = diff_top - 1.0
+    row = mos(10.0, fg_top - 0.42, 0.42, [1.0, 0.15], ["vgd", "vbpf", "vgd"], ["vgd", "run"], pfet=True, heads="bottom")
+    y_vbpf = y_pre - 0.8
+    for x, net in row.sd:
+        drop(x, fg_top - 0.21, y_pre if net == "vgd" else y_vbpf)
+    tap(12.6, fg_top - 0.42, 13.01, fg_top, True)
+    drop(12.805, fg_top - 0.21, y_pre)
+    rect("nwell", 9.82, fg_top - 0.66, 13.19, fg_top + 0.18)
+    sx = row.sd[0][0]
+    gx0, gx1, _ = row.gates[0]
+    rect("met1", sx - 0.16, fg_top - 0.42 - 0.53, gx1, fg_top - 0.42 - 0.24)
+    rect("met1", sx - 0.16, fg_top - 0.42 - 0.53, sx + 0.16, fg_top - 0.21)
+    px0, py0, px1, py1, _ = row.pads[1]
+    run_y = (py0 + py1) / 2
+    via12((px0 + px1) / 2, run_y)
+    hline("met2", run_y, (px0 + px1) / 2 - 0.16, X_RUN + 0.3, 0.32)
+    via23(X_RUN, run_y)
+    hline("met2", y_vbpf, row.sd[1][0] - 0.25, X_VBPF + 0.3, 0.4)
+    via23(X_VBPF, y_vbpf)
+
+    # XM7 gate bar out to the vbpf line
+    bar_y = xm7.head
+    via12(xm7.gates[-1][1] - 0.3, bar_y)
+    hline("met2", bar_y, xm7.gates[-1][1] - 0.5, X_VBPF + 0.3, 0.4)
+    via23(X_VBPF, bar_y)
+
+    bottom_ties = diff_top - 5.2
+    tap(-41.0, bottom_ties - 0.2, 8.0, bottom_ties + 0.2, True)
+    tie_rail(bottom_ties, -41.0, 8.0, X_VDD)
+    rect("nwell", -41.3, bottom_ties - 0.4, 8.3, ties + 0.4)
+    return {"bottom": bottom_ties, "pre": y_pre, "vbpf": y_vbpf, "bar": bar_y}
+
+
+# Release circuit and logic
+# Small devices in three met2 bundles: pfet sources and drains on top, all
+# gates in the middle, nfet sources and drains below. A met3 spine joins a
+# net's buses across the bundles; swg joins them on the axis in met4.
+
+TOP_NETS = ["vmid", "rp", "ch", "pd", "swg", "doneb", "runb", "run", "rst"]
+GATE_NETS = ["swg", "rstb", "rst", "run", "done", "doneb", "pd", "runb", "rd"]
+LOW_NETS = ["rst", "run", "runb", "doneb", "swg", "rp", "rd", "pd"]
+SPINE = {"rst": -52.0, "run": -51.0, "runb": -50.0, "doneb": -49.0, "pd": -48.0, "rd": -47.0, "rp": -46.0}
+BUNDLE_LEFT, BUNDLE_RIGHT = -80.0, -45.5
+
+
+def release_band(top_y):
+    upper = {net: top_y - 1.0 - 0.8 * i for i, net in enumerate(TOP_NETS)}
+    y_p = upper[TOP_NETS[-1]] - 1.0
+    middle = {net: y_p - 6.23 - 0.8 * i for i, net in enumerate(GATE_NETS)}
+    y_n = middle[GATE_NETS[-1]] - 1.0
+    lower = {net: y_n - 1.9 - 0.8 * i for i, net in enumerate(LOW_NETS)}
+    rail = lower[LOW_NETS[-1]] - 1.0
+
+    # replica stack in its own well on vmid
+    replica = mos(-78.0, y_p - 5, 5, 0.15, ["vmid", "rs", "rp"], ["swg", "swg"], pfet=True, heads="bottom", bar=True)
+    sd_drops(replica, upper)
+    gate_drops(replica, middle)
+    tap(-79.2, y_p - 5, -78.79, y_p, True)
+    drop(-78.995, y_p, upper["vmid"])
+    rect("nwell", -79.38, y_p - 5.18, replica.x1 + 0.18, y_p + 0.18)
+
+    pfets = [
+        mos(-74.5, y_p - 0.84, 0.84, 0.15, ["rst", "vdd", "run"], ["rstb", "rst"], pfet=True, heads="bottom"),
+        mos(-71.0, y_p - 0.84, 0.84, 0.15, ["runb", "vdd", "doneb"], ["run", "done"], pfet=True, heads="bottom"),
+        mos(-67.5, y_p - 1.0, 1.0, 0.5, ["vdd", "swg"], ["doneb"], pfet=True, heads="bottom"),
+        mos(-64.0, y_p - 0.42, 0.42, 0.5, ["pd", "vdd", "ch", "vdd"], ["pd", "pd", "pd"], pfet=True, heads="bottom", bar=True),
+        mos(-58.0, y_p - 1.0, 1.0, 0.15, ["ch", "swg"], ["runb"], pfet=True, heads="bottom"),
+    ]
+    for row in pfets:
+        sd_drops(row, dict(upper, vdd=top_y), edge=y_p)
+        gate_drops(row, middle)
+    tap(-74.5, top_y - 0.2, -57.13, top_y + 0.2, True)
+    via12(-60.0, top_y)
+    rect("nwell", -74.68, y_p - 1.18, -56.95, top_y + 0.4)
+
+    nfets = [
+        mos(-74.5, y_n - 0.42, 0.42, 0.15, ["rst", "vss", "run"], ["rstb", "rst"], pfet=False),
+        mos(-71.0, y_n - 0.42, 0.42, 0.15, ["runb", "vss", "doneb"], ["run", "done"], pfet=False),
+        mos(-68.5, y_n - 1.0, 1.0, 0.5, ["swg", "vss"], ["rst"], pfet=False),
+        mos(-64.0, y_n - 1.0, 1.0, 0.15, ["rp", "rd"], ["run"], pfet=False),
+        mos(-60.0, y_n - 0.42, 0.42, 0.5, ["rd", "vss", "pd"], ["rd", "rd"], pfet=False, bar=True),
+    ]
+    for row in nfets:
+        sd_drops(row, dict(lower, vss=rail), edge=row.y0)
+        gate_drops(row, middle)
+    tap(BUNDLE_LEFT, rail - 0.2, BUNDLE_RIGHT, rail + 0.2, False)
+    tie_rail(rail, BUNDLE_LEFT, BUNDLE_RIGHT, X_VSS)
+
+    # bundles and spine
+    for buses in (upper, middle, lower):
+        for net, y in buses.items():
+            right = {"swg": 0.25, "run": X_RUN + 0.3 if buses is upper else BUNDLE_RIGHT}.get(net, BUNDLE_RIGHT)
+            hline("met2", y, BUNDLE_LEFT, right, 0.5)
+            if net in SPINE:
+                via23(SPINE[net], y)
+            if net == "swg":
+                via23(0.0, y)
+                via34(0.0, y)
+    for net, x in SPINE.items():
+        ys = [buses[net] for buses in (upper, middle, lower) if net in buses]
+        vline("met3", x, min(ys) - 0.25, max(ys) + 0.25, 0.4)
+    via23(X_RUN, upper["run"])
+    via23(X_VMID, upper["vmid"])
+    label("met2", "rstb", BUNDLE_LEFT + 0.3, middle["rstb"])
+    label("met2", "done", BUNDLE_LEFT + 0.3, middle["done"])
+    return upper, middle, lower, rail
+
+
+# Feedback and filter capacitors
+# A second field on the same pitch, 14 x 8 slots: Cc on the right under the
+# d2 line, the timing capacitor next to the axis, then the two filter
+# capacitors, which share their vdd plate.
+
+FIELD2_COLUMNS, FIELD2_ROWS = 14, 8
+
+
+def slot2(c, r, base):
+    return -FIELD2_COLUMNS * PITCH / 2 + c * PITCH + 1, base + r * PITCH + 1
+
+
+def cap_group(slots, base, plate=True, top_net_straps=True):
+    for c, r in slots:
+        x, y = slot2(c, r, base)
+        mim(x, y, plate=False)
+        if plate:
+            rect("met3", x - 0.3, y - 0.3, x + 10.3, y + 10.3)
+        if (c + 1, r) in slots:
+            if plate:
+                rect("met3", x + 10, y - 0.3, x + 12, y + 10.3)
+            if top_net_straps:
+                hline("met4", y + 5, x + 10, x + 12, 1.0)
+        if (c, r + 1) in slots:
+            if plate:
+                rect("met3", x - 0.3, y + 10, x + 10.3, y + 12)
+            if top_net_straps:
+                vline("met4", x + 5, y + 10, y + 12, 1.0)
+
+
+def filter_field(base):
+    cc = [(c, r) for c in range(7, 14) for r in range(8)] + [(6, r) for r in range(4)]
+    ft = [(6, 4), (6, 5)] + [(c, r) for c in (5, 4) for r in range(8)] + [(3, r) for r in range(6)]
+    fg = [(3, 6), (3, 7)] + [(c, r) for c in (2, 1) for r in range(8)] + [(0, r) for r in range(6)]
+    cap_group(cc, base)
+    cap_group(ft, base, plate=False)
+    cap_group(fg, base, plate=False)
+    # one vdd plate under both filter groups
+    for c, r in ft + fg:
+        x, y = slot2(c, r, base)
+        rect("met3", x - 0.3, y - 0.3, x + 10.3, y + 10.3)
+        for dc, dr in ((1, 0), (0, 1)):
+            if (c + dc, r + dr) in ft + fg:
+                rect("met3", x + (10 if dc else -0.3), y + (10 if dr else -0.3), x + (12 if dc else 10.3), y + (12 if dr else 10.3))
+
+    # timing capacitor, 10 x 15, bottom plate out on met2 to vss
+    x, y = slot2(6, 6, base)
+    rect("capm", x, y, x + 10, y + 15)
+    rect("met3", x - 0.3, y - 0.55, x + 10.3, y + 15.3)
+    cuts("via3", x + 0.3, y + 0.3, x + 9.7, y + 14.7, 0.2, 1.8)
+    rect("met4", x, y, x + 10, y + 15)
+    rect("via2", x + 4.9, y - 0.4, x + 5.1, y - 0.2)
+    hline("met2", y - 0.3, -X_VSS - 0.25, x + 5.25, 0.5)
+    via23(-X_VSS, y - 0.3)
+
+    # vdd plate to the left trunk
+    x, y = slot2(0, 2, base)
+    hline("met3", y + 5, x - 2.5, x, 1.0)
+    via23(x - 2.0, y + 5)
+    hline("met2", y + 5, -X_VDD - 0.25, x - 2.0, 0.5)
+    via23(-X_VDD, y + 5)
+    return {"d2": slot2(8, 7, base), "swg": slot2(6, 6, base), "vtf": slot2(4, 7, base),
+            "vbpf": slot2(1, 7, base), "nz": slot2(8, 7, base)}
+
+
+def main(path):
+    exits = input_field()
+    for side in (-1, 1):
+        side_cells(side, exits)
+    reset_buses()
+    pair_x0, pair_x1, pair_bottom = pair()
+    tail_row, diode, tail_bottom = tail()
+    tail_filter(tail_row, diode)
+    loads_top = tail_bottom - 1.6
+    loads_bottom, loads_first = loads(loads_top)
+    output = output_band(loads_bottom - 1.4)
+    band = vdd_band(output["bottom"] - 0.7)
+    upper, middle, lower, rail = release_band(band["bottom"])
+
+    # nulling resistor, pre on the left, nz on the right
+    y_res = rail - 4.0
+    left, right = hipo(y_res, -32.0, 50.0, horizontal=True)
+    y_mid = y_res + 0.175
+    stack(X_PRE - 0.25, y_mid - 0.25, X_PRE + 0.25, y_mid + 0.25, "met1", "met3")
+    hline("met1", y_mid, X_PRE, left[0] + 0.3, 0.3)
+    x_nz = 24.0
+    stack(x_nz - 0.25, y_mid - 0.25, x_nz + 0.25, y_mid + 0.25, "met1", "met3")
+    hline("met1", y_mid, right[2] - 0.3, x_nz, 0.3)
+
+    # filter field below
+    field_top = y_res - 6.5
+    base = field_top - FIELD2_ROWS * PITCH + 1
+    spots = filter_field(base)
+    y_upper, y_lower = field_top + 4.2, field_top + 3.3
+    y_via = field_top + 2.2
+    x, y = spots["d2"]
+    via34(X_D, y_via)
+    vline("met4", X_D, y + 10, y_via + 0.25, 1.0)
+    x, y = spots["swg"]
+    via34(x + 5, y_via)
+    vline("met4", x + 5, y + 15, y_via + 0.25, 1.0)
+    vline("met3", x + 5, y_via - 0.25, lower["swg"] + 0.25, 0.6)
+    via23(x + 5, lower["swg"])
+    x, y = spots["vtf"]
+    via34(X_VTF, y_lower)
+    hline("met4", y_lower, x + 5 - 0.5, X_VTF + 0.25, 0.5)
+    vline("met4", x + 5, y + 10, y_lower + 0.25, 1.0)
+    x, y = spots["vbpf"]
+    via34(X_VBPF, y_upper)
+    hline("met4", y_upper, x + 5 - 0.5, X_VBPF + 0.25, 0.5)
+    vline("met4", x + 5, y + 10, y_upper + 0.25, 1.0)
+    x, y = spots["nz"]
+    vline("met3", x_nz, y + 10.3, y_mid + 0.25, 0.6)
+
+    # long lines between the bands
+    lines = [
+        (-X_LINE, pair_bottom + FINGER + 2.0, Y_ISLAND), (X_LINE, pair_bottom + FINGER + 1.2, Y_ISLAND),
+        (-X_CS, TAIL_TOP + 0.8, PAIR_TOP - 0.9), (X_CS, TAIL_TOP + 0.8, PAIR_TOP - 0.9),
+        (-X_D, loads_first, PAIR_TOP - 1.7), (X_D, y_via, PAIR_TOP - 2.5),
+        (X_D2_LEFT, output["xm6"], loads_first),
+        (-30.0, output["rail"], loads_bottom), (30.0, output["rail"], loads_bottom),
+        (X_VTAIL, output["vtail"], TAIL_TOP + 0.8),
+        (X_VTF, y_lower, TAIL_TOP - 0.2),
+        (X_RUN, upper["run"], TAIL_TOP - 1.42 - 0.385),
+        (X_VBPF, y_upper, band["vbpf"]),
+        (X_VGD, band["pre"], output["vgd"]),
+        (X_PRE, y_mid, output["pre"]),
+        (X_VMID, upper["vmid"], Y_REF),
+    ]
+    for x, y0, y1 in lines:
+        vline("met3", x, min(y0, y1) - 0.25, max(y0, y1) + 0.25, 0.6)
+    vline("met4", 0.0, lower["swg"] - 0.25, Y_SWG + 0.25, 1.0)
+    via23(0.0, Y_SWG)
+    via34(0.0, Y_SWG)
+
+    # supply trunks; vss also holds the dummy ring
+    bottom = base - 1.0
+    for side in (-1, 1):
+        vline("met3", side * X_VSS, bottom, -13.25, 1.0)
+        vline("met3", side * X_VDD, bottom, Y_VDD + 0.25, 1.0)
+        hline("met3", -13.5, side * 84.0, side * X_VSS, 0.6)
+        vline("met3", side * 84.0, -13.8, -11.0, 0.6)
+
+    # ports
+    label("met3", "vdd", -X_VDD, -60.0)
+    label("met3", "vss", -X_VSS, -60.0)
+    label("met2", "inp", -97.2, exits["in", -1][1])
+    label("met2", "inn", 97.2, exits["in", 1][1])
+    label("met3", "vmid", X_VMID, -40.0)
+    label("met2", "prefb", -X_VMID, Y_REF)
+    label("met3", "pre", X_PRE, y_mid + 3.0)
+    rect("met2", 60.0, output["bottom"] - 2.0, 61.0, output["bottom"] - 1.5)
+    label("met2", "vbp", 60.5, output["bottom"] - 1.75)
+    rect("boundary", -97.5, bottom, 97.5, (ROWS + 1) * PITCH)
+
+    library = gdstk.Library("preamp")
+    library.add(top)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/preamp.gds")
