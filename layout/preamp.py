@@ -75,13 +75,6 @@ def stack(x0, y0, x1, y1, low, high):
         cuts(name, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
 
 
-def wire(layer, points, width):
-    """Manhattan path through the points, squared off at both ends."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        half = width / 2
-        rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-
 # Transistors
 # A row is one diffusion stripe with vertical gates. The source and drain
 # stripes carry a met1 strap that the caller extends to its buses, and each
@@ -168,18 +161,12 @@ def drop(x, y_from, y_to, width=0.32):
     stack(x - 0.16, y_to - 0.16, x + 0.16, y_to + 0.16, "met1", "met2")
 
 
-def bus(x0, x1, y, width=0.5, layer="met2"):
-    rect(layer, x0, y - width / 2, x1, y + width / 2)
-
-
 # MIM capacitors
-# A unit is capm over its own met3 plate; the plate may be part of a larger
-# met3 sheet drawn by the caller. via3 ties the capm to the met4 top plate.
+# A unit is capm with via3 up to its met4 top plate. The met3 bottom plate is
+# the caller's, usually a sheet shared by a group of units.
 
-def mim(x0, y0, w=10.0, l=10.0, plate=True):
+def mim(x0, y0, w=10.0, l=10.0):
     rect("capm", x0, y0, x0 + w, y0 + l)
-    if plate:
-        rect("met3", x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
     cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 1.8)
     rect("met4", x0, y0, x0 + w, y0 + l)
 
@@ -209,19 +196,6 @@ def hipo(x0, y0, length, w=0.35, horizontal=False):
             cuts("mcon", x0 + 0.09, bottom + 0.1, x0 + w - 0.09, bottom + head - 0.1, 0.17, 0.19)
         ends.append(r("met1", x0, bottom + 0.04, x0 + w, bottom + head - 0.04))
     return ends
-
-
-def tap_li(x0, y0, x1, y1, ntype):
-    """Tie with contacts up to li only, for a place that met1 crosses."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    rect("tap", x0, y0, x1, y1)
-    rect("nsdm" if ntype else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if x1 - x0 >= y1 - y0:
-        cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.17)
-    else:
-        cuts("licon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12, 0.17, 0.17)
-    rect("li", x0, y0, x1, y1)
 
 
 def sd_drops(row, buses, edge=None):
@@ -269,6 +243,22 @@ def box(x0, y0, x1, y1):
     return gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))))
 
 
+# Floorplan
+# x = 0 is the axis of the two input sides. From the top: the input
+# capacitor field, the reset switches, the input pair, the tail, the mirror
+# load, the second stage and bias, the release circuit, the nulling resistor
+# and the field of the other capacitors. Nets that run between these bands
+# are met3 lines at fixed x; vss and vdd are met3 trunks at both edges.
+
+X_LINE = 6.0
+X_D, X_CS = 20.0, 35.0
+X_D2_LEFT = -12.0
+X_RUN, X_VTF, X_VTAIL = 52.0, 48.0, 46.0
+X_VBPF, X_VGD, X_PRE = 18.0, 8.0, -36.0
+X_VMID = -64.0
+X_VSS, X_VDD = 90.0, 94.0
+
+
 # Input capacitor field
 # Both sides' C1 and C2 units sit on one 12 um pitch, mirrored about x = 0,
 # with column k counted outward from the axis. Each side holds 7 x 15 slots:
@@ -293,7 +283,7 @@ def slot(side, k, r):
 def island_unit(side, k, r, exits):
     """A unit on its own met3 plate, widened below for the cuts in exits."""
     x, y = slot(side, k, r)
-    mim(x, y, plate=False)
+    mim(x, y)
     rect("met3", x - 0.14, y - 0.55, x + 10.14, y + 10.14)
     rect("met4", x, y - 0.5, x + 10, y + 10)
     spots = {}
@@ -322,7 +312,7 @@ def input_field():
                 if (k, r) == C2_SLOT or (k, r) in CORNERS:
                     holes.append(box(x - 1.34, y - 1.34, x + 11.34, y + 11.34))
                 else:
-                    mim(x, y, plate=False)
+                    mim(x, y)
                 # met4 straps to the next unit outward and upward
                 if k < COLUMNS - 1:
                     hline("met4", y + 5, x + (10 if side > 0 else -2), x + (12 if side > 0 else 0), 1.0)
@@ -354,7 +344,7 @@ def input_field():
         ring = [(COLUMNS, r) for r in range(-1, ROWS + 1)] + [(k, r) for k in range(COLUMNS) for r in (-1, ROWS)]
         for k, r in ring:
             x, y = slot(side, k, r)
-            mim(x, y, plate=False)
+            mim(x, y)
             # short the plates in the gap beside each unit
             gx = x + (11 if side > 0 else -1)
             if k < COLUMNS:
@@ -370,8 +360,6 @@ def input_field():
 Y_ISLAND, Y_REF = -13.5, -14.3
 Y_ROWS = -15.2
 Y_SWG, Y_VDD, Y_VPR = -21.5, -22.3, -23.1
-X_LINE = 6.0
-X_VSS, X_VDD = 90.0, 94.0
 
 
 def side_cells(side, exits):
@@ -426,14 +414,16 @@ def reset_buses():
 
 
 # Input pair
-# 2 x 2000 um in units of two 10 um fingers that share a drain. Each of the
-# five rows runs ABBA (odd rows BAAB) over 40 units, with a dummy gate tied
-# to cs at both ends, so both sides share one centroid. A is XM1 (gate xn,
-# drain d1), B is XM2 (gate xp, drain d2). The well is cs.
+# 2 x 2000 um in units of two 12.5 um fingers that share a drain. Each of
+# the four rows runs ABBA (odd rows BAAB) over 40 units, with a dummy gate
+# tied to cs at both ends, so both sides share one centroid. A is XM1 (gate
+# xn, drain d1), B is XM2 (gate xp, drain d2). The well is cs.
+# Odd rows swap which gate bus lies next to the diffusion, so the two
+# islands see the same bus surroundings, and a cs line under the swg line
+# keeps swg off the gate buses.
 
-PAIR_ROWS, PAIR_UNITS, FINGER = 5, 40, 10.0
-PAIR_TOP, PAIR_PITCH = -36.0, 16.0
-X_D, X_CS = 20.0, 35.0
+PAIR_ROWS, PAIR_UNITS, FINGER = 4, 40, 12.5
+PAIR_TOP, PAIR_PITCH = -40.5, 18.8
 
 
 def pair():
@@ -452,7 +442,8 @@ def pair():
         nets.append("cs")
         gates.append("cs")
         row = mos(x0, y0, FINGER, 1.0, nets, gates, pfet=True, lvt=True)
-        buses = {"cs": y0 - 0.9, "d1": y0 - 1.7, "d2": y0 - 2.5, "xn": y0 + FINGER + 1.2, "xp": y0 + FINGER + 2.0}
+        inner, outer = ("xn", "xp") if row_index % 2 == 0 else ("xp", "xn")
+        buses = {"cs": y0 - 0.9, "d1": y0 - 1.7, "d2": y0 - 2.5, inner: y0 + FINGER + 1.2, outer: y0 + FINGER + 2.0}
         sd_drops(row, buses)
         gate_drops(row, buses)
         for net, y in buses.items():
@@ -471,7 +462,20 @@ def pair():
             via23(side * X_CS, buses["cs"])
             via23(side * X_LINE, buses["xp" if side < 0 else "xn"])
             via23(side * X_D, buses["d1" if side < 0 else "d2"])
-    rect("nwell", x0 - 0.6, bottom - 3.7, x0 + length + 0.6, PAIR_TOP + FINGER + 0.8)
+    # cs shield between the top row's gate buses and the reset buses
+    shield = PAIR_TOP + FINGER + 2.8
+    tap(x0, shield - 0.2, x0 + length, shield + 0.2, True)
+    hline("met2", shield, x0, x0 + length, 0.5)
+    for side in (-1, 1):
+        via12(side * X_CS, shield)
+        via23(side * X_CS, shield)
+
+    # cs under the swg line on the axis, so that it does not reach the gate buses
+    vline("met3", 0.0, bottom - 1.15, shield + 0.25, 2.0)
+    for row_index in range(PAIR_ROWS):
+        via23(0.0, PAIR_TOP - PAIR_PITCH * row_index - 0.9)
+    via23(0.0, shield)
+    rect("nwell", x0 - 0.6, bottom - 3.7, x0 + length + 0.6, shield + 0.45)
     return x0, x0 + length, bottom
 
 
@@ -479,7 +483,7 @@ def pair():
 # Sixteen 20/4 lvt fingers between vdd and cs, gates on vtf, with the
 # diode XTD at the right end in the same vdd well.
 
-TAIL_TOP = -107.3
+TAIL_TOP = PAIR_TOP - PAIR_PITCH * (PAIR_ROWS - 1) - 7.3
 
 
 def tail():
@@ -519,7 +523,6 @@ def tail():
 LOAD_NETS = ["d1", "n3a", "n3b", "vss", "n4b", "n4a", "d2"]
 LOAD_X = {"d1": -20.0, "d2": 20.0, "n3a": -50.0, "n3b": -42.0, "n4b": 42.0, "n4a": 50.0, "vss": -30.0}
 LOAD_W = 7.5
-X_D2_LEFT = -12.0
 
 
 def loads(top_y):
@@ -560,10 +563,6 @@ def loads(top_y):
     return taps[-1] - 0.2, taps[0]
 
 
-# Long nets between the bands, on met3 (x positions)
-X_RUN, X_VTF, X_VTAIL = 52.0, 48.0, 46.0
-X_VBPF, X_VGD, X_PRE = 18.0, 8.0, -36.0
-X_VMID = -64.0
 
 
 def tail_filter(tail_row, diode):
@@ -707,55 +706,89 @@ def vdd_band(top_y):
 # Release circuit and logic
 # Small devices in three met2 bundles: pfet sources and drains on top, all
 # gates in the middle, nfet sources and drains below. A met3 spine joins a
-# net's buses across the bundles; swg joins them on the axis in met4.
+# net's buses across the bundles; swg joins them on the axis in met4. Each
+# column holds one pfet row, one nfet row or an inverter pair, so that
+# gate straps of different nets never share a column.
 
+SIZES = {
+    "XIR1P": (0.84, 0.15), "XIR1N": (0.42, 0.15), "XIR2P": (0.84, 0.15), "XIR2N": (0.42, 0.15),
+    "XIR3P": (0.84, 0.15), "XIR3N": (0.42, 0.15), "XIDP": (0.84, 0.15), "XIDN": (0.42, 0.15),
+    "XGPD": (1.0, 0.5), "XGSN": (1.0, 0.5), "XRRA": (5.0, 0.15), "XRRB": (5.0, 0.15),
+    "XRE": (1.0, 0.15), "XRN": (0.42, 0.5), "XRM": (0.42, 0.5), "XRPD": (0.42, 0.5),
+    "XRPM1": (0.42, 0.5), "XRPM2": (0.42, 0.5), "XRPE": (1.0, 0.15), "XCG": (10.0, 15.0),
+}
+
+PFETS = ["XIR1P", "XIR2P", "XIR3P", "XIDP", "XGSN", "XRRA", "XRRB", "XRPD", "XRPM1", "XRPM2", "XRPE"]
 TOP_NETS = ["vmid", "rp", "ch", "pd", "swg", "doneb", "runb", "run", "rst"]
 GATE_NETS = ["swg", "rstb", "rst", "run", "done", "doneb", "pd", "runb", "rd"]
 LOW_NETS = ["rst", "run", "runb", "doneb", "swg", "rp", "rd", "pd"]
-SPINE = {"rst": -52.0, "run": -51.0, "runb": -50.0, "doneb": -49.0, "pd": -48.0, "rd": -47.0, "rp": -46.0}
-BUNDLE_LEFT, BUNDLE_RIGHT = -80.0, -45.5
+SPINE = {"rst": -47.0, "run": -46.0, "runb": -45.0, "doneb": -44.0, "pd": -43.0, "rd": -42.0, "rp": -41.0}
+BUNDLE_LEFT, BUNDLE_RIGHT = -80.0, -40.5
+
+
+def shared(*names):
+    """Width and gate lengths of devices drawn on one diffusion, which must share W."""
+    widths = {SIZES[name][0] for name in names}
+    assert len(widths) == 1, f"{names} need one width to share a diffusion"
+    return widths.pop(), [SIZES[name][1] for name in names]
 
 
 def release_band(top_y):
     upper = {net: top_y - 1.0 - 0.8 * i for i, net in enumerate(TOP_NETS)}
     y_p = upper[TOP_NETS[-1]] - 1.0
-    middle = {net: y_p - 6.23 - 0.8 * i for i, net in enumerate(GATE_NETS)}
+    replica_w, replica_l = shared("XRRA", "XRRB")
+    tallest = max(SIZES[name][0] for name in PFETS)
+    middle = {net: y_p - tallest - 1.23 - 0.8 * i for i, net in enumerate(GATE_NETS)}
     y_n = middle[GATE_NETS[-1]] - 1.0
-    lower = {net: y_n - 1.9 - 0.8 * i for i, net in enumerate(LOW_NETS)}
+    lowest = max(SIZES[name][0] for name in SIZES if name not in PFETS and name != "XCG")
+    lower = {net: y_n - lowest - 0.9 - 0.8 * i for i, net in enumerate(LOW_NETS)}
     rail = lower[LOW_NETS[-1]] - 1.0
 
     # replica stack in its own well on vmid
-    replica = mos(-78.0, y_p - 5, 5, 0.15, ["vmid", "rs", "rp"], ["swg", "swg"], pfet=True, heads="bottom", bar=True)
+    replica = mos(-78.0, y_p - replica_w, replica_w, replica_l, ["vmid", "rs", "rp"], ["swg", "swg"], pfet=True, heads="bottom", bar=True)
     sd_drops(replica, upper)
     gate_drops(replica, middle)
-    tap(-79.2, y_p - 5, -78.79, y_p, True)
+    tap(-79.2, y_p - replica_w, -78.79, y_p, True)
     drop(-78.995, y_p, upper["vmid"])
-    rect("nwell", -79.38, y_p - 5.18, replica.x1 + 0.18, y_p + 0.18)
+    rect("nwell", -79.38, y_p - replica_w - 0.18, replica.x1 + 0.18, y_p + 0.18)
 
-    pfets = [
-        mos(-74.5, y_p - 0.84, 0.84, 0.15, ["rst", "vdd", "run"], ["rstb", "rst"], pfet=True, heads="bottom"),
-        mos(-71.0, y_p - 0.84, 0.84, 0.15, ["runb", "vdd", "doneb"], ["run", "done"], pfet=True, heads="bottom"),
-        mos(-67.5, y_p - 1.0, 1.0, 0.5, ["vdd", "swg"], ["doneb"], pfet=True, heads="bottom"),
-        mos(-64.0, y_p - 0.42, 0.42, 0.5, ["pd", "vdd", "ch", "vdd"], ["pd", "pd", "pd"], pfet=True, heads="bottom", bar=True),
-        mos(-58.0, y_p - 1.0, 1.0, 0.15, ["ch", "swg"], ["runb"], pfet=True, heads="bottom"),
+    # columns left to right: (pfet row, nfet row), each (nets, gates, devices, bar)
+    columns = [
+        ((["rst", "vdd", "run"], ["rstb", "rst"], ("XIR1P", "XIR2P"), False),
+         (["rst", "vss", "run"], ["rstb", "rst"], ("XIR1N", "XIR2N"), False)),
+        ((["runb", "vdd", "doneb"], ["run", "done"], ("XIR3P", "XIDP"), False),
+         (["runb", "vss", "doneb"], ["run", "done"], ("XIR3N", "XIDN"), False)),
+        ((["vdd", "swg"], ["doneb"], ("XGSN",), False), None),
+        (None, (["swg", "vss"], ["rst"], ("XGPD",), False)),
+        ((["pd", "vdd", "ch", "vdd"], ["pd", "pd", "pd"], ("XRPD", "XRPM1", "XRPM2"), True), None),
+        (None, (["rp", "rd"], ["run"], ("XRE",), False)),
+        ((["ch", "swg"], ["runb"], ("XRPE",), False), None),
+        (None, (["rd", "vss", "pd"], ["rd", "rd"], ("XRN", "XRM"), True)),
     ]
-    for row in pfets:
-        sd_drops(row, dict(upper, vdd=top_y), edge=y_p)
-        gate_drops(row, middle)
-    tap(-74.5, top_y - 0.2, -57.13, top_y + 0.2, True)
-    via12(-60.0, top_y)
-    rect("nwell", -74.68, y_p - 1.18, -56.95, top_y + 0.4)
-
-    nfets = [
-        mos(-74.5, y_n - 0.42, 0.42, 0.15, ["rst", "vss", "run"], ["rstb", "rst"], pfet=False),
-        mos(-71.0, y_n - 0.42, 0.42, 0.15, ["runb", "vss", "doneb"], ["run", "done"], pfet=False),
-        mos(-68.5, y_n - 1.0, 1.0, 0.5, ["swg", "vss"], ["rst"], pfet=False),
-        mos(-64.0, y_n - 1.0, 1.0, 0.15, ["rp", "rd"], ["run"], pfet=False),
-        mos(-60.0, y_n - 0.42, 0.42, 0.5, ["rd", "vss", "pd"], ["rd", "rd"], pfet=False, bar=True),
-    ]
-    for row in nfets:
-        sd_drops(row, dict(lower, vss=rail), edge=row.y0)
-        gate_drops(row, middle)
+    x = -74.5
+    first_p = last_p = None
+    for pfet_row, nfet_row in columns:
+        right = x
+        for spec, pfet in ((pfet_row, True), (nfet_row, False)):
+            if spec is None:
+                continue
+            nets, gates, names, bar = spec
+            w, lengths = shared(*names)
+            if pfet:
+                row = mos(x, y_p - w, w, lengths, nets, gates, pfet=True, heads="bottom", bar=bar)
+                sd_drops(row, dict(upper, vdd=top_y), edge=y_p)
+                first_p = x if first_p is None else first_p
+                last_p = row.x1
+            else:
+                row = mos(x, y_n - w, w, lengths, nets, gates, pfet=False, bar=bar)
+                sd_drops(row, dict(lower, vss=rail), edge=row.y0)
+            gate_drops(row, middle)
+            right = max(right, row.x1)
+        x = right + 1.5
+    assert x < min(SPINE.values()) - 1.0, "the release devices run into the spine"
+    tap(first_p, top_y - 0.2, last_p, top_y + 0.2, True)
+    via12(last_p - 0.5, top_y)
+    rect("nwell", first_p - 0.18, y_p - tallest - 0.18, last_p + 0.18, top_y + 0.4)
     tap(BUNDLE_LEFT, rail - 0.2, BUNDLE_RIGHT, rail + 0.2, False)
     tie_rail(rail, BUNDLE_LEFT, BUNDLE_RIGHT, X_VSS)
 
@@ -769,9 +802,9 @@ def release_band(top_y):
             if net == "swg":
                 via23(0.0, y)
                 via34(0.0, y)
-    for net, x in SPINE.items():
+    for net, spine_x in SPINE.items():
         ys = [buses[net] for buses in (upper, middle, lower) if net in buses]
-        vline("met3", x, min(ys) - 0.25, max(ys) + 0.25, 0.4)
+        vline("met3", spine_x, min(ys) - 0.25, max(ys) + 0.25, 0.4)
     via23(X_RUN, upper["run"])
     via23(X_VMID, upper["vmid"])
     label("met2", "rstb", BUNDLE_LEFT + 0.3, middle["rstb"])
@@ -794,7 +827,7 @@ def slot2(c, r, base):
 def cap_group(slots, base, plate=True, top_net_straps=True):
     for c, r in slots:
         x, y = slot2(c, r, base)
-        mim(x, y, plate=False)
+        mim(x, y)
         if plate:
             rect("met3", x - 0.3, y - 0.3, x + 10.3, y + 10.3)
         if (c + 1, r) in slots:
@@ -826,10 +859,11 @@ def filter_field(base):
 
     # timing capacitor, 10 x 15, bottom plate out on met2 to vss
     x, y = slot2(6, 6, base)
-    rect("capm", x, y, x + 10, y + 15)
-    rect("met3", x - 0.3, y - 0.55, x + 10.3, y + 15.3)
-    cuts("via3", x + 0.3, y + 0.3, x + 9.7, y + 14.7, 0.2, 1.8)
-    rect("met4", x, y, x + 10, y + 15)
+    w, l = SIZES["XCG"]
+    rect("capm", x, y, x + w, y + l)
+    rect("met3", x - 0.3, y - 0.55, x + w + 0.3, y + l + 0.3)
+    cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 1.8)
+    rect("met4", x, y, x + w, y + l)
     rect("via2", x + 4.9, y - 0.4, x + 5.1, y - 0.2)
     hline("met2", y - 0.3, -X_VSS - 0.25, x + 5.25, 0.5)
     via23(-X_VSS, y - 0.3)
@@ -849,7 +883,7 @@ def main(path):
     for side in (-1, 1):
         side_cells(side, exits)
     reset_buses()
-    pair_x0, pair_x1, pair_bottom = pair()
+    _, _, pair_bottom = pair()
     tail_row, diode, tail_bottom = tail()
     tail_filter(tail_row, diode)
     loads_top = tail_bottom - 1.6
@@ -868,7 +902,7 @@ def main(path):
     stack(x_nz - 0.25, y_mid - 0.25, x_nz + 0.25, y_mid + 0.25, "met1", "met3")
     hline("met1", y_mid, right[2] - 0.3, x_nz, 0.3)
 
-    # filter field below
+    # filter field below; its top plates come in on met4 over the field edge
     field_top = y_res - 6.5
     base = field_top - FIELD2_ROWS * PITCH + 1
     spots = filter_field(base)
@@ -879,7 +913,7 @@ def main(path):
     vline("met4", X_D, y + 10, y_via + 0.25, 1.0)
     x, y = spots["swg"]
     via34(x + 5, y_via)
-    vline("met4", x + 5, y + 15, y_via + 0.25, 1.0)
+    vline("met4", x + 5, y + SIZES["XCG"][1], y_via + 0.25, 1.0)
     vline("met3", x + 5, y_via - 0.25, lower["swg"] + 0.25, 0.6)
     via23(x + 5, lower["swg"])
     x, y = spots["vtf"]
@@ -895,8 +929,8 @@ def main(path):
 
     # long lines between the bands
     lines = [
-        (-X_LINE, pair_bottom + FINGER + 2.0, Y_ISLAND), (X_LINE, pair_bottom + FINGER + 1.2, Y_ISLAND),
-        (-X_CS, TAIL_TOP + 0.8, PAIR_TOP - 0.9), (X_CS, TAIL_TOP + 0.8, PAIR_TOP - 0.9),
+        (-X_LINE, pair_bottom + FINGER + 1.2, Y_ISLAND), (X_LINE, pair_bottom + FINGER + 1.2, Y_ISLAND),
+        (-X_CS, TAIL_TOP + 0.8, PAIR_TOP + FINGER + 2.8), (X_CS, TAIL_TOP + 0.8, PAIR_TOP + FINGER + 2.8),
         (-X_D, loads_first, PAIR_TOP - 1.7), (X_D, y_via, PAIR_TOP - 2.5),
         (X_D2_LEFT, output["xm6"], loads_first),
         (-30.0, output["rail"], loads_bottom), (30.0, output["rail"], loads_bottom),
@@ -930,6 +964,7 @@ def main(path):
     label("met3", "vmid", X_VMID, -40.0)
     label("met2", "prefb", -X_VMID, Y_REF)
     label("met3", "pre", X_PRE, y_mid + 3.0)
+    # vbp reaches no device in the schematic, so its port is a labelled stub
     rect("met2", 60.0, output["bottom"] - 2.0, 61.0, output["bottom"] - 1.5)
     label("met2", "vbp", 60.5, output["bottom"] - 1.75)
     rect("boundary", -97.5, bottom, 97.5, (ROWS + 1) * PITCH)
