@@ -288,7 +288,7 @@ def island_unit(side, k, r, exits):
     rect("met4", x, y - 0.5, x + 10, y + 10)
     spots = {}
     for number, kind in enumerate(exits):
-        cx = x + 5 + (0, 1.5, -1.5)[number]
+        cx = x + 5 + (0, 1.5, -1.5)[number] * side
         if kind == "via3":
             rect("via3", cx - 0.1, y - 0.4, cx + 0.1, y - 0.2)
         else:
