@@ -95,3 +95,52 @@ The first calibrate runs spent 150 s on the first 5 us, while the supply ramp wa
 1 V, at 25 Newton iterations a time point. vntol of 1e-6 V is what held them there, on
 nodes close to zero. With vntol at 1e-5 V, still far below reltol times any working
 node voltage, the whole 380 us run takes about 20 s.
+
+Trimmed output moved by the frozen source noise
+-----------------------------------------------
+
+The first channel opened both reset switches in one logic edge. With the two 20 kOhm
+sources' thermal noise added to the calibrate deck as seeded random sources, each
+island froze the charge that the noise had left on C1 at that instant, and C2 turned
+it into tens of millivolts at out. Over 16 seeds at tt the mean error after done had a
+sigma of 37 mV and 6 seeds were over 50 mV. The noiseless runs had all passed. The
+switch gates now ramp up slowly under a replica of the switch and are snapped off by
+done. Over the same seeds the sigma fell to 9.5 mV with no seed over 50 mV
+(``sweeps/calibrate_runs.py``, see the preamp note).
+
+Gate ramp sped up by the replica's DIBL
+---------------------------------------
+
+The first replica was one W = 5, L = 0.15 pfet with 0.6 V across it. DIBL made it draw
+3.5 to 9 times UT/R of the switch it copies, and more the further the switch went into
+subthreshold, so the ramp ran at five times the intended rate above 1 MOhm. A stack of
+two devices keeps the upper one at a few UT of drain voltage, as the switch is, and
+draws 1.0 to 1.4 times UT/R at every corner (DC sweeps of the kit's models at tt,
+slow_cold and fast_hot).
+
+Snap device leakage at fast_hot
+-------------------------------
+
+With the snap pfet and the pull-down nfet at L = 0.15, the snap device's off current at
+ff and 70 C charged the gate faster than the replica did once the switch passed about
+1 MOhm, and the gate ran to 1.4 V within microseconds. Both devices are now L = 0.5.
+
+Mirror ratio of narrow devices
+------------------------------
+
+A W = 0.42 diode mirrored into one W = 2.1 output gave about a tenth of the expected
+charge current, because the kit's narrow devices have their own threshold. The
+output is now repeated units of the diode's own size. The mirror gates are kept small
+(W = 0.42, L = 0.5): with W = 2, L = 2 devices the mirror lagged the replica by several
+microseconds at sub-nanoampere currents and the ramp overshot.
+
+Island junctions of the drawn switch
+------------------------------------
+
+The first drawn core kept the off dummy between the two switch fingers. Magic gave
+the dummy, whose source and drain are both the island, the island diffusion a second
+time, and the extracted low corner at fast_hot came out at 25.6 Hz against 2.8 Hz for
+the schematic. The dummy had no job left once the switches fade out slowly, so both
+fingers now share one island diffusion between their gates and the dummy is gone from
+the schematic and the layout. The extracted low corner at fast_hot is 2.75 Hz
+(``signoff sim signoff/mekspikefront.toml ac --corner fast_hot``).

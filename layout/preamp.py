@@ -380,12 +380,12 @@ def side_cells(side, exits):
         via23(X_VMID, Y_REF)
     via23(at(X_LINE), Y_ISLAND)
 
-    # switch halves around the off dummy
-    length = 4 * SD + 3 * 0.15
+    # switch fingers around one shared island diffusion
+    length = 3 * SD + 2 * 0.15
     start = 9.0 if side > 0 else -9.0 - length
-    switch = mos(start, Y_ROWS - 5, 5, 0.15, ["ref", "x", "x", "ref"], ["swg", "vdd", "swg"], pfet=True, heads="bottom")
+    switch = mos(start, Y_ROWS - 5, 5, 0.15, ["ref", "x", "ref"], ["swg", "swg"], pfet=True, heads="bottom")
     sd_drops(switch, {"x": Y_ISLAND, "ref": Y_REF})
-    gate_drops(switch, {"swg": Y_SWG, "vdd": Y_VDD})
+    gate_drops(switch, {"swg": Y_SWG})
     tap_u = 11.3
     tap(at(tap_u), Y_ROWS - 5, at(tap_u + 0.41), Y_ROWS, True)
     drop(at(tap_u + 0.205), Y_ROWS, Y_REF)

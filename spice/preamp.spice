@@ -2,7 +2,7 @@
 
 * one input side: C1 in, C2, pseudo-resistors and reset switch from x to ref
 * Both sides use this cell, so switch charge and junction leakage cancel to first order.
-.subckt preamp_side in x ref vpr swg vdd
+.subckt preamp_side in x ref vpr swg
 
 * input capacitor, top plate on the OTA side
 XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
@@ -16,17 +16,15 @@ XC2 x ref sky130_fd_pr__cap_mim_m3_1 W=10 L=10          $ one unit, 206 fF
 XPR1 x vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
 XPR2 ref vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reset switch and dummy
+* reset switch
 * Short channel with the n-well on the low-impedance side keeps Ron near 26 kOhm at
-* slow_cold, where Vsg is only vmid. The switch is split in two halves on either side of
-* an off dummy gate, so every x diffusion lies between two gates. Their field-edge
-* sidewall, whose leakage at fast_hot would otherwise set a low corner near 30 Hz, is then
-* only the diffusion ends. The switch fades out slowly, so its channel charge leaves
-* while the island is still joined to ref and the dummy has nothing to take up. It stays
-* off, since turning it on would only add charge at the end of the release.
-XSWA x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=5.58 ps=10.58   $ two halves, Ron 2.7 kOhm at tt
-XSWB x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=5.58 ps=10.58
-XDM x vdd x ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0 as=0 pd=0 ps=0                       $ off, diffusions shared with the switch
+* slow_cold, where Vsg is only vmid. The switch is two fingers around one shared x
+* diffusion, which lies between the two gates and meets the field only at its ends.
+* Its sidewall leakage would otherwise set the low corner at fast_hot. The switch fades
+* out slowly, so its channel charge leaves while the island is still joined to ref and
+* no dummy is needed to take it up.
+XSWA x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0.9 as=1.8 pd=5.36 ps=10.72    $ two fingers, Ron 2.7 kOhm at tt
+XSWB x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0.9 as=1.8 pd=5.36 ps=10.72    $ half the shared x diffusion each
 
 .ends preamp_side
 
@@ -140,8 +138,8 @@ XRPE swg runb ch vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XCG swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=15                                           $ 310 fF with about 60 fF of gates, the ramp's timing capacitor
 
 * electrode side to vmid, reference side across the feedback path
-XSIDEP inp xp vmid vpr swg vdd preamp_side
-XSIDEN inn xn prefb vpr swg vdd preamp_side
+XSIDEP inp xp vmid vpr swg preamp_side
+XSIDEN inn xn prefb vpr swg preamp_side
 
 XOTA vdd vss xp xn vbn vbp run pre preamp_ota
 

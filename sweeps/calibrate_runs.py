@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Seeded calibrate runs outside sign-off: seeds, release variants, step and tolerances."""
+
+import argparse
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/mekspikefront.toml"
+FIGURES = ("error_before_mv", "cal_time_us", "release_gate_v", "mean_after_mv", "error_after_mv",
+           "error_peak_mv", "trim_code")
+
+
+def base_deck(corner, folder):
+    """Let signoff write the nominal deck and start-up file for this corner."""
+    done = subprocess.run(["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", "0",
+                           "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(done.stdout + done.stderr)
+    run = folder / "spec" / "calibrate" / corner
+    if not (run / "run.sp").is_file() or not (folder / "spice" / ".spiceinit").is_file():
+        sys.exit(f"signoff left no deck in {run}")
+    return run, folder / "spice"
+
+
+def variant(run, args, seed):
+    deck = (run / "run.sp").read_text()
+    deck, count = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", deck)
+    if count != 1:
+        sys.exit("the deck has no seed line")
+    if args.step:
+        deck, count = re.subn(r"(?m)^\.param noise_step = \S+$", f".param noise_step = {args.step}", deck)
+        if count != 1:
+            sys.exit("the deck has no noise step")
+    if args.en_at is not None:
+        deck, count = re.subn(r"(?m)^\.param en_at = .*$", f".param en_at = {args.en_at}", deck)
+        if count != 1:
+            sys.exit("the deck has no en_at")
+    if args.noiseless:
+        deck, count = re.subn(r"(?m)^(vunit[pn] unit[pn] 0 dc 0 trrandom\(2 \{noise_step\} \{[^}]*\}) 1 0\)$", r"\1 0 0)", deck)
+        if count != 2:
+            sys.exit("the deck has no noise sources")
+    if args.tight:
+        deck, count = re.subn(r"(?m)^option gmin=1e-15 vntol=1e-5$",
+                              "option gmin=1e-15 vntol=1e-5 reltol=1e-4 abstol=1e-15 chgtol=1e-17", deck)
+        if count != 1:
+            sys.exit("the deck has no option line")
+    cells = (run / "cells.spice").read_text()
+    if args.abrupt:
+        # The snap device takes rstb's delayed copy, so the gate leaves at once.
+        cells, count = re.subn(r"(?m)^(XGSN swg) doneb ", r"\1 runb ", cells)
+        if count != 1:
+            sys.exit("the cells have no snap device")
+    return deck, cells
+
+
+def simulate(run, spiceinit, args, seed, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, cells = variant(run, args, seed)
+    deck = deck.replace(str(run / "cells.spice"), str(folder / "cells.spice"))
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    values = {}
+    for name in FIGURES:
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not match:
+            raise RuntimeError(f"seed {seed}: no {name} in {folder / 'run.log'}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", default="1-16")
+    parser.add_argument("--abrupt", action="store_true", help="snap the switch gates at rstb")
+    parser.add_argument("--step", help="noise step, for the convergence run")
+    parser.add_argument("--noiseless", action="store_true", help="sources without their noise")
+    parser.add_argument("--tight", action="store_true", help="reltol 1e-4, abstol 1e-15, chgtol 1e-17")
+    parser.add_argument("--en-at", help="enable time, for example 0 for en at the start of the ramp")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="build/sweeps/calibrate")
+    args = parser.parse_args()
+
+    first, _, last = args.seeds.partition("-")
+    seeds = list(range(int(first), int(last or first) + 1))
+    out = ROOT / args.out
+    run, spiceinit = base_deck(args.corner, out / "base")
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda seed: simulate(run, spiceinit, args, seed, out / f"seed_{seed}"), seeds))
+
+    print("seed " + " ".join(FIGURES))
+    for seed, values in zip(seeds, results):
+        print(f"{seed} " + " ".join(f"{values[name]:.4g}" for name in FIGURES))
+    means = [values["mean_after_mv"] for values in results]
+    spread = statistics.stdev(means) if len(means) > 1 else 0.0
+    worst = max(abs(mean) for mean in means)
+    over = sum(abs(mean) > 50 for mean in means)
+    print(f"mean_after_mv: average {statistics.fmean(means):.2f}, sigma {spread:.2f}, worst {worst:.2f}, "
+          f"over 50 mV {over} of {len(means)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,6 +1,6 @@
 # cal_sar: offset calibration logic
 
-cal_sar trims the output offset of the channel once, at power-up. It searches the 6-bit code of the trim DAC by successive approximation, reading the StrongARM comparator that compares `out` with `vmid`, and then holds the result and releases the channel into recording. The module is plain synthesisable SystemVerilog (`rtl/cal_sar.sv`) with 16 flip-flops and no latch. In the benches it runs inside ngspice as a Verilator model through the XSPICE `d_cosim` code model.
+cal_sar trims the output offset of the channel once, at power-up. It searches the 6-bit code of the trim DAC by successive approximation, reading the StrongARM comparator that compares `out` with `vmid`, then releases the preamp's reset switches and holds the result while the channel records. The module is plain synthesisable SystemVerilog (`rtl/cal_sar.sv`) with 19 flip-flops and no latch. In the benches it runs inside ngspice as a Verilator model through the XSPICE `d_cosim` code model.
 
 ## Ports
 
@@ -9,34 +9,37 @@ cal_sar trims the output offset of the channel once, at power-up. It searches th
 | `clk` | in | 1 | 100 kHz clock, shared with the comparator |
 | `en` | in | 1 | Asynchronous enable, high to calibrate and record, low for idle |
 | `cmp` | in | 1 | Comparator decision, 1 when `out` is above `vmid` |
-| `rstb` | out | 1 | Preamp reset release, high while recording |
+| `rstb` | out | 1 | Preamp reset release, rises with the last decision and starts the slow release |
 | `cmp_en` | out | 1 | Comparator enable, the comparator is held in reset while low |
 | `trim[5:0]` | out | 6 | Trim DAC code, the DAC injects (code - 31.5) x ILSB into `fb` |
-| `done` | out | 1 | Calibration finished, same timing as `rstb` |
+| `done` | out | 1 | Release complete, the output is valid from here on; the preamp snaps its switch gates off |
 
 ## Modes
 
 | Mode | When | `rstb` | `cmp_en` | `trim` | `done` |
 | --- | --- | --- | --- | --- | --- |
-| Idle | `en` low, and the two cycles of synchronisation after it rises | 0 | 0 | 32 | 0 |
-| Calibrate | third to ninth rising edge after `en` | 0 | 1 | trial code | 0 |
-| Record | from the ninth rising edge on | 1 | 0 | result | 1 |
+| Idle | `en` low, and the two clock edges of synchronisation after it rises | 0 | 0 | 32 | 0 |
+| Calibrate | from the second edge after `en` to the sixth decision | 0 | 1 | trial code | 0 |
+| Release | 25 us from the sixth decision | 1 | 0 | result | 0 |
+| Record | from the falling edge that ends the release | 1 | 0 | result | 1 |
 
 ## Operation
 
-`en` comes from outside the clock domain. It passes a two-flop synchroniser whose flops `en` clears asynchronously, and the output of the second flop is the reset of the search logic. Lowering `en` therefore returns everything to idle at once, without a clock, while the release waits for two rising edges. The next enable calibrates again from the start.
+`en` comes from outside the clock domain. It passes two synchroniser chains of two flops, one clocked on the rising and one on the falling edge, each taking its second stage from the other's first. `en` is therefore taken on the first clock edge of either polarity and confirmed on the next one, half a period later, which is ample settling time at 100 kHz. The confirmed enable (`rst_n` inside the module) is the reset of the search logic. Lowering `en` clears every flop at once, without a clock, and the next enable calibrates again from the start.
 
-The search is MSB first. Each rising edge applies a trial code, the comparator decides on the following falling edge, and the next rising edge reads `cmp`. A bit is kept when `cmp` is 1, because more trim current lowers `out`, and is cleared otherwise. The same edge sets the next lower bit as the new trial. The comparator has half a clock period (5 us) to settle before its decision is read.
+The search is MSB first. `cmp_en` rises with `rst_n`, so the comparator decides on code 32, the idle code, at the next falling edge, or at once if `rst_n` came on a falling edge. Each rising edge reads `cmp` and applies the next trial code, and the comparator decides on the falling edge that follows, which gives the gain stage and the comparator's input filter half a period (5 us) to settle. A bit is kept when `cmp` is 1, because more trim current lowers `out`, and is cleared otherwise.
 
-| Rising edge after `en` | Action |
+The sixth read lowers `cmp_en` and raises `rstb`. The preamp's gate ramp then fades the reset switches out, and a two-bit counter and one falling-edge flop raise `done` 25 us later. The preamp takes `done` to snap the switch gates to `vdd`, so the output is settled and valid from that edge on.
+
+| Edge after `en` | Action |
 | --- | --- |
-| 1 | first synchroniser flop set |
-| 2 | second flop set, search logic released |
-| 3 | `cmp_en` rises with trial 32 (bit 5) |
-| 4 to 8 | decide bits 5 to 1, apply the trial with the next lower bit set |
-| 9 | decide bit 0, `done` and `rstb` rise, `cmp_en` falls |
+| first edge, either polarity | first synchroniser stage set |
+| next edge | `rst_n` and `cmp_en` rise, trial 32 |
+| rising edges 1 to 5 after that | decide bits 5 to 1, apply the trial with the next lower bit set |
+| rising edge 6 | decide bit 0, `cmp_en` falls, `rstb` rises |
+| falling edge 2.5 periods later | `done` rises |
 
-Counted from the first edge that captures `en`, `done` rises on the ninth rising edge, so calibration takes 80 us plus the time from `en` to that edge, at most 90 us at 100 kHz. In simulation there is no setup window, and `done` always rises on the ninth rising edge after `en`.
+From `en` to `done` this takes between 85 and 95 us at 100 kHz, depending on the phase of `en`. The worst case is `en` just after a rising edge, where `rst_n` comes on the next rising edge 10 us later and the first read another period after that. In the calibrate deck `en` rises 1 us after a falling edge and `done` follows 89 us later.
 
 As an example, with `out` 17.3 mV above `vmid` at code 31.5 and 8 mV per step, the trials are 32, 48, 40, 36, 34 and 33, and the result is 33, which leaves `out` 5.3 mV above `vmid`.
 
@@ -88,4 +91,4 @@ The RTL is also checked by Yosys (`yosys -p "read_slang rtl/cal_sar.sv; synth -t
 
 ## Verification
 
-`tests/test_cal_sar_cosim.py` builds the library with `make rtl` and runs `tests/cases/cal_sar_cosim.sp` in ngspice with the instance lines above. The deck closes the loop with ideal stand-ins, a B-source for `out = vmid + offset - (code - 31.5) x 8 mV` and a flip-flop comparator clocked on the falling edge, which belong to this test only. For offsets of both signs, including ones that end at codes 0 and 63 and ones beyond the range, it checks every trial code against a reference search, `done` on the ninth edge with `rstb` and `cmp_en`, the residual, the return to idle when `en` falls, and a second calibration to the same code.
+`tests/test_cal_sar_cosim.py` builds the library with `make rtl` and runs `tests/cases/cal_sar_cosim.sp` in ngspice with the instance lines above. The deck closes the loop with ideal stand-ins, a B-source for `out = vmid + offset - (code - 31.5) x 8 mV` and a latch comparator that decides while `clk` is low and `cmp_en` is high, which belong to this test only. For offsets of both signs, including ones that end at codes 0 and 63 and ones beyond the range, and for enables at several clock phases, it checks every trial code against a reference search, `cmp_en` and `rstb` on the edges of the timing table above, `done` on its falling edge and within 95 us of `en`, the residual, the return to idle when `en` falls, and a second calibration to the same code.
