@@ -6,8 +6,9 @@ CAL_SAR_SOURCES := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
+CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -56,6 +57,12 @@ main: rtl
 signoff: rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of process, supply and temperature
+# Run by hand before the corners are closed. Its configuration lies outside signoff/,
+# so CI leaves it out.
+crossings: rtl
+	signoff run $(CROSSINGS_CONFIG) -j 2
 
 pending:
 	@echo "open items (signoff/pending):"
