@@ -713,12 +713,13 @@ def vdd_band(top_y):
 SIZES = {
     "XIR1P": (0.84, 0.15), "XIR1N": (0.42, 0.15), "XIR2P": (0.84, 0.15), "XIR2N": (0.42, 0.15),
     "XIR3P": (0.84, 0.15), "XIR3N": (0.42, 0.15), "XIDP": (0.84, 0.15), "XIDN": (0.42, 0.15),
-    "XGPD": (1.0, 0.5), "XGSN": (1.0, 0.5), "XRRA": (5.0, 0.15), "XRRB": (5.0, 0.15),
-    "XRE": (1.0, 0.15), "XRN": (0.42, 0.5), "XRM": (0.42, 0.5), "XRPD": (0.42, 0.5),
-    "XRPM1": (0.42, 0.5), "XRPM2": (0.42, 0.5), "XRPE": (1.0, 0.15), "XCG": (10.0, 15.0),
+    "XGPD": (1.0, 0.5), "XGSN": (1.0, 0.5), "XRRA1": (9.0, 0.15), "XRRA2": (9.0, 0.15),
+    "XRRB1": (9.0, 0.15), "XRRB2": (9.0, 0.15), "XRE": (1.0, 0.15), "XRN": (2.0, 2.0), "XRM": (2.0, 2.0),
+    "XRPD": (2.0, 2.0), "XRPM1": (2.0, 2.0), "XRPM2": (2.0, 2.0), "XRPM3": (2.0, 2.0), "XRPE": (1.0, 0.15),
 }
 
-PFETS = ["XIR1P", "XIR2P", "XIR3P", "XIDP", "XGSN", "XRRA", "XRRB", "XRPD", "XRPM1", "XRPM2", "XRPE"]
+PFETS = ["XIR1P", "XIR2P", "XIR3P", "XIDP", "XGSN", "XRRA1", "XRRA2", "XRRB1", "XRRB2", "XRPD", "XRPM1",
+         "XRPM2", "XRPM3", "XRPE"]
 TOP_NETS = ["vmid", "rp", "ch", "pd", "swg", "doneb", "runb", "run", "rst"]
 GATE_NETS = ["swg", "rstb", "rst", "run", "done", "doneb", "pd", "runb", "rd"]
 LOW_NETS = ["rst", "run", "runb", "doneb", "swg", "rp", "rd", "pd"]
@@ -736,21 +737,26 @@ def shared(*names):
 def release_band(top_y):
     upper = {net: top_y - 1.0 - 0.8 * i for i, net in enumerate(TOP_NETS)}
     y_p = upper[TOP_NETS[-1]] - 1.0
-    replica_w, replica_l = shared("XRRA", "XRRB")
+    replica_w, replica_l = shared("XRRA1", "XRRB1", "XRRB2", "XRRA2")
     tallest = max(SIZES[name][0] for name in PFETS)
     middle = {net: y_p - tallest - 1.23 - 0.8 * i for i, net in enumerate(GATE_NETS)}
     y_n = middle[GATE_NETS[-1]] - 1.0
-    lowest = max(SIZES[name][0] for name in SIZES if name not in PFETS and name != "XCG")
+    lowest = max(SIZES[name][0] for name in SIZES if name not in PFETS)
     lower = {net: y_n - lowest - 0.9 - 0.8 * i for i, net in enumerate(LOW_NETS)}
     rail = lower[LOW_NETS[-1]] - 1.0
 
     # replica stack in its own well on vmid
-    replica = mos(-78.0, y_p - replica_w, replica_w, replica_l, ["vmid", "rs", "rp"], ["swg", "swg"], pfet=True, heads="bottom", bar=True)
+    replica = mos(-79.0, y_p - replica_w, replica_w, replica_l, ["vmid", "rs", "rp", "rs", "vmid"], ["swg"] * 4,
+                  pfet=True, heads="bottom", bar=True)
     sd_drops(replica, upper)
     gate_drops(replica, middle)
-    tap(-79.2, y_p - replica_w, -78.79, y_p, True)
-    drop(-78.995, y_p, upper["vmid"])
-    rect("nwell", -79.38, y_p - replica_w - 0.18, replica.x1 + 0.18, y_p + 0.18)
+    inner = [x for x, net in replica.sd if net == "rs"]
+    for x in inner:
+        via12(x, y_p - replica_w / 2)
+    hline("met2", y_p - replica_w / 2, inner[0], inner[-1], 0.5)
+    tap(-80.2, y_p - replica_w, -79.79, y_p, True)
+    drop(-79.995, y_p, upper["vmid"])
+    rect("nwell", -80.38, y_p - replica_w - 0.18, replica.x1 + 0.18, y_p + 0.18)
 
     # columns left to right: (pfet row, nfet row), each (nets, gates, devices, bar)
     columns = [
@@ -758,12 +764,12 @@ def release_band(top_y):
          (["rst", "vss", "run"], ["rstb", "rst"], ("XIR1N", "XIR2N"), False)),
         ((["runb", "vdd", "doneb"], ["run", "done"], ("XIR3P", "XIDP"), False),
          (["runb", "vss", "doneb"], ["run", "done"], ("XIR3N", "XIDN"), False)),
-        ((["vdd", "swg"], ["doneb"], ("XGSN",), False), None),
-        (None, (["swg", "vss"], ["rst"], ("XGPD",), False)),
-        ((["pd", "vdd", "ch", "vdd"], ["pd", "pd", "pd"], ("XRPD", "XRPM1", "XRPM2"), True), None),
-        (None, (["rp", "rd"], ["run"], ("XRE",), False)),
-        ((["ch", "swg"], ["runb"], ("XRPE",), False), None),
-        (None, (["rd", "vss", "pd"], ["rd", "rd"], ("XRN", "XRM"), True)),
+        ((["vdd", "swg"], ["doneb"], ("XGSN",), False),
+         (["swg", "vss"], ["rst"], ("XGPD",), False)),
+        ((["ch", "swg"], ["runb"], ("XRPE",), False),
+         (["rp", "rd"], ["run"], ("XRE",), False)),
+        ((["pd", "vdd", "ch", "vdd", "ch"], ["pd"] * 4, ("XRPD", "XRPM1", "XRPM2", "XRPM3"), True),
+         (["rd", "vss", "pd"], ["rd", "rd"], ("XRN", "XRM"), True)),
     ]
     x = -74.5
     first_p = last_p = None
@@ -780,7 +786,9 @@ def release_band(top_y):
                 first_p = x if first_p is None else first_p
                 last_p = row.x1
             else:
-                row = mos(x, y_n - w, w, lengths, nets, gates, pfet=False, bar=bar)
+                # Gate drops of a column's two rows must not meet where their gate nets differ.
+                shift = 1.18 if pfet_row and set(pfet_row[1]) != set(gates) else 0.0
+                row = mos(x + shift, y_n - w, w, lengths, nets, gates, pfet=False, bar=bar)
                 sd_drops(row, dict(lower, vss=rail), edge=row.y0)
             gate_drops(row, middle)
             right = max(right, row.x1)
@@ -813,9 +821,9 @@ def release_band(top_y):
 
 
 # Feedback and filter capacitors
-# A second field on the same pitch, 14 x 8 slots: Cc on the right under the
-# d2 line, the timing capacitor next to the axis, then the two filter
-# capacitors, which share their vdd plate.
+# A second field on the same pitch, 14 x 8 slots and a part row below: Cc on
+# the right under the d2 line, the timing capacitor column next to the axis,
+# then the two filter capacitors, which share their vdd plate.
 
 FIELD2_COLUMNS, FIELD2_ROWS = 14, 8
 
@@ -843,12 +851,14 @@ def cap_group(slots, base, plate=True, top_net_straps=True):
 
 
 def filter_field(base):
-    cc = [(c, r) for c in range(7, 14) for r in range(8)] + [(6, r) for r in range(4)]
-    ft = [(6, 4), (6, 5)] + [(c, r) for c in (5, 4) for r in range(8)] + [(3, r) for r in range(6)]
+    cc = [(c, r) for c in range(7, 14) for r in range(8)] + [(c, -1) for c in range(7, 11)]
+    ft = [(c, -1) for c in (4, 5)] + [(c, r) for c in (5, 4) for r in range(8)] + [(3, r) for r in range(6)]
     fg = [(3, 6), (3, 7)] + [(c, r) for c in (2, 1) for r in range(8)] + [(0, r) for r in range(6)]
+    timing = [(6, r) for r in range(8)]
     cap_group(cc, base)
     cap_group(ft, base, plate=False)
     cap_group(fg, base, plate=False)
+    cap_group(timing, base)
     # one vdd plate under both filter groups
     for c, r in ft + fg:
         x, y = slot2(c, r, base)
@@ -857,16 +867,14 @@ def filter_field(base):
             if (c + dc, r + dr) in ft + fg:
                 rect("met3", x + (10 if dc else -0.3), y + (10 if dr else -0.3), x + (12 if dc else 10.3), y + (12 if dr else 10.3))
 
-    # timing capacitor, 10 x 15, bottom plate out on met2 to vss
-    x, y = slot2(6, 6, base)
-    w, l = SIZES["XCG"]
-    rect("capm", x, y, x + w, y + l)
-    rect("met3", x - 0.3, y - 0.55, x + w + 0.3, y + l + 0.3)
-    cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 1.8)
-    rect("met4", x, y, x + w, y + l)
+    # timing capacitor column, bottom plate out on met2 to vss below the field
+    x, y = slot2(6, 0, base)
+    rect("met3", x - 0.3, y - 0.55, x + 10.3, y)
     rect("via2", x + 4.9, y - 0.4, x + 5.1, y - 0.2)
-    hline("met2", y - 0.3, -X_VSS - 0.25, x + 5.25, 0.5)
-    via23(-X_VSS, y - 0.3)
+    y_low = slot2(0, -1, base)[1] - 1.0
+    vline("met2", x + 5, y_low - 0.25, y - 0.05, 0.5)
+    hline("met2", y_low, -X_VSS - 0.25, x + 5.25, 0.5)
+    via23(-X_VSS, y_low)
 
     # vdd plate to the left trunk
     x, y = slot2(0, 2, base)
@@ -874,7 +882,7 @@ def filter_field(base):
     via23(x - 2.0, y + 5)
     hline("met2", y + 5, -X_VDD - 0.25, x - 2.0, 0.5)
     via23(-X_VDD, y + 5)
-    return {"d2": slot2(8, 7, base), "swg": slot2(6, 6, base), "vtf": slot2(4, 7, base),
+    return {"d2": slot2(8, 7, base), "swg": slot2(6, 7, base), "vtf": slot2(4, 7, base),
             "vbpf": slot2(1, 7, base), "nz": slot2(8, 7, base)}
 
 
@@ -913,7 +921,7 @@ def main(path):
     vline("met4", X_D, y + 10, y_via + 0.25, 1.0)
     x, y = spots["swg"]
     via34(x + 5, y_via)
-    vline("met4", x + 5, y + SIZES["XCG"][1], y_via + 0.25, 1.0)
+    vline("met4", x + 5, y + 10, y_via + 0.25, 1.0)
     vline("met3", x + 5, y_via - 0.25, lower["swg"] + 0.25, 0.6)
     via23(x + 5, lower["swg"])
     x, y = spots["vtf"]
@@ -949,7 +957,7 @@ def main(path):
     via34(0.0, Y_SWG)
 
     # supply trunks; vss also holds the dummy ring
-    bottom = base - 1.0
+    bottom = base - 1.0 - PITCH - 1.5
     for side in (-1, 1):
         vline("met3", side * X_VSS, bottom, -13.25, 1.0)
         vline("met3", side * X_VDD, bottom, Y_VDD + 0.25, 1.0)

@@ -126,16 +126,26 @@ XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 * cancel through the equal island capacitances. rstb low pulls the gate down at once.
 XGPD swg rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ closes the switches within nanoseconds; long, for little leakage at fast_hot
 XGSN swg doneb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ snap at done; at L = 0.15 its leakage outran the ramp at fast_hot
-XRRA rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ replica stack, half the switch width
-XRRB rp swg rs vmid sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRRA1 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ replica stack, 1.8 times the switch width in two fingers
+XRRA2 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRRB1 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRRB2 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XRE rp run rd vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ replica off in reset
-XRN rd rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ small gates, so the mirrors follow sub-nA currents within microseconds
-XRM pd rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPM1 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ two units of the diode, twice the replica current
-XRPM2 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRN rd rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 um2 gates keep the ramp rate within 10 % over mismatch
+XRM pd rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPD pd pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPM1 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ three units of the diode, three times the replica current
+XRPM2 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPM3 ch pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPE swg runb ch vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ charge path off in reset
-XCG swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=15                                           $ 310 fF with about 60 fF of gates, the ramp's timing capacitor
+XCG1 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                          $ eight units, 1.65 pF, the ramp's timing capacitor
+XCG2 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG3 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG4 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG5 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG6 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG7 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCG8 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * electrode side to vmid, reference side across the feedback path
 XSIDEP inp xp vmid vpr swg preamp_side
