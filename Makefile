@@ -61,7 +61,7 @@ signoff: rtl layout
 # each block's shortest bench at the crossings of process, supply and temperature
 # Run by hand before the corners are closed. Its configuration lies outside signoff/,
 # so CI leaves it out.
-crossings: rtl
+crossings: rtl layout
 	signoff run $(CROSSINGS_CONFIG) -j 2
 
 pending:
