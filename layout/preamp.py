@@ -383,7 +383,9 @@ def side_cells(side, exits):
     # switch fingers around one shared island diffusion
     length = 3 * SD + 2 * 0.15
     start = 9.0 if side > 0 else -9.0 - length
-    switch = mos(start, Y_ROWS - 5, 5, 0.15, ["ref", "x", "ref"], ["swg", "swg"], pfet=True, heads="bottom")
+    # The electrode switch (left, xp) is half as wide as the feedback switch (right, xn).
+    width = 1.25 if side < 0 else 2.5
+    switch = mos(start, Y_ROWS - width, width, 0.15, ["ref", "x", "ref"], ["swg", "swg"], pfet=True, heads="bottom")
     sd_drops(switch, {"x": Y_ISLAND, "ref": Y_REF})
     gate_drops(switch, {"swg": Y_SWG})
     tap_u = 11.3
@@ -713,8 +715,8 @@ def vdd_band(top_y):
 SIZES = {
     "XIR1P": (0.84, 0.15), "XIR1N": (0.42, 0.15), "XIR2P": (0.84, 0.15), "XIR2N": (0.42, 0.15),
     "XIR3P": (0.84, 0.15), "XIR3N": (0.42, 0.15), "XIDP": (0.84, 0.15), "XIDN": (0.42, 0.15),
-    "XGPD": (1.0, 0.5), "XGSN": (1.0, 0.5), "XRRA1": (9.0, 0.15), "XRRA2": (9.0, 0.15),
-    "XRRB1": (9.0, 0.15), "XRRB2": (9.0, 0.15), "XRE": (1.0, 0.15), "XRN": (2.0, 2.0), "XRM": (2.0, 2.0),
+    "XGPD": (1.0, 0.5), "XGSN": (1.0, 0.5), "XRRA1": (4.5, 0.15), "XRRA2": (4.5, 0.15),
+    "XRRB1": (4.5, 0.15), "XRRB2": (4.5, 0.15), "XRE": (1.0, 0.15), "XRN": (2.0, 2.0), "XRM": (2.0, 2.0),
     "XRPD": (2.0, 2.0), "XRPM1": (2.0, 2.0), "XRPM2": (2.0, 2.0), "XRPM3": (2.0, 2.0), "XRPE": (1.0, 0.15),
 }
 

@@ -1,8 +1,8 @@
 * mekspikefront preamp: capacitive-feedback stage, gain C1/C2 = 100
 
-* one input side: C1 in, C2, pseudo-resistors and reset switch from x to ref
-* Both sides use this cell, so switch charge and junction leakage cancel to first order.
-.subckt preamp_side in x ref vpr swg
+* one input side: C1 in, C2 and pseudo-resistors from x to ref
+* Both sides use this cell, so their capacitors and leakage match.
+.subckt preamp_side in x ref vpr
 
 * input capacitor, top plate on the OTA side
 XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
@@ -15,16 +15,6 @@ XC2 x ref sky130_fd_pr__cap_mim_m3_1 W=10 L=10          $ one unit, 206 fF
 * either sign of swing. The gates sit on vpr, in deep subthreshold.
 XPR1 x vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
 XPR2 ref vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* reset switch
-* Short channel with the n-well on the low-impedance side keeps Ron near 26 kOhm at
-* slow_cold, where Vsg is only vmid. The switch is two fingers around one shared x
-* diffusion, which lies between the two gates and meets the field only at its ends.
-* Its sidewall leakage would otherwise set the low corner at fast_hot. The switch fades
-* out slowly, so its channel charge leaves while the island is still joined to ref and
-* no dummy is needed to take it up.
-XSWA x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0.9 as=1.8 pd=5.36 ps=10.72    $ two fingers, Ron 2.7 kOhm at tt
-XSWB x swg ref ref sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=0.9 as=1.8 pd=5.36 ps=10.72    $ half the shared x diffusion each
 
 .ends preamp_side
 
@@ -126,10 +116,10 @@ XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 * cancel through the equal island capacitances. rstb low pulls the gate down at once.
 XGPD swg rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ closes the switches within nanoseconds; long, for little leakage at fast_hot
 XGSN swg doneb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ snap at done; at L = 0.15 its leakage outran the ramp at fast_hot
-XRRA1 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ replica stack, 1.8 times the switch width in two fingers
-XRRA2 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XRRB1 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XRRB2 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRRA1 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ replica stack, 1.8 times the feedback switch width in two fingers
+XRRA2 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XRRB1 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XRRB2 rp swg rs vmid sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XRE rp run rd vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ replica off in reset
 XRN rd rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 um2 gates keep the ramp rate within 10 % over mismatch
 XRM pd rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -148,8 +138,24 @@ XCG7 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCG8 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * electrode side to vmid, reference side across the feedback path
-XSIDEP inp xp vmid vpr swg preamp_side
-XSIDEN inn xn prefb vpr swg preamp_side
+XSIDEP inp xp vmid vpr preamp_side
+XSIDEN inn xn prefb vpr preamp_side
+
+* reset switches
+* Short channel with the n-well on the low-impedance side keeps Ron low at slow_cold,
+* where Vsg is only vmid. Each switch is two fingers around one shared island diffusion,
+* which meets the field only at its ends, so its sidewall leakage does not set the low
+* corner at fast_hot. The switches fade out slowly, so their channel charge leaves while
+* the islands are still joined to their references and no dummy is needed.
+* While the gate ramps, each switch couples charge into its island. The feedback island
+* sheds part of it through its switch into pre, the electrode island keeps all of it, and
+* the preamp amplifies the difference by C1/C2. The electrode switch is therefore half the
+* width of the feedback switch, which brought the trimmed offset from +72 mV to +8 mV at
+* fast_hot and to -16 and -11 mV at tt and slow_cold (nominal, noiseless calibrate runs).
+XSWNA xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ feedback switch, Ron 5.4 kOhm at tt
+XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ half the shared island diffusion each
+XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22   $ electrode switch, half the feedback switch
+XSWPB xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22
 
 XOTA vdd vss xp xn vbn vbp run pre preamp_ota
 
