@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff crossings pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable mismatch pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -63,6 +63,30 @@ signoff: rtl layout
 # so CI leaves it out.
 crossings: rtl layout
 	signoff run $(CROSSINGS_CONFIG) -j 2
+
+# recorded runs outside CI
+# VIEW = --schematic runs them on the preamp's schematic, several times faster.
+VIEW ?=
+JOBS ?= 4
+
+# 16 seeds of the sources' noise at tt, slow against abrupt release
+release-seeds: rtl layout
+	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 1-16 --jobs $(JOBS) --out build/sweeps/slow
+	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 1-16 --jobs $(JOBS) --abrupt --out build/sweeps/abrupt
+
+# noise step and solver tolerances of the calibrate deck
+noise-convergence: rtl layout
+	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 6-6 --jobs 1 --tight --out build/sweeps/tight
+	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 1-16 --jobs $(JOBS) --step 25n --out build/sweeps/step25
+
+# en at the start of the supply ramp, slow_cold
+early-enable: rtl layout
+	python3 sweeps/calibrate_runs.py $(VIEW) --corner slow_cold --en-at 1u --seeds 1-1 --jobs 1 --out build/sweeps/early
+
+# longer mismatch runs: calibrate at fast_hot and cmrr at tt, 32 samples each
+mismatch: rtl layout
+	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_calibrate
+	signoff sim $(MAIN_CONFIG) cmrr --corner tt --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_cmrr
 
 pending:
 	@echo "open items (signoff/pending):"

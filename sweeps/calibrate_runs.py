@@ -16,10 +16,10 @@ FIGURES = ("error_before_mv", "cal_time_us", "release_gate_v", "mean_after_mv", 
            "error_peak_mv", "trim_code")
 
 
-def base_deck(corner, folder):
+def base_deck(corner, folder, schematic):
     """Let signoff write the nominal deck and start-up file for this corner."""
-    done = subprocess.run(["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", "0",
-                           "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", "0", "--out", str(folder)]
+    done = subprocess.run(command + (["--schematic"] if schematic else []), cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(done.stdout + done.stderr)
     run = folder / "spec" / "calibrate" / corner
@@ -88,6 +88,7 @@ def main():
     parser.add_argument("--noiseless", action="store_true", help="sources without their noise")
     parser.add_argument("--tight", action="store_true", help="reltol 1e-4, abstol 1e-15, chgtol 1e-17")
     parser.add_argument("--en-at", help="enable time, for example 0 for en at the start of the ramp")
+    parser.add_argument("--schematic", action="store_true", help="the preamp as its schematic, not extracted")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/sweeps/calibrate")
     args = parser.parse_args()
@@ -95,7 +96,7 @@ def main():
     first, _, last = args.seeds.partition("-")
     seeds = list(range(int(first), int(last or first) + 1))
     out = ROOT / args.out
-    run, spiceinit = base_deck(args.corner, out / "base")
+    run, spiceinit = base_deck(args.corner, out / "base", args.schematic)
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda seed: simulate(run, spiceinit, args, seed, out / f"seed_{seed}"), seeds))
 
