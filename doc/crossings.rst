@@ -74,13 +74,15 @@ gate voltage of its worst point.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on the circuits of commit
-7dab18b. The preamp is its drawn core, extracted with its coupling capacitances, and the
-other blocks are their schematics, as in the main configuration. The gain stage margin is
-the only figure from schematics alone, since ``stab_gain`` holds no preamp. The verdict was
-``SIGNOFF PASS``, with all nine rows that carry a limit met. The run took 21 minutes on
-two cores, most of it in ``calibrate`` (about 4.5 minutes a crossing), ``stab_preamp``
+The figures below come from one run of ``make crossings`` on commit c52aee8. The preamp
+is its drawn core, extracted with its coupling capacitances, and the other blocks are
+their schematics, as in the main configuration. The gain stage margin is the only figure
+from schematics alone, since ``stab_gain`` holds no preamp. The run took 23 minutes on
+two cores, most of it in ``calibrate`` (4.5 to 5.5 minutes a crossing), ``stab_preamp``
 (1.5 to 3 minutes) and ``startup`` (1.5 minutes).
+
+Its verdict was ``SIGNOFF FAIL``. Eight of the nine rows that carry a limit were met, and
+the trimmed error missed its 50 mV at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +99,9 @@ two cores, most of it in ``calibrate`` (about 4.5 minutes a crossing), ``stab_pr
      - 64.5 to 67.5 dB
      - 65.56 dB
      - 65.52 dB
-     - 65.63 dB
+     - 65.62 dB
      - 65.55 dB
-     - 65.64 dB
+     - 65.63 dB
    * - Low -3 dB corner
      - at most 10 Hz
      - 1.5 Hz
@@ -123,16 +125,16 @@ two cores, most of it in ``calibrate`` (about 4.5 minutes a crossing), ``stab_pr
      - 3.71 uVrms
    * - Output error after trim, no mismatch
      - at most 50 mV
-     - 13.7 mV
-     - 23.8 mV
-     - 33.9 mV
-     - 42.1 mV
-     - 9.0 mV
+     - 75.6 mV (fails)
+     - 76.7 mV (fails)
+     - 119.2 mV (fails)
+     - 98.1 mV (fails)
+     - 61.0 mV (fails)
    * - Output error before trim, code 32
      - reported
-     - 15.9 mV
+     - 16.0 mV
      - 25.2 mV
-     - 13.3 mV
+     - 13.4 mV
      - 9.2 mV
      - 19.6 mV
    * - Enable to done
@@ -144,17 +146,17 @@ two cores, most of it in ``calibrate`` (about 4.5 minutes a crossing), ``stab_pr
      - 89.0 us
    * - Preamp phase margin, worst of recording and reset
      - at least 45 deg
-     - 79.4 deg
+     - 79.3 deg
      - 84.1 deg
      - 80.6 deg
      - 72.6 deg
-     - 84.0 deg
+     - 83.9 deg
    * - Preamp reset loop, 5 kOhm sources
      - reported
      - 52.4 deg
      - 55.2 deg
      - 56.4 deg
-     - 42.5 deg
+     - 42.6 deg
      - 56.5 deg
    * - Preamp release sweep, worst, 20 kOhm sources
      - reported
@@ -188,23 +190,33 @@ two cores, most of it in ``calibrate`` (about 4.5 minutes a crossing), ``stab_pr
 At ``ff_1v98_0c`` and ``ss_1v62_0c_rc_low`` the operating point does not converge with
 gmin 1e-15, so the low corner is the upper bound taken at gmin 1e-12 (marked "bound").
 The reset loop sets the preamp's row at every crossing, and the recording loop stays
-between 93.5 and 94.3 degrees.
+between 93.6 and 94.3 degrees.
 
-Three results need attention even though the run passed. The trimmed error reaches
-42.1 mV at ``ss_1v62_0c_rc_low`` without any mismatch, which leaves 8 mV for the
-mismatch that the specification's row adds. The reset loop with 5 kOhm sources falls to
-42.5 degrees at the same crossing, below the 45 degrees that the stability row asks of
-the 20 kOhm loop. This crossing differs from slow_cold only in its resistors and
-capacitors, which are low here, and the extracted core gives 50.9 degrees for the same
-loop at slow_cold (``signoff sim`` of ``stab_preamp`` in the main configuration). The OTA's nulling resistor is a res_high_po, so it is the likely
-cause, but no run has separated it yet. That loop has no row of its own, so the run does
-not fail on it. Finally, the release sweep gives 24 to 26 degrees with 20 kOhm sources
-and 16 to 20 degrees with 5 kOhm sources at every crossing, much as at the three corners.
-The stability row covers only recording and reset, so these margins while the switch is
-partly on are reported and not judged.
+Findings
+--------
+
+The trimmed error fails at every crossing, with the output 61 to 119 mV above vmid after
+done. It came with the wider gate-ramp replica and the eight-unit timing capacitor of
+commit 99b7eb3. The run just before, on commit 7dab18b with the same benches and the
+extracted core, passed with 9.0 to 42.1 mV, and its other figures differ from the ones
+above by less than 0.1 degree, 0.1 mV or 0.1 %. The gate voltage just before done
+(``release_gate_v``) barely moved between the two runs (0.46 to 1.03 V against 0.48 to
+1.05 V), so the ramp still ends at about the same gate voltage. These runs do not show
+where the extra charge comes from.
+
+The reset loop with 5 kOhm sources falls to 42.6 degrees at ``ss_1v62_0c_rc_low``,
+below the 45 degrees that the stability row asks of the 20 kOhm loop. This crossing
+differs from slow_cold only in its resistors and capacitors, which are low here, and the
+extracted core gives 50.9 degrees for the same loop at slow_cold (``signoff sim`` of
+``stab_preamp`` in the main configuration, commit 7dab18b). The OTA's nulling resistor is
+a res_high_po, so it is the likely cause, but no run has separated it yet. That loop has
+no row of its own, so the run does not fail on it.
+
+The release sweep gives 24 to 26 degrees with 20 kOhm sources and 16 to 20 degrees with
+5 kOhm sources at every crossing, much as at the three corners. The stability row covers
+only recording and reset, so these margins while the switch is partly on are reported
+and not judged.
 
 An earlier run of the same benches, with every block as its schematic and the preamp of
-commit 4bc9958 (the switch still beside its off dummy), also passed. It gave 0.2 mV of
-trimmed error and 44.2 degrees for the 5 kOhm reset loop at ``ss_1v62_0c_rc_low``. Most
-of the 42 mV there therefore comes with the drawn core or with its switch that lost the
-dummy, and these two runs cannot tell which.
+commit 4bc9958 (the switch still beside its off dummy), passed. It gave 0.2 mV of trimmed
+error and 44.2 degrees for the 5 kOhm reset loop at ``ss_1v62_0c_rc_low``.
