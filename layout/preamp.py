@@ -472,8 +472,10 @@ def pair():
         via12(side * X_CS, shield)
         via23(side * X_CS, shield)
 
-    # cs under the swg line on the axis, so that it does not reach the gate buses
-    vline("met3", 0.0, bottom - 1.15, shield + 0.25, 2.0)
+    # cs under the swg line on the axis, so that it does not reach the gate buses,
+    # and on down over the tail, so that it does not reach the tail's vtf gates
+    vline("met3", 0.0, TAIL_TOP - 21.7, shield + 0.25, 2.0)
+    rect("met3", -5.0, TAIL_TOP - 21.7, 5.0, TAIL_TOP + 1.2)
     for row_index in range(PAIR_ROWS):
         via23(0.0, PAIR_TOP - PAIR_PITCH * row_index - 0.9)
     via23(0.0, shield)
@@ -500,6 +502,7 @@ def tail():
     hline("met2", y_cs, -length / 2, length / 2, 0.5)
     for side in (-1, 1):
         via23(side * X_CS, y_cs)
+    via23(0.0, y_cs)
 
     diode = mos(length / 2 + 0.27, TAIL_TOP - 20, 20, 4.0, ["vdd", "vtail"], ["vtail"], pfet=True, heads="bottom", bar=True, lvt=True)
     drop(diode.sd[0][0], TAIL_TOP, TAIL_TOP + 1.8)
@@ -702,6 +705,12 @@ def vdd_band(top_y):
     tap(-41.0, bottom_ties - 0.2, 8.0, bottom_ties + 0.2, True)
     tie_rail(bottom_ties, -41.0, 8.0, X_VDD)
     rect("nwell", -41.3, bottom_ties - 0.4, 8.3, ties + 0.4)
+
+    # vdd under the swg line on the axis, over the vbpf bar
+    for y in (ties, bottom_ties):
+        via12(0.0, y)
+        via23(0.0, y)
+    rect("met3", -5.0, bottom_ties - 0.25, 5.0, ties + 0.25)
     return {"bottom": bottom_ties, "pre": y_pre, "vbpf": y_vbpf, "bar": bar_y}
 
 
@@ -824,8 +833,12 @@ def release_band(top_y):
 
 # Feedback and filter capacitors
 # A second field on the same pitch, 14 x 8 slots and a part row below: Cc on
-# the right under the d2 line, the timing capacitor column next to the axis,
-# then the two filter capacitors, which share their vdd plate.
+# the right under the d2 line, then the two filter capacitors, which share
+# their vdd plate, and the ramp's timing capacitor in the left column behind a
+# met4 vss shield. The filter nodes hold every charge for seconds and set the
+# OTA's currents: 4.5 fF from swg to vtf, with the timing column beside the
+# tail filter, moved the trimmed output by +82 mV at tt. swg therefore leaves
+# the field on the far left, up to the release band, and crosses no filter line.
 
 FIELD2_COLUMNS, FIELD2_ROWS = 14, 8
 
@@ -854,9 +867,9 @@ def cap_group(slots, base, plate=True, top_net_straps=True):
 
 def filter_field(base):
     cc = [(c, r) for c in range(7, 14) for r in range(8)] + [(c, -1) for c in range(7, 11)]
-    ft = [(c, -1) for c in (4, 5)] + [(c, r) for c in (5, 4) for r in range(8)] + [(3, r) for r in range(6)]
-    fg = [(3, 6), (3, 7)] + [(c, r) for c in (2, 1) for r in range(8)] + [(0, r) for r in range(6)]
-    timing = [(6, r) for r in range(8)]
+    ft = [(c, -1) for c in (5, 6)] + [(c, r) for c in (6, 5) for r in range(8)] + [(4, r) for r in range(6)]
+    fg = [(4, 6), (4, 7)] + [(c, r) for c in (3, 2) for r in range(8)] + [(1, r) for r in range(6)]
+    timing = [(0, r) for r in range(8)]
     cap_group(cc, base)
     cap_group(ft, base, plate=False)
     cap_group(fg, base, plate=False)
@@ -870,22 +883,27 @@ def filter_field(base):
                 rect("met3", x + (10 if dc else -0.3), y + (10 if dr else -0.3), x + (12 if dc else 10.3), y + (12 if dr else 10.3))
 
     # timing capacitor column, bottom plate out on met2 to vss below the field
-    x, y = slot2(6, 0, base)
+    x, y = slot2(0, 0, base)
     rect("met3", x - 0.3, y - 0.55, x + 10.3, y)
     rect("via2", x + 4.9, y - 0.4, x + 5.1, y - 0.2)
     y_low = slot2(0, -1, base)[1] - 1.0
     vline("met2", x + 5, y_low - 0.25, y - 0.05, 0.5)
-    hline("met2", y_low, -X_VSS - 0.25, x + 5.25, 0.5)
+    x_shield = x + 11.0
+    hline("met2", y_low, -X_VSS - 0.25, x_shield + 0.25, 0.5)
     via23(-X_VSS, y_low)
 
-    # vdd plate to the left trunk
-    x, y = slot2(0, 2, base)
-    hline("met3", y + 5, x - 2.5, x, 1.0)
-    via23(x - 2.0, y + 5)
-    hline("met2", y + 5, -X_VDD - 0.25, x - 2.0, 0.5)
-    via23(-X_VDD, y + 5)
-    return {"d2": slot2(8, 7, base), "swg": slot2(6, 7, base), "vtf": slot2(4, 7, base),
-            "vbpf": slot2(1, 7, base), "nz": slot2(8, 7, base)}
+    # vss shield in the gap between the timing column and the filter field
+    vline("met4", x_shield, y_low - 0.25, slot2(0, 7, base)[1] + 10.5, 0.6)
+    via23(x_shield, y_low)
+    via34(x_shield, y_low)
+
+    # vdd plate to the left trunk, on met2 under the timing column from a row gap
+    x, y = slot2(1, 2, base)
+    via23(x + 0.5, y + 11.0)
+    hline("met2", y + 11.0, -X_VDD - 0.25, x + 0.75, 0.5)
+    via23(-X_VDD, y + 11.0)
+    return {"d2": slot2(8, 7, base), "swg": slot2(0, 7, base), "vtf": slot2(5, 7, base),
+            "vbpf": slot2(2, 7, base), "nz": slot2(8, 7, base)}
 
 
 def main(path):
