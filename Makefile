@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable mismatch pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -62,7 +62,7 @@ signoff: rtl layout
 # Run by hand before the corners are closed. Its configuration lies outside signoff/,
 # so CI leaves it out.
 crossings: rtl layout
-	signoff run $(CROSSINGS_CONFIG) -j 2
+	signoff run $(CROSSINGS_CONFIG) -j $(JOBS)
 
 # recorded runs outside CI
 # VIEW = --schematic runs them on the preamp's schematic, several times faster.
@@ -82,6 +82,11 @@ noise-convergence: rtl layout
 # en at the start of the supply ramp, slow_cold
 early-enable: rtl layout
 	python3 sweeps/calibrate_runs.py $(VIEW) --corner slow_cold --en-at 1u --seeds 1-1 --jobs 1 --out build/sweeps/early
+
+# en lowered in the middle of the release and raised 10 us later, tt: the gate must close
+# at once and the second search must trim as the first would
+en-toggle: rtl layout
+	python3 sweeps/calibrate_runs.py $(VIEW) --en-toggle 75u,85u --seeds 1-1 --jobs 1 --out build/sweeps/en_toggle
 
 # longer mismatch runs: calibrate at fast_hot and cmrr at tt, 32 samples each
 mismatch: rtl layout

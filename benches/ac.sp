@@ -16,12 +16,10 @@ set num_threads=1
 * where the pseudo-resistors approach 1e16 Ohm, it does not with 1e-15.
 option gmin=1e-12
 op
-* The preamp is extracted and flat here, so its inner nets are named as in the
-* extraction (xota_cs for xota.cs) and device probes do not reach its tail. We print
-* the tail's source-drain voltage. Its vdsat, for the saturation margin, comes from a
-* --schematic run of this deck with the net named xota.cs and the line below restored.
-let tail_vsd_mv = 1000 * (v(vdd) - v(xch.xpre.xota_cs))
-* let tail_margin_mv = tail_vsd_mv - 1000 * abs(@m.xch.xpre.xota.xt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* Device probes do not reach into the extracted core, so we print the tail's
+* source-drain voltage, from the node that the preamp brings out. Its vdsat, for the
+* saturation margin, is read in a --schematic run.
+let tail_vsd_mv = 1000 * (v(vdd) - v(xch.xpre.cs))
 let out_dc_mv = 1000 * (v(out) - v(vmid))
 print tail_vsd_mv out_dc_mv
 set out_dc = "$&out_dc_mv"

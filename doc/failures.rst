@@ -130,9 +130,12 @@ Mirror ratio of narrow devices
 
 A W = 0.42 diode mirrored into one W = 2.1 output gave about a tenth of the expected
 charge current, because the kit's narrow devices have their own threshold. The
-output is now repeated units of the diode's own size. The mirror gates are kept small
-(W = 0.42, L = 0.5): with W = 2, L = 2 devices the mirror lagged the replica by several
-microseconds at sub-nanoampere currents and the ramp overshot.
+output is now repeated units of the diode's own size. The mirror gates were then kept
+small (W = 0.42, L = 0.5), because W = 2, L = 2 devices lagged the replica by several
+microseconds at sub-nanoampere currents and the ramp overshot. Under mismatch those small
+gates spread the ramp rate, so the mirrors are now W = 2, L = 2 again, with the timing
+capacitor at eight units (1.65 pF) and the replica at 1.8 times the feedback switch's
+width, so that the same ramp rate needs a larger charge current.
 
 Island junctions of the drawn switch
 ------------------------------------
@@ -144,3 +147,21 @@ the schematic. The dummy had no job left once the switches fade out slowly, so b
 fingers now share one island diffusion between their gates and the dummy is gone from
 the schematic and the layout. The extracted low corner at fast_hot is 2.75 Hz
 (``signoff sim signoff/mekspikefront.toml ac --corner fast_hot``).
+
+Ramp coupling into the bias filter nodes
+----------------------------------------
+
+On the first extracted core the trimmed output sat at +53 to +117 mV at every corner,
+noiseless, where the schematic gave -16 to +8 mV. Removing groups of the extracted
+coupling capacitances from the netlist, one calibrate run at tt each, found the cause:
+4.5 fF from the switch gate line to the tail's filtered gate (vtf), with the timing
+capacitor column beside the tail filter's capacitors, moved the output by +82 mV, and
+0.42 fF to the second stage's filtered gate (vbpf) by -7 mV. Both filter nodes sit
+behind an off pfet for seconds, so the charge that the ramp and the snap put on them
+after the islands freeze stays, and it shifts the OTA's currents and so its offset,
+which the preamp carries to out at about 2000 times. The timing capacitor now sits in
+the field's left column behind a met4 vss line, its lead leaves the field on the far
+left, and cs and vdd metal lie under the swg line where it crosses the tail and the
+vbpf bar. The couplings fell to 0.28 and 0.23 fF, and the nominal noiseless outputs to
++1.2, +4.8 and +24.4 mV at tt, slow_cold and fast_hot (``sweeps/calibrate_runs.py
+--noiseless``, extracted core).

@@ -28,8 +28,9 @@ XC out vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=24                            
 .ends preamp_filter
 
 * two-stage Miller OTA, inp non-inverting
-.subckt preamp_ota vdd vss inp inn vbn vbp run out
-* vbp is unused; the port keeps the common bias interface
+.subckt preamp_ota vdd vss inp inn vbn vbp run out cs
+* vbp is unused; the port keeps the common bias interface. cs, the tail node, is
+* brought out so that benches probe it by one name on the schematic and the extraction.
 
 * OTA tail bias, 1 uA from vbn into an lvt diode
 XTN vtail vbn vss vss sky130_fd_pr__nfet_01v8 W=7 L=20 ad=2.03 as=2.03 pd=14.58 ps=14.58              $ 1 uA from vbn at 17 times the unit area, for 1/f
@@ -157,6 +158,6 @@ XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=
 XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22   $ electrode switch, half the feedback switch
 XSWPB xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22
 
-XOTA vdd vss xp xn vbn vbp run pre preamp_ota
+XOTA vdd vss xp xn vbn vbp run pre cs preamp_ota
 
 .ends preamp

@@ -45,6 +45,25 @@ def variant(run, args, seed):
         deck, count = re.subn(r"(?m)^(vunit[pn] unit[pn] 0 dc 0 trrandom\(2 \{noise_step\} \{[^}]*\}) 1 0\)$", r"\1 0 0)", deck)
         if count != 2:
             sys.exit("the deck has no noise sources")
+    if args.en_toggle:
+        # en falls during the release and rises again; the search must start over from reset.
+        off, again = args.en_toggle.split(",")
+        deck, count = re.subn(r"(?m)^ven en 0 pwl\(0 0 \{en_at\} 0 \{en_at\+5n\} \{vdd\}\)$",
+                              f"ven en 0 pwl(0 0 {{en_at}} 0 {{en_at+5n}} {{vdd}} {{en_at+{off}}} {{vdd}} "
+                              f"{{en_at+{off}+5n}} 0 {{en_at+{again}}} 0 {{en_at+{again}+5n}} {{vdd}})", deck)
+        if count != 1:
+            sys.exit("the deck has no en source")
+        deck, count = re.subn(r"(?m)^tran 1u 360u$", "tran 1u 460u", deck)
+        if count != 1:
+            sys.exit("the deck has no tran line")
+        deck, count = re.subn(r"(?m)^\.endc$", "meas tran t_off when v(en)=$&half fall=1\n"
+                              "meas tran t_reset when v(rstb)=$&half fall=1\n"
+                              "meas tran t_closed when v(xch.xpre.swg)=0.1 fall=1\n"
+                              "let reset_after_us = 1e6 * (t_reset - t_off)\n"
+                              "let gate_close_ns = 1e9 * (t_closed - t_reset)\n"
+                              "print reset_after_us gate_close_ns\n.endc", deck)
+        if count != 1:
+            sys.exit("the deck has no control block")
     if args.tight:
         deck, count = re.subn(r"(?m)^option gmin=1e-15 vntol=1e-5$",
                               "option gmin=1e-15 vntol=1e-5 reltol=1e-4 abstol=1e-15 chgtol=1e-17", deck)
@@ -76,6 +95,12 @@ def simulate(run, spiceinit, args, seed, folder):
         if not match:
             raise RuntimeError(f"seed {seed}: no {name} in {folder / 'run.log'}")
         values[name] = float(match.group(1))
+    if args.en_toggle:
+        found = [re.search(rf"(?m)^{name}\s*=\s*(\S+)", log) for name in ("reset_after_us", "gate_close_ns")]
+        if not all(found):
+            raise RuntimeError(f"seed {seed}: no reset_after_us or gate_close_ns in {folder / 'run.log'}")
+        print(f"seed {seed}: rstb fell {float(found[0].group(1)):.2f} us after en, and the switch gate "
+              f"fell below 0.1 V {float(found[1].group(1)):.1f} ns after rstb")
     return values
 
 
@@ -88,6 +113,7 @@ def main():
     parser.add_argument("--noiseless", action="store_true", help="sources without their noise")
     parser.add_argument("--tight", action="store_true", help="reltol 1e-4, abstol 1e-15, chgtol 1e-17")
     parser.add_argument("--en-at", help="enable time, for example 0 for en at the start of the ramp")
+    parser.add_argument("--en-toggle", help="OFF,AGAIN: en low and high again at these times after en, e.g. 75u,85u")
     parser.add_argument("--schematic", action="store_true", help="the preamp as its schematic, not extracted")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/sweeps/calibrate")
