@@ -38,6 +38,12 @@ cw_vbp vbp 0 50f
 set num_threads=1
 option gmin=1e-12
 noise v(pre) vsigp dec 20 10 10k
+
+* density at 10 kHz, sources included, for the frozen-noise estimate of the release
+setplot noise1
+let last = length(inoise_spectrum) - 1
+let density_10k_nv = 1e9 * inoise_spectrum[last]
+print density_10k_nv
 setplot noise2
 let noise_uvrms = 1e6 * inoise_total
 print noise_uvrms

@@ -41,6 +41,25 @@ def variant(run, args, seed):
         deck, count = re.subn(r"(?m)^\.param en_at = .*$", f".param en_at = {args.en_at}", deck)
         if count != 1:
             sys.exit("the deck has no en_at")
+    if args.halve is not None:
+        # A second unit sequence, drawn in both arms so that the first one is the same.
+        # Halving the step adds it with alternating sign within each step:
+        # x(2k) = a(k) + b(k) and x(2k+1) = a(k) - b(k) are independent, with twice the
+        # variance, so the density stays 4kTR up to twice the frequency while the content
+        # below the old step's band is the same realization.
+        deck, count = re.subn(r"(?m)^(vunitn unitn 0 dc 0 trrandom\(2 \{noise_step\} \{en_at - 10u\} 1 0\))$",
+                              r"\1\nvhalfp halfp 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)"
+                              r"\nvhalfn halfn 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)", deck)
+        if count != 1:
+            sys.exit("the deck has no noise sources")
+        if args.halve:
+            deck = deck.replace("\nvhalfn ", "\nvsign_half sign_half 0 pulse(-1 1 {en_at - 10u} 10p 10p "
+                                "{noise_step/2 - 10p} {noise_step})\nvhalfn ", 1)
+            for side in "pn":
+                deck, count = re.subn(rf"(?m)^(bsig{side} sig{side} 0 v = .*) \* v\(unit{side}\)$",
+                                      rf"\1 * (v(unit{side}) + v(half{side}) * v(sign_half))", deck)
+                if count != 1:
+                    sys.exit("the deck has no noise scaling")
     if args.noiseless:
         deck, count = re.subn(r"(?m)^(vunit[pn] unit[pn] 0 dc 0 trrandom\(2 \{noise_step\} \{[^}]*\}) 1 0\)$", r"\1 0 0)", deck)
         if count != 2:
@@ -110,6 +129,8 @@ def main():
     parser.add_argument("--seeds", default="1-16")
     parser.add_argument("--abrupt", action="store_true", help="snap the switch gates at rstb")
     parser.add_argument("--step", help="noise step, for the convergence run")
+    parser.add_argument("--halve", type=int, choices=(0, 1),
+                        help="convergence arms with one shared realization: 0 the deck's step, 1 half of it")
     parser.add_argument("--noiseless", action="store_true", help="sources without their noise")
     parser.add_argument("--tight", action="store_true", help="reltol 1e-4, abstol 1e-15, chgtol 1e-17")
     parser.add_argument("--en-at", help="enable time, for example 0 for en at the start of the ramp")
