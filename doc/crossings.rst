@@ -74,15 +74,15 @@ gate voltage of its worst point.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit c52aee8. The preamp
-is its drawn core, extracted with its coupling capacitances, and the other blocks are
-their schematics, as in the main configuration. The gain stage margin is the only figure
-from schematics alone, since ``stab_gain`` holds no preamp. The run took 23 minutes on
-two cores, most of it in ``calibrate`` (4.5 to 5.5 minutes a crossing), ``stab_preamp``
-(1.5 to 3 minutes) and ``startup`` (1.5 minutes).
+The figures below come from one run of ``make crossings JOBS=6`` on commit 2fa226c, the
+layout with the timing capacitor moved away from the bias filters. The preamp is its
+drawn core, extracted with its coupling capacitances, and the other blocks are their
+schematics, as in the main configuration. The gain stage margin is the only figure from
+schematics alone, since ``stab_gain`` holds no preamp. The run took 8 minutes on six
+cores, most of it in ``calibrate``.
 
-Its verdict was ``SIGNOFF FAIL``. Eight of the nine rows that carry a limit were met, and
-the trimmed error missed its 50 mV at every crossing.
+Its verdict was ``SIGNOFF PASS``. Every row that carries a limit was met at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +97,11 @@ the trimmed error missed its 50 mV at every crossing.
      - ``ff_1v98_70c_rc_high``
    * - Gain at 1 kHz
      - 64.5 to 67.5 dB
-     - 65.56 dB
-     - 65.52 dB
+     - 65.67 dB
      - 65.62 dB
-     - 65.55 dB
-     - 65.63 dB
+     - 65.72 dB
+     - 65.67 dB
+     - 65.73 dB
    * - Low -3 dB corner
      - at most 10 Hz
      - 1.5 Hz
@@ -111,11 +111,11 @@ the trimmed error missed its 50 mV at every crossing.
      - 2.2 Hz
    * - High -3 dB corner
      - at least 10 kHz
-     - 14.6 kHz
-     - 12.0 kHz
-     - 13.4 kHz
-     - 19.3 kHz
-     - 10.5 kHz
+     - 14.4 kHz
+     - 11.8 kHz
+     - 13.2 kHz
+     - 19.0 kHz
+     - 10.4 kHz
    * - Input noise, 10 Hz to 10 kHz
      - at most 4 uVrms
      - 3.57 uVrms
@@ -125,16 +125,16 @@ the trimmed error missed its 50 mV at every crossing.
      - 3.71 uVrms
    * - Output error after trim, no mismatch
      - at most 50 mV
-     - 75.6 mV (fails)
-     - 76.7 mV (fails)
-     - 119.2 mV (fails)
-     - 98.1 mV (fails)
-     - 61.0 mV (fails)
+     - 2.9 mV
+     - 6.1 mV
+     - 4.9 mV
+     - 4.2 mV
+     - 16.8 mV
    * - Output error before trim, code 32
      - reported
      - 16.0 mV
      - 25.2 mV
-     - 13.4 mV
+     - 13.3 mV
      - 9.2 mV
      - 19.6 mV
    * - Enable to done
@@ -146,32 +146,32 @@ the trimmed error missed its 50 mV at every crossing.
      - 89.0 us
    * - Preamp phase margin, worst of recording and reset
      - at least 45 deg
-     - 79.3 deg
-     - 84.1 deg
-     - 80.6 deg
-     - 72.6 deg
-     - 83.9 deg
+     - 78.0 deg
+     - 82.2 deg
+     - 80.1 deg
+     - 65.8 deg
+     - 83.2 deg
    * - Preamp reset loop, 5 kOhm sources
      - reported
-     - 52.4 deg
-     - 55.2 deg
-     - 56.4 deg
-     - 42.6 deg
-     - 56.5 deg
+     - 49.9 deg
+     - 53.1 deg
+     - 54.7 deg
+     - 37.9 deg
+     - 55.3 deg
    * - Preamp release sweep, worst, 20 kOhm sources
      - reported
-     - 25.3 deg at 0.525 V
-     - 24.3 deg at 0.675 V
-     - 25.3 deg at 0.6 V
-     - 24.9 deg at 0.3 V
-     - 25.9 deg at 0.85 V
+     - 25.1 deg at 0.5 V
+     - 24.2 deg at 0.65 V
+     - 25.3 deg at 0.575 V
+     - 24.9 deg at 0.275 V
+     - 25.7 deg at 0.85 V
    * - Preamp release sweep, worst, 5 kOhm sources
      - reported
-     - 17.6 deg at 0.475 V
-     - 17.8 deg at 0.625 V
+     - 17.6 deg at 0.45 V
+     - 17.8 deg at 0.6 V
      - 18.4 deg at 0.55 V
-     - 16.0 deg at 0.25 V
-     - 19.7 deg at 0.825 V
+     - 16.0 deg at 0.225 V
+     - 19.6 deg at 0.8 V
    * - Gain stage phase margin, 2 pF (schematic)
      - at least 45 deg
      - 75.7 deg
@@ -181,7 +181,7 @@ the trimmed error missed its 50 mV at every crossing.
      - 77.8 deg
    * - Bias start-up after the supply ramp
      - at most 50 us
-     - 0.08 us
+     - 0.07 us
      - 0 us
      - 0 us
      - 0.21 us
@@ -190,33 +190,24 @@ the trimmed error missed its 50 mV at every crossing.
 At ``ff_1v98_0c`` and ``ss_1v62_0c_rc_low`` the operating point does not converge with
 gmin 1e-15, so the low corner is the upper bound taken at gmin 1e-12 (marked "bound").
 The reset loop sets the preamp's row at every crossing, and the recording loop stays
-between 93.6 and 94.3 degrees.
+between 93.5 and 94.3 degrees.
 
 Findings
 --------
 
-The trimmed error fails at every crossing, with the output 61 to 119 mV above vmid after
-done. It came with the wider gate-ramp replica and the eight-unit timing capacitor of
-commit 99b7eb3. The run just before, on commit 7dab18b with the same benches and the
-extracted core, passed with 9.0 to 42.1 mV, and its other figures differ from the ones
-above by less than 0.1 degree, 0.1 mV or 0.1 %. The gate voltage just before done
-(``release_gate_v``) barely moved between the two runs (0.46 to 1.03 V against 0.48 to
-1.05 V), so the ramp still ends at about the same gate voltage. These runs do not show
-where the extra charge comes from.
+The trimmed error is 2.9 to 16.8 mV. The run on commit 0e34c8a failed it at every
+crossing with 61 to 119 mV, because the ramp line coupled into the tail's filtered gate
+(see the design failures, "Ramp coupling into the bias filter nodes").
 
-The reset loop with 5 kOhm sources falls to 42.6 degrees at ``ss_1v62_0c_rc_low``,
-below the 45 degrees that the stability row asks of the 20 kOhm loop. This crossing
-differs from slow_cold only in its resistors and capacitors, which are low here, and the
-extracted core gives 50.9 degrees for the same loop at slow_cold (``signoff sim`` of
-``stab_preamp`` in the main configuration, commit 7dab18b). The OTA's nulling resistor is
-a res_high_po, so it is the likely cause, but no run has separated it yet. That loop has
-no row of its own, so the run does not fail on it.
+The reset loop with 5 kOhm sources falls to 37.9 degrees at ``ss_1v62_0c_rc_low``. This
+crossing differs from slow_cold only in its resistors and capacitors, which are low
+here, and the same loop gives 46.9 degrees at slow_cold in the main configuration. The
+OTA's nulling resistor is a res_high_po, so it is the likely cause, but no run has
+separated it yet. That loop has no row of its own, and the stability row, with the
+specification's 20 kOhm sources, is met there at 65.8 degrees.
 
 The release sweep gives 24 to 26 degrees with 20 kOhm sources and 16 to 20 degrees with
 5 kOhm sources at every crossing, much as at the three corners. The stability row covers
 only recording and reset, so these margins while the switch is partly on are reported
-and not judged.
-
-An earlier run of the same benches, with every block as its schematic and the preamp of
-commit 4bc9958 (the switch still beside its off dummy), passed. It gave 0.2 mV of trimmed
-error and 44.2 degrees for the 5 kOhm reset loop at ``ss_1v62_0c_rc_low``.
+and not judged. At tt the ramp takes the switch through that range (about 0.5 to
+10 MOhm) in the first 9 us of the 25 us release (see the preamp note).

@@ -25,8 +25,9 @@ Findings on the plan
      - serious
      - Pair and tail in pfet_01v8_lvt, bodies on the common source. No pfet_01v8 pair sits at
        vmid anywhere (the gain stage and comparator pairs are nfet_01v8).
-     - ``ac`` prints the tail's saturation margin (``tail_margin_mv``) at every corner.
-       The planted fault ``regular_vt_pair`` swaps the pair back and fails the gain row.
+     - ``ac`` prints the tail's source-drain voltage (``tail_vsd_mv``) at every corner.
+       The planted fault ``regular_vt_pair`` swaps the pair back in the schematic and the
+       layout script and fails the ``f_high`` row on the extracted core.
    * - R2
      - At one fixed vpr the pseudo-resistors change by several hundred times from tt to
        fast_hot, so a corner placed at tt lands far above 10 Hz at fast_hot.
@@ -48,17 +49,18 @@ Findings on the plan
      - The release charge of a 10 um switch is about 20 mV at pre per side before the sides
        cancel.
      - serious
-     - Sides built from one sub-cell, half-size dummy on each high-impedance node on the
-       opposite edge, error measured after release.
-     - ``trim_error`` row in the mismatch run at every corner, measured 10 to 200 us after
-       release.
+     - Sides built from one sub-cell. The switches now fade out under a gate ramp, so the
+       channel charge leaves while the islands are still joined to their references (W1,
+       V1), and the dummies are gone.
+     - ``trim_error`` row in the mismatch run at every corner, the mean of out - vmid over
+       the 190 us after done.
    * - R5
      - With en raised at the supply ramp the first decision comes while the bias is still
        starting, and the search ends near code 0 or 63.
      - serious
      - en is raised 60 us after the supply ramp ends.
-     - ``calibrate`` and ``record`` decks (``en_at``). The extra slow_cold run with en at the
-       start of the ramp is not yet recorded.
+     - ``calibrate`` and ``record`` decks (``en_at``). ``make early-enable`` records the
+       slow_cold run with en at the start of the ramp, which misses (see below).
    * - R6
      - pfet_01v8 1/f and pseudo-resistor noise take the total to 3.9 uVrms at 70 C.
      - serious
@@ -68,8 +70,10 @@ Findings on the plan
    * - R7
      - A registered synchroniser puts the last decision on the ninth edge, 90 us after en.
      - moderate
-     - Budget of nine edges.
-     - ``cal_time`` row; the logic test checks done on the ninth edge at several en phases.
+     - The enable is synchronised on both clock edges and done follows the release, 85 to
+       95 us after en depending on its phase.
+     - ``cal_time`` row; ``tests/test_cal_sar_cosim.py`` checks every edge of the timing
+       table at several en phases.
    * - R8
      - Keeping a bit while out is above vmid ends 0 to +1 step from vmid.
      - moderate
@@ -102,18 +106,22 @@ Cases from a second reading of the plan
        transfer onto C2 turns into about 31 mVrms at out for each side. ngspice devices are
        silent in transient, so the calibrate runs cannot show it.
      - serious
-     - Open. A slow release of the reference-side switch would leave only kT/C2 there
-       (about 3 mVrms at out), but the electrode side has no feedback around its island and
-       keeps its kT/C. That side needs a change of architecture (a larger C2 unit, or a
-       trim taken after release), so the case stands on the list of open items.
-     - Not covered by a run yet. The figure is a hand calculation.
+     - The switches fade out under a gate ramp, so the electrode island freezes while the
+       feedback switch still conducts and its frozen charge reaches pre at a gain near 1
+       (W1, V1). The sources' noise is in the calibrate deck, and the devices' share is
+       calculated in the preamp note.
+     - ``trim_error`` at every corner in the mismatch run, with the sources' noise;
+       ``make release-seeds``.
    * - S2
      - A drawn reset gate line with 0.4 fF more coupling to one island than to the other
        leaves about 64 mV at out, and the calibrate bench runs on the schematic only.
      - serious
-     - The drawn core is not built yet. Its configuration must also run ``calibrate`` on the
-       extracted core, coupling capacitances included, at all three corners, held to 50 mV.
-     - Open item ``preamp_layout``.
+     - The core is drawn with the reset gate bus placed alike for both islands, which see
+       1.218 fF (xn) and 1.150 fF (xp) of it in the extraction. Every bench of the main
+       configuration, ``calibrate`` at all three corners included, runs on the extracted
+       core with its coupling capacitances.
+     - ``trim_error`` at every corner on the extracted core; the planted fault
+       ``pre_strap_over_island``.
 
 Cases found while building
 --------------------------
@@ -130,7 +138,7 @@ Cases found while building
    * - B1
      - Sidewall leakage of the reset switch held the low corner near 30 Hz at fast_hot.
      - serious
-     - Switch split in two halves around the dummy.
+     - Switch split in two fingers around one shared island diffusion.
      - ``f_low`` at fast_hot.
    * - B2
      - Bias reference noise reached the input through the OTA's tail and second-stage source

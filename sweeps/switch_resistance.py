@@ -19,9 +19,7 @@ vgate gate 0 {gate}
 xa low gate mid mid sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
 xb low gate mid mid sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
 .control
-op
-let resistance = 1e-3 / abs(i(vdrop))
-print resistance
+{analysis}
 .endc
 .end
 """
@@ -30,6 +28,7 @@ print resistance
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("points", nargs="+", help="CORNER=GATE_VOLTS, for example tt=0.68")
+    parser.add_argument("--table", action="store_true", help="sweep the gate from 0 V to the given voltage")
     args = parser.parse_args()
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
     for point in args.points:
@@ -37,8 +36,19 @@ def main():
         process, vdd, vmid, temp = CORNERS[corner]
         with tempfile.TemporaryDirectory() as folder:
             deck = Path(folder) / "switch.sp"
-            deck.write_text(DECK.format(lib=library, process=process, temp=temp, vmid=vmid, gate=gate))
+            if args.table:
+                analysis = (f"dc vgate 0 {gate} 0.01\nlet resistance = 1e-3 / abs(i(vdrop))\n"
+                            f"wrdata {folder}/table.txt resistance")
+            else:
+                analysis = "op\nlet resistance = 1e-3 / abs(i(vdrop))\nprint resistance"
+            deck.write_text(DECK.format(lib=library, process=process, temp=temp, vmid=vmid, gate=gate,
+                                        analysis=analysis))
             log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
+            if args.table:
+                rows = [line.split() for line in (Path(folder) / "table.txt").read_text().splitlines()]
+                for volts, resistance in rows:
+                    print(f"{corner} {float(volts):.3f} {float(resistance):.4g}")
+                continue
         match = re.search(r"(?m)^resistance\s*=\s*(\S+)", log)
         if not match:
             raise SystemExit(f"{corner}: no resistance in the ngspice log")

@@ -10,49 +10,64 @@ enable it trims its own output offset with a 6-bit successive-approximation sear
             rsrc                 pre                              out
  inp  ----/\/\---+--C1--+-----------+   +------------+          +----> ADC, 2 pF
                         | preamp    +---+ gain_stage +----+-----+
- inn  ----/\/\---+--C1--+ x100      |   | x20        |    |     |
+ inn  ----/\/\---+--C1--+ x100      |   | x19        |    |     |
                         | OTA, C2,  |   +-----+------+    |  +--+---------+
  vpr  ------------------+ pseudo-R, |         | fb        |  | comparator +--> cmp
                         | reset     |      trim_dac       |  +--+---------+
                         +-----+-----+         ^ trim[5:0] |     | vmid, clk
-                              | rstb          |           |     |
+                              | rstb, done    |           |     |
                               +-------+-------+-----------+-----+
                                       |
                                   cal_sar  <-- clk, en       bias --> vbn, vbp
 ```
 
+At power-up the search sets the trim code with the preamp in reset. The preamp's reset
+switches then fade out under a gate ramp for 25 us, and `done` snaps them off and marks
+the output valid.
+
 ## Results
 
-All figures below come from the schematic (every block as transistors, with junction
-areas and estimated wire loads) in one `signoff run signoff/mekspikefront.toml`, the run
-that `make test` makes. The calibration rows are the worst of eight fixed-seed mismatch
-samples. No layout is drawn yet, and the behavioural model, the logic benches and the
-logic's flow are not built, so their rows are open (`signoff/pending`).
+The preamp core is drawn (`layout/preamp.py`) and simulated as extracted, with its
+coupling capacitances, and the other blocks are schematics with junction areas and
+estimated wire loads. The extracted figures come from one `signoff run
+signoff/mekspikefront.toml`, the run that `make test` makes. The schematic figures come
+from `signoff sim signoff/mekspikefront.toml ac noise calibrate --schematic` on the same
+commit. The calibration rows are the worst of eight fixed-seed mismatch samples, each
+with the sources' thermal noise. The behavioural model, the logic benches and the
+logic's flow are not built yet, so their rows are open (`signoff/pending`).
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| Gain at 1 kHz, `.ac` | 64.5 to 67.5 dB | 65.54 dB | 65.54 dB | 65.46 dB |
-| Gain at 1 kHz, calibrated transient | 64.5 to 67.5 dB | 65.54 dB | 65.56 dB | 65.54 dB |
-| Low -3 dB corner, vpr = 0.85 V | at most 10 Hz | 3.8 Hz (bound) | 3.3 Hz (bound) | 3.8 Hz |
-| High -3 dB corner | at least 10 kHz | 15.5 kHz | 12.7 kHz | 19.2 kHz |
-| Input noise, 10 Hz to 10 kHz, sources included | at most 4 uVrms | 3.38 uVrms | 3.27 uVrms | 3.55 uVrms |
-| Output error after trim, worst of 8 samples | at most 50 mV | 7.4 mV | 8.1 mV | 23.4 mV |
-| Output error before trim, code 32, worst of 8 | reported | 39.5 mV | 36.8 mV | 44.9 mV |
-| Enable to done, 100 kHz clock | at most 100 us | 85.0 us | 85.0 us | 85.0 us |
-| Supply power while recording | at most 90 uW | 58.5 uW | | |
-| Preamp phase margin, worst of recording and reset | at least 45 deg | 86.1 deg | 86.6 deg | 82.3 deg |
-| Preamp reset loop with a 5 kOhm electrode | recorded | 58.1 deg | 52.8 deg | 54.8 deg |
-| Gain stage phase margin, 2 pF | at least 45 deg | 75.7 deg | 79.0 deg | 71.1 deg |
-| Bias start-up after the supply ramp | at most 50 us | 0 us | 0.05 us | 0 us |
-| CMRR at 50 Hz, worst of 8 samples (stretch) | at least 60 dB | 63.6 dB | | |
+| Figure | Limit | View | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| Gain at 1 kHz, `.ac` | 64.5 to 67.5 dB | extracted | 65.71 dB | 65.71 dB | 65.69 dB |
+| | | schematic | 65.76 dB | 65.76 dB | 65.75 dB |
+| Low -3 dB corner, vpr = 0.85 V | at most 10 Hz | extracted | 1.81 Hz (bound) | 1.58 Hz (bound) | 2.75 Hz |
+| | | schematic | 1.91 Hz (bound) | 1.67 Hz (bound) | 2.85 Hz |
+| High -3 dB corner | at least 10 kHz | extracted | 14.0 kHz | 11.6 kHz | 17.1 kHz |
+| | | schematic | 15.1 kHz | 12.4 kHz | 18.6 kHz |
+| Input noise, 10 Hz to 10 kHz, sources included | at most 4 uVrms | extracted | 3.40 uVrms | 3.29 uVrms | 3.57 uVrms |
+| | | schematic | 3.38 uVrms | 3.27 uVrms | 3.55 uVrms |
+| Output error after trim, worst of 8 | at most 50 mV | extracted | 12.9 mV | 19.0 mV | 27.5 mV |
+| | | schematic | 35.9 mV | 27.9 mV | 34.2 mV |
+| Enable to done, 100 kHz clock | at most 100 us | both | 89.0 us | 89.0 us | 89.0 us |
+| Output error before trim, code 32, worst of 8 | reported | extracted | 36.4 mV | 32.8 mV | 42.3 mV |
+| Supply power while recording | at most 90 uW | extracted | 58.3 uW | | |
+| Gain at 1 kHz, calibrated transient | 64.5 to 67.5 dB | extracted | 65.71 dB | | |
+| Preamp phase margin, worst of recording and reset | at least 45 deg | extracted | 79.2 deg | 76.5 deg | 75.2 deg |
+| Gain stage phase margin, 2 pF | at least 45 deg | schematic | 75.7 deg | 79.0 deg | 71.1 deg |
+| Bias start-up after the supply ramp | at most 50 us | extracted | 0 us | 0.06 us | 0 us |
+| CMRR at 50 Hz, worst of 8 (stretch) | at least 60 dB | extracted | 58.1 dB | | |
+| | | schematic | 60.7 dB | | |
 
-The stretch noise row (3.2 uVrms) is missed at every corner. The low corner at tt and
-slow_cold is the bound at gmin 1e-12 (marked "bound"), because the operating point does
-not converge at a lower gmin there. gmin only adds conductance, so the true corner is
-lower, and the `ac` run says which gmin it used in its `note:` lines. signoff notes that
-an operating point of the `ac` bench converged only by ngspice's transient fallback. That
-is the attempt at gmin 1e-15, whose result the bench discards because it disagrees with
-the operating point at gmin 1e-12.
+The preamp core alone (`signoff run signoff/preamp.toml`) passes DRC and LVS, covers
+114,570 um2, and its `preamp_noise` bench gives 3.39, 3.28 and 3.57 uVrms at tt,
+slow_cold and fast_hot. The stretch rows for noise (3.2 uVrms) and for CMRR (60 dB) are
+missed, and `signoff/pending` lists them. The low corner at tt and slow_cold is the
+bound at gmin 1e-12 (marked "bound"), because the operating point does not converge at a
+lower gmin there. gmin only adds conductance, so the true corner is lower, and the `ac`
+run says which gmin it used in its `note:` lines. signoff notes that an operating point
+of the `ac` bench converged only by ngspice's transient fallback. That is the attempt at
+gmin 1e-15, whose result the bench discards because it disagrees with the operating
+point at gmin 1e-12.
 
 ## Commands
 
@@ -76,8 +91,11 @@ everything that failed is on the list of open items in `signoff/pending`, which
 `make test` prints.
 
 The project also uses ngspice 45 with XSPICE and its `vlnggen` script, Verilator, the
-sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest
-(`requirements.txt`).
+sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with NumPy, pytest and gdstk
+(`requirements.txt`). `make layout` runs the layout script under `$PYTHON_EXE` where it
+is set, and installs gdstk there if it is missing. signoff runs Magic, netgen and
+KLayout, which the machine image carries, for DRC, LVS and extraction, and
+`klayout -zz -r layout/plot_layout.py` draws the layout plot.
 
 ## Layout of the repository
 
@@ -87,6 +105,8 @@ sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest
 | `rtl` | the calibration logic and its d_cosim wrapper |
 | `benches` | ngspice decks and the Python measurement of the record bench |
 | `sizing` | gm/ID tables from ngspice sweeps, with their generator and the OTA noise script |
+| `layout` | the gdstk script of the preamp core and its plot script |
+| `sweeps` | recorded runs outside CI: crossings, seeded calibrate runs, switch resistance |
 | `signoff` | the sign-off configuration, the locked limits and the open items |
 | `tests` | unit tests, own test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc` | design review, design failures and block notes |
+| `doc` | design review, design failures, crossings, block notes and plots |
