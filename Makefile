@@ -49,7 +49,7 @@ $(BUILD)/gds/preamp.gds: layout/preamp.py
 	$(PYTHON) layout/preamp.py $@
 
 # calibrate, then record a 1 kHz sine, at the typical corner
-main: rtl
+main: rtl layout
 	signoff sim $(MAIN_CONFIG) calibrate --corner tt
 	signoff sim $(MAIN_CONFIG) record --corner tt
 

@@ -123,6 +123,100 @@ Cases from a second reading of the plan
      - ``trim_error`` at every corner on the extracted core; the planted fault
        ``pre_strap_over_island``.
 
+Findings on the first landing
+-----------------------------
+
+The landed channel was read as netlists and run again with the sources' thermal noise in
+the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The sources' thermal noise, frozen at an abrupt release, moved the trimmed output by
+       -32 to +80 mV over 16 seeds at tt (+1.5 mV without the noise), so a noiseless run
+       passed where silicon would miss on a large share of its power-ups.
+     - serious
+     - The reset switches fade out under a gate ramp from a replica of the switch and are
+       snapped off by done. The calibrate deck carries both sources' noise, band-limited by
+       5 pF of pad and wiring capacitance on each input, and takes the error as the mean
+       of out - vmid over the 190 us after done. On the extracted core at tt, 16 seeds
+       gave «W1_SLOW» with the slow release and «W1_ABRUPT» with the switch gates
+       snapped off at rstb.
+     - ``trim_error`` at every corner in the mismatch run, with the sources' noise;
+       ``make release-seeds``.
+   * - W2
+     - Over 48 noiseless mismatch samples at fast_hot the release stepped the electrode
+       island, and the output after release was -13.4 mV on average with a sigma of
+       7.7 mV and a worst of -31 mV, against the plan's 15 mV for the release.
+     - serious
+     - The slow release lets the channel charge leave toward the low-impedance side while
+       the islands are still joined to their references. The 32-sample run at fast_hot,
+       with the sources' noise, gave «W2_STATS».
+     - ``trim_error`` at fast_hot in the mismatch run; ``make mismatch``.
+
+Review of the slow release
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With a slow ramp the feedback island also stores the OTA's own noise sampled at the
+       freeze and tail-noise drift between the freezes, about 8.4 mVrms at out in all.
+     - serious
+     - The bias-filter bypasses open with ``run``, one inverter before the ramp starts.
+       The switch's kT/C2 and the OTA's sampled noise are calculated in the preamp note
+       and combined by root sum of squares: 6.5, 4.5 and 7.4 mVrms at out at tt,
+       slow_cold and fast_hot. The switch freezes at 24 to 32 MOhm at tt and fast_hot,
+       lower than the plan hoped, so the OTA term is the larger one. «V1_BUDGET»
+     - ``calibrate`` with the sources' noise in the mismatch run; the calculation in the
+       preamp note.
+   * - V2
+     - done marked only the start of the release, so the output was not yet valid when
+       the row was timed.
+     - serious
+     - The search decides on both clock edges, which leaves 25 us for the release inside
+       the 100 us, and done rises at its end. The gain stage settles within the half
+       period, since its closed-loop corner is at least 174 kHz (``stab_gain``,
+       slow_cold). ``cal_time`` is 89.0 us at every corner and 85 to 95 us over the
+       phase of en.
+     - ``cal_time`` in the mismatch run; ``tests/test_cal_sar_cosim.py``.
+   * - V3
+     - An enable toggled during a release left the switches partly on and the next search
+       ran on an amplifying preamp.
+     - serious
+     - A pull-down on ``rst`` closes the switches whenever rstb falls. «V3_RUN»
+     - ``make en-toggle``; ``tests/test_cal_sar_cosim.py`` for the logic's idle return.
+   * - V4
+     - The figure depended on the noise step, and a finer step costs run time.
+     - serious
+     - The sources' noise is band-limited by 5 pF of pad capacitance on each input (a
+       1.6 MHz corner with 20 kOhm) and sampled every 50 ns. «V4_RUN» One extracted
+       calibrate run takes about 3.5 minutes.
+     - ``make noise-convergence``.
+   * - V5
+     - The reset loop's margin dips while the switch is partly on, near 1 MOhm.
+     - moderate
+     - The ramp runs at a nearly fixed share of one e-fold per R times C2, so it is fast
+       at low resistance. At tt it takes the switch from 0.5 to 10 MOhm in the first
+       8.7 us of the 25 us release. ``stab_preamp`` sweeps the switch gate over the
+       ramp's values at every corner with 20 kOhm and 5 kOhm sources: the worst margins
+       are 23.3 to 26.9 and 15.1 to 20.2 degrees (extracted core).
+     - ``stab_preamp`` release sweep (``pm_release_deg``, ``pm_release_5k_deg``).
+
 Cases found while building
 --------------------------
 
@@ -158,3 +252,19 @@ Cases found while building
      - serious
      - Unit and diode devices at a quarter of their gate area (W = 1, L = 10).
      - ``trim_error`` at every corner.
+   * - B5
+     - On the first extracted core the trimmed output sat 53 to 117 mV above vmid at every
+       corner. The timing capacitor of the gate ramp lay beside the tail filter's
+       capacitors, and 4.5 fF from the ramp line to the filtered tail gate moved the
+       output by +82 mV.
+     - serious
+     - Timing capacitor in the field's left column behind a vss line, its lead kept off
+       every filter line, and shields under the ramp line over the tail and the vbpf bar.
+     - ``trim_error`` at every corner on the extracted core; the crossings.
+   * - B6
+     - With en raised at the start of the supply ramp at slow_cold, the search runs before
+       the bias has started. «R5_RUN»
+     - serious
+     - None in the circuit. The enable must come at least 60 us after the supply ramp, as
+       in every bench, and the datasheet states it as a condition of use.
+     - ``make early-enable``, recorded as a miss.
