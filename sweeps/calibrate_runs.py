@@ -90,8 +90,10 @@ def variant(run, args, seed):
             sys.exit("the deck has no option line")
     cells = (run / "cells.spice").read_text()
     if args.abrupt:
-        # The snap device takes rstb's delayed copy, so the gate leaves at once.
-        cells, count = re.subn(r"(?m)^(XGSN swg) doneb ", r"\1 runb ", cells)
+        # The snap device takes rstb's delayed copy, so the gate leaves at once. It is the
+        # pfet from vdd to swg with its gate on doneb, named XGSN on the schematic.
+        cells, count = re.subn(r"(?m)^(X\w+ (?:swg doneb vdd|vdd doneb swg) vdd sky130_fd_pr__pfet_01v8 )",
+                               lambda match: match.group(1).replace(" doneb ", " runb "), cells)
         if count != 1:
             sys.exit("the cells have no snap device")
     return deck, cells
