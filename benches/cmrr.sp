@@ -15,6 +15,10 @@ option gmin=1e-12
 ac lin 1 50 50
 let differential = mag(v(out))
 
+* reset, so that the second operating point takes the same path as the first. Started
+* from the first one's solution, one mismatch sample settled on a railed output there
+* and gave 160 dB.
+reset
 alter vsign acmag = 1
 ac lin 1 50 50
 let common = mag(v(out))

@@ -158,7 +158,8 @@ the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossi
      - serious
      - The slow release lets the channel charge leave toward the low-impedance side while
        the islands are still joined to their references. The 32-sample run at fast_hot,
-       with the sources' noise, gave «W2_STATS».
+       with the sources' noise, gave a mean of out - vmid of +15.3 mV with a sigma of 15.6 mV,
+       a worst of +42.3 mV and none of 32 over 50 mV.
      - ``trim_error`` at fast_hot in the mismatch run; ``make mismatch``.
 
 Review of the slow release
@@ -181,7 +182,9 @@ Review of the slow release
        The switch's kT/C2 and the OTA's sampled noise are calculated in the preamp note
        and combined by root sum of squares: 6.5, 4.5 and 7.4 mVrms at out at tt,
        slow_cold and fast_hot. The switch freezes at 24 to 32 MOhm at tt and fast_hot,
-       lower than the plan hoped, so the OTA term is the larger one. «V1_BUDGET»
+       lower than the plan hoped, so the OTA term is the larger one. At fast_hot, added in squares to the 32-sample
+       run's sigma, it gives 17.3 mV around a mean of +15.3 mV, and a normal fit puts about
+       2 % of power-ups above 50 mV there.
      - ``calibrate`` with the sources' noise in the mismatch run; the calculation in the
        preamp note.
    * - V2

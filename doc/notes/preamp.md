@@ -118,11 +118,12 @@ and `ac` runs and the resistances above.
 | fast_hot | 18.7 nV/rtHz | 23.4 kHz | 2.92 mV | 6.81 mV | 7.41 mV |
 
 The simulated spread over the mismatch samples, which holds the sources' noise, adds to
-these in squares. At fast_hot, with the 32-sample run's figures in the datasheet, the
-mean plus three combined sigma comes close to the specification's 50 mV, so the OTA's
-sampled noise is the term to reduce first. A longer release would freeze at a higher
-resistance, but f_c falls only as the fourth root of R, and the calibration time leaves
-no room for it.
+these in squares. At fast_hot the 32-sample run of `make mismatch` gives a mean of
++15.3 mV and a sigma of 15.6 mV, with none of the 32 over 50 mV. With the calculated
+7.4 mVrms the sigma is 17.3 mV, and a normal fit puts about 2 % of power-ups at fast_hot
+above the specification's 50 mV. The OTA's sampled noise is the larger calculated term.
+A longer release would freeze at a higher resistance, but f_c falls only as the fourth
+root of R, and the calibration time leaves no room for it.
 
 ## Pseudo-resistors
 
