@@ -75,9 +75,14 @@ release-seeds: rtl layout
 	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 1-16 --jobs $(JOBS) --abrupt --out build/sweeps/abrupt
 
 # noise step and solver tolerances of the calibrate deck
+# The halved step keeps the same realization below the old step's band, so the two arms
+# compare seed by seed. The tight tolerances stop the extracted deck with a time step too
+# small before the search, so they are compared on the schematic.
 noise-convergence: rtl layout
-	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 6-6 --jobs 1 --tight --out build/sweeps/tight
-	python3 sweeps/calibrate_runs.py $(VIEW) --seeds 1-16 --jobs $(JOBS) --step 25n --out build/sweeps/step25
+	python3 sweeps/calibrate_runs.py --seeds 1-4 --jobs $(JOBS) --halve 0 --out build/sweeps/halve_0
+	python3 sweeps/calibrate_runs.py --seeds 1-4 --jobs $(JOBS) --halve 1 --out build/sweeps/halve_1
+	python3 sweeps/calibrate_runs.py --schematic --seeds 3-3 --jobs 1 --out build/sweeps/default_schematic
+	python3 sweeps/calibrate_runs.py --schematic --seeds 3-3 --jobs 1 --tight --out build/sweeps/tight_schematic
 
 # en at the start of the supply ramp, slow_cold
 early-enable: rtl layout

@@ -60,7 +60,7 @@ Findings on the plan
      - serious
      - en is raised 60 us after the supply ramp ends.
      - ``calibrate`` and ``record`` decks (``en_at``). ``make early-enable`` records the
-       slow_cold run with en at the start of the ramp, which misses (see below).
+       slow_cold run with en at the start of the ramp (B6).
    * - R6
      - pfet_01v8 1/f and pseudo-resistor noise take the total to 3.9 uVrms at 70 C.
      - serious
@@ -201,13 +201,21 @@ Review of the slow release
      - An enable toggled during a release left the switches partly on and the next search
        ran on an amplifying preamp.
      - serious
-     - A pull-down on ``rst`` closes the switches whenever rstb falls. «V3_RUN»
+     - A pull-down on ``rst`` closes the switches whenever rstb falls. With en lowered
+       11 us into the release at tt and raised 10 us later (extracted core, sources'
+       noise), rstb fell 10 ns after en, the switch gate was below 0.1 V 10.5 ns later,
+       and the second search ended on the same code (30) with the output 3.3 mV below
+       vmid.
      - ``make en-toggle``; ``tests/test_cal_sar_cosim.py`` for the logic's idle return.
    * - V4
      - The figure depended on the noise step, and a finer step costs run time.
      - serious
      - The sources' noise is band-limited by 5 pF of pad capacitance on each input (a
-       1.6 MHz corner with 20 kOhm) and sampled every 50 ns. «V4_RUN» One extracted
+       1.6 MHz corner with 20 kOhm) and sampled every 50 ns. Halving the step with the same realization below 10 MHz moved
+       the mean by -0.02 to +0.12 mV over four seeds (extracted core, tt), and reltol
+       1e-4, abstol 1e-15, chgtol 1e-17 moved seed 3 by 0.01 mV on the schematic. On the
+       extracted core those tolerances stop the run with a time step too small before the
+       search. One extracted
        calibrate run takes about 3.5 minutes.
      - ``make noise-convergence``.
    * - V5
@@ -265,9 +273,12 @@ Cases found while building
        every filter line, and shields under the ramp line over the tail and the vbpf bar.
      - ``trim_error`` at every corner on the extracted core; the crossings.
    * - B6
-     - With en raised at the start of the supply ramp at slow_cold, the search runs before
-       the bias has started. «R5_RUN»
+     - With en raised at the start of the supply ramp at slow_cold, the search could run
+       before the bias had started. On an earlier core it ended on code 15 with 146 mV
+       at out.
      - serious
-     - None in the circuit. The enable must come at least 60 us after the supply ramp, as
-       in every bench, and the datasheet states it as a condition of use.
-     - ``make early-enable``, recorded as a miss.
+     - No change beyond the fixes of B3 and B4 to the bias and the DAC reference. With
+       en 1 us after the start of the ramp, the extracted core at slow_cold ended
+       on code 30, as with en 60 us after the ramp, with the output 6.3 mV above vmid.
+       Every bench still raises en 60 us after the ramp.
+     - ``make early-enable``.

@@ -165,3 +165,11 @@ left, and cs and vdd metal lie under the swg line where it crosses the tail and 
 vbpf bar. The couplings fell to 0.28 and 0.23 fF, and the nominal noiseless outputs to
 +1.2, +4.8 and +24.4 mV at tt, slow_cold and fast_hot (``sweeps/calibrate_runs.py
 --noiseless``, extracted core).
+
+Second operating point of the CMRR deck
+---------------------------------------
+
+The CMRR deck runs two ``.ac`` analyses, and the second one's operating point started from
+the first one's solution. In one sample of the 32-sample mismatch run at tt it settled on
+a railed output, and the deck printed 160 dB. A ``reset`` before the common-mode run makes
+both operating points take the same path, and that sample now gives 60.7 dB.
