@@ -147,8 +147,10 @@ the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossi
        snapped off by done. The calibrate deck carries both sources' noise, band-limited by
        5 pF of pad and wiring capacitance on each input, and takes the error as the mean
        of out - vmid over the 190 us after done. On the extracted core at tt, 16 seeds
-       gave «W1_SLOW» with the slow release and «W1_ABRUPT» with the switch gates
-       snapped off at rstb.
+       gave a mean of -1.2 mV, a sigma of 8.9 mV, a worst of 16.0 mV and none over 50 mV
+       with the slow release. With the switch gates snapped off at rstb they gave -135.5
+       mV, 33.5 mV, 195.8 mV and 16 of 16, since the half-width electrode switch leaves
+       its charge unbalanced when it opens at once.
      - ``trim_error`` at every corner in the mismatch run, with the sources' noise;
        ``make release-seeds``.
    * - W2
