@@ -82,6 +82,20 @@ make test     # everything that CI runs: build, unit tests, sign-off, open items
 time) and the recording figures (gain from the transient, supply power). `make test` is
 the command that `.ci/run` calls.
 
+## Recorded runs
+
+Longer runs are make targets outside CI. Their figures below are on the extracted core,
+from runs on this branch's last layout (`VIEW=--schematic` runs them on the schematic).
+
+| Target | What it runs | Result |
+| --- | --- | --- |
+| `make crossings` | each block's shortest bench at five crossings | every row met, trimmed error 2.9 to 16.8 mV (`doc/crossings.rst`) |
+| `make release-seeds` | calibrate at tt over 16 seeds of the sources' noise, slow against abrupt release | slow: mean -1.2 mV, sigma 8.9 mV, worst 16.0 mV, none over 50 mV; abrupt: -135.5 mV, 33.5 mV, 195.8 mV, 16 over 50 mV |
+| `make mismatch` | calibrate, 32 samples at fast_hot, and cmrr, 32 samples at tt | error after trim: mean +15.3 mV, sigma 15.6 mV, worst 42.3 mV, none over 50 mV; CMRR: mean 59.7 dB, sigma 0.8 dB, worst 58.1 dB, 23 under 60 dB |
+| `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
+| `make early-enable` | calibrate at slow_cold with en 1 us into the supply ramp | code 30, as with the normal enable, output 6.3 mV above vmid |
+| `make en-toggle` | calibrate at tt with en low 11 us into the release and high 10 us later | gate closed 10.5 ns after rstb fell; the second search ends on code 30, 3.3 mV below vmid |
+
 ## Required tools
 
 The sign-off command `signoff` is required. It judges every bench of the project against
