@@ -109,12 +109,10 @@ XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 * it as the charge current of swg. The replica is a stack of two devices, so its upper
 * device works at a few UT of drain voltage like the switch itself. A single device at
 * 0.6 V drew 3.5 to 9 times UT/R through DIBL and sped the ramp up as it went; the stack
-* draws 1.0 to 1.4 times UT/R at every corner. The switch resistance therefore rises at a
-* share of one e-fold per R times C2 that stays below 1 at every corner. The share grows
-* as the switch goes deeper into subthreshold, where its slope steepens. The bias filters
-* open one inverter before the ramp starts.
-* done snaps the gate to vdd, which freezes both islands, and their overlap charges
-* cancel through the equal island capacitances. rstb low pulls the gate down at once.
+* draws 1.0 to 1.4 times UT/R at every corner. The switch resistance therefore rises by a
+* nearly fixed share of one e-fold per R times C2, 0.21 to 0.29 over the release at tt.
+* The bias filters open one inverter before the ramp starts.
+* done snaps the gate to vdd and freezes both islands. rstb low pulls the gate down at once.
 XGPD swg rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ closes the switches within nanoseconds; long, for little leakage at fast_hot
 XGSN swg doneb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ snap at done; at L = 0.15 its leakage outran the ramp at fast_hot
 XRRA1 rs swg vmid vmid sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ replica stack, 1.8 times the feedback switch width in two fingers
@@ -151,8 +149,10 @@ XSIDEN inn xn prefb vpr preamp_side
 * While the gate ramps, each switch couples charge into its island. The feedback island
 * sheds part of it through its switch into pre, the electrode island keeps all of it, and
 * the preamp amplifies the difference by C1/C2. The electrode switch is therefore half the
-* width of the feedback switch, which brought the trimmed offset from +72 mV to +8 mV at
-* fast_hot and to -16 and -11 mV at tt and slow_cold (nominal, noiseless calibrate runs).
+* width of the feedback switch, which brought the trimmed offset on the schematic from
+* +72 mV to +8 mV at fast_hot and to -16 and -11 mV at tt and slow_cold (nominal, noiseless
+* calibrate runs). The extracted core gives +1.2, +4.8 and +24.4 mV at tt, slow_cold and
+* fast_hot.
 XSWNA xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ feedback switch, Ron 5.4 kOhm at tt
 XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ half the shared island diffusion each
 XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22   $ electrode switch, half the feedback switch

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Per-corner figures of one signoff run or sim, read from its ngspice logs.
-
-Prints a Markdown table of the binding rows and the release figures, corner by corner,
-with the worst (the largest magnitude, or the lowest where the title says so) and the spread over mismatch samples where there are any.
-"""
+"""Markdown table of a signoff run's figures by corner, read from its ngspice logs."""
 
 import argparse
 import re
@@ -55,6 +51,7 @@ def main():
             elif len(values) == 1:
                 cells.append((form or "{:.3g}").format(values[0]))
             else:
+                # worst: the largest magnitude, or the lowest where the title says so
                 worst = min(values) if "lowest" in title else max(values, key=abs)
                 cells.append(f"worst {worst:.3g}, mean {statistics.fmean(values):.3g}, "
                              f"sigma {statistics.stdev(values):.2g} ({len(values)})")

@@ -47,6 +47,18 @@ As an example, with `out` 17.3 mV above `vmid` at code 31.5 and 8 mV per step, t
 
 The search ends on the highest code that still leaves `out` above `vmid`. The residual at `out` after trim is therefore between zero and one step (about 8 mV) above `vmid`, half a step on average, plus the comparator offset. It is not centred within half a step, because a one-bit decision at whole codes cannot tell which of the two codes around the crossing is nearer. Centring would need the comparison during calibration shifted by half a step, for example half an LSB of extra DAC current while `cmp_en` is high, and no such shift is in the design. Beyond the trim range (about 252 mV either way) the code ends at 0 or 63.
 
+Noise at the decisions is partly simulated and partly calculated. The calibrate deck
+carries both sources' thermal noise through the search. In reset the preamp follows its
+OTA's input noise at a gain of one, and we calculate about 0.17 mVrms of it at `out` at
+tt: 14.8 nV/rtHz at the OTA's input (the OTA's share of the density that `preamp_noise`
+prints at 10 kHz, taken back through the input divider of 1.22) over the gain stage's
+closed-loop band of about 220 kHz (`stab_gain`), times the gain stage's 19.3. The gain
+stage's and the comparator's own noise are not calculated yet. They come with the
+model's block benches, which estimate the comparator's input-referred noise from
+`.noise`. Whatever their size, noise can only turn a decision taken while `out` lies
+near the threshold of that trial, so it moves the final code by one step (8 mV at
+`out`) at most.
+
 ## Co-simulation model
 
 The Verilator model is built from `rtl/cal_sar_cosim.sv`, a wrapper with one input and one output vector. ngspice's `vlnggen` script reorders the ports of the top module (inputs first, then outputs), so single vectors keep the instance line unambiguous.

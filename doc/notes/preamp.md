@@ -57,7 +57,8 @@ stays small at fast_hot. The feedback switch (`xn` to `prefb`) is W = 5 in all, 
 ramps, each switch couples charge into its island. The feedback island sheds part of it
 through its switch into `pre`, while the electrode island keeps all of it, so equal
 widths left about +72 mV at out at fast_hot on the schematic. At half width the
-nominal noiseless offset is within 25 mV at every corner (see below).
+nominal noiseless offset of the extracted core is within 25 mV at every corner (see the
+figures below).
 
 When `rstb` rises, `run` and `runb` follow through two inverters. `run` opens both
 bias-filter bypasses and turns on the replica, and one inverter later `runb` turns on
@@ -169,7 +170,7 @@ mismatch samples of each corner.
 | Input noise of the core, `preamp_noise` | extracted | 3.39 uVrms | 3.28 uVrms | 3.57 uVrms |
 | Channel input noise | extracted | 3.40 uVrms | 3.29 uVrms | 3.57 uVrms |
 | Channel input noise | schematic | 3.38 uVrms | 3.27 uVrms | 3.55 uVrms |
-| Nominal error after trim, noiseless | extracted | +1.2 mV | +4.8 mV | +24.4 mV |
+| Nominal error after trim, noiseless (`sweeps/calibrate_runs.py --noiseless`, seed 1) | extracted | +1.2 mV | +4.8 mV | +24.4 mV |
 
 The release sweep's worst margins lie where the switch is between about 0.5 and 10 MOhm
 (0.9, 2.4 and 9.7 MOhm at fast_hot, tt and slow_cold with 20 kOhm sources). By design the preamp draws 26 uA (16 in the tail, 8 in
