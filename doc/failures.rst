@@ -173,3 +173,18 @@ The CMRR deck runs two ``.ac`` analyses, and the second one's operating point st
 the first one's solution. In one sample of the 32-sample mismatch run at tt it settled on
 a railed output, and the deck printed 160 dB. A ``reset`` before the common-mode run makes
 both operating points take the same path, and that sample now gives 60.7 dB.
+
+Tail probe of the ac deck on the schematic
+------------------------------------------
+
+The ``ac`` deck read the tail node by its extracted name (``xota_cs``), so a
+``--schematic`` run of it failed, where the node is ``xota.cs``. The OTA now brings
+``cs`` out as a port, and the deck reads ``xch.xpre.cs`` in both views.
+
+Tight tolerances on the extracted core
+--------------------------------------
+
+With reltol 1e-4, abstol 1e-15 and chgtol 1e-17, the calibrate deck on the extracted core
+stops at 65 us, before the search, with a time step too small at the clock source. No
+milder setting has been tried on it. The tolerance arm of ``make noise-convergence``
+therefore runs on the schematic, where seed 3 moved by 0.01 mV.
