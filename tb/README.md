@@ -1,0 +1,46 @@
+# Logic benches of cal_sar
+
+The calibration logic is checked in Icarus Verilog by two benches, which `python3 tb/run.py` runs one after the other (bench `logic` of the sign-off configuration). The cocotb bench closes the loop around the model's trim search at tt, slow_cold and fast_hot, and the reset test starts the module from unknown inputs.
+
+## cocotb bench
+
+The bench drives `clk` at 100 kHz and raises `en` at random phases of the clock, at least 3 ns from any edge. A comparator process stands in for the StrongARM. While `cmp_en` is high it sets `cmp` 1 ns after each falling edge to the model's decision for the present trim code and the case's offset, and it clears `cmp` after the corner's `cmp_clear_ns` once `cmp_en` falls. The model parameters are read from `model/params`, and the bench fails when a corner's file is missing.
+
+Every output change is logged and compared with the changes that the timing table of the cal_sar notes gives for the recorded clock edges, so a change one edge early or late, or a glitch, is a failed check.
+
+| Check | Rule |
+| --- | --- |
+| Timing | `cmp_en` rises on the second clock edge after `en`, `trim` takes the next trial code on each of the following rising edges, `cmp_en` falls and `rstb` rises on the sixth, and `done` rises on the falling edge 2.5 periods later |
+| Enable to done | 85 to 95 us |
+| Final code | equal to the model's search |
+| Residue | above the comparator threshold by 0 to 1 trim step, or the code is 0 or 63 for an offset beyond the trim range |
+| Idle return | `rstb` 0, `cmp_en` 0, `trim` 32 and `done` 0 in the time step `en` falls, with no change until `en` rises again |
+
+| Cases at each corner | Count |
+| --- | --- |
+| `en` 3 ns after and before each clock edge | 4 |
+| Offsets 0, +-31.5 steps and +-300 mV | 5 |
+| Random offsets within +-1.05 x 32 steps | 12 |
+| `en` lowered during the search, then a new search with the same offset | 4 + 4 |
+| `en` lowered during the release (design review case V3), then a new search | 4 + 4 |
+| `en` pulse shorter than a clock period, then 12 periods with `en` low | 6 |
+
+The random numbers are seeded by the corner name, so every run repeats the same cases.
+
+## Reset test
+
+The reset test starts with `clk`, `en` and `cmp` unknown. `en` is driven low while `clk` and `cmp` are still unknown, the clock starts 20 us later, and two searches follow with an `en` drop between them. `cmp` is unknown whenever `cmp_en` is low. From the moment `en` falls, the outputs are sampled every 50 ns and at every change, and each unknown (X or Z) bit counts towards `unknown_outputs`.
+
+## Output
+
+| Line | Meaning | Limit |
+| --- | --- | --- |
+| `checks` | checks that ran in both benches | |
+| `failures` | failed checks | 0 (row logic_bench) |
+| `unknown_outputs` | unknown output bits after reset | 0 (row logic_reset) |
+
+Each failed check is also printed on a line starting with `FAIL`. When a simulator cannot run, crashes or times out, or when a result cannot be read, the script exits non-zero without the figures. Simulation outputs go to `$SIGNOFF_DIR`, or to `build/logic` when it is unset.
+
+## Planted fault
+
+`tests/faults/release_tap_one_bit_short.patch` makes the release counter stop at one, so `done` rises a period early. The search is unchanged and the RTL still passes lint, but the cocotb bench reports 180 failed checks (RTL simulation with the model's parameters of `model/params`).
