@@ -47,6 +47,21 @@ print f_low_gmin12_hz
 set f_low = "$&f_low_gmin12_hz"
 set f_low_gmin = "1e-12"
 
+* supply rejection at 50 Hz and 1 kHz, differential gain over gain from vdd
+meas ac gain_50_db find gain at=50
+set gain_50 = "$&gain_50_db"
+set gain_1k = "$&gain_db"
+alter vsigp acmag = 0
+alter vdd acmag = 1
+ac lin 117 40 1200
+meas ac supply_50_db find vdb(out) at=50
+meas ac supply_1k_db find vdb(out) at=1k
+let psrr_50_db = $gain_50 - supply_50_db
+let psrr_1k_db = $gain_1k - supply_1k_db
+print psrr_50_db psrr_1k_db
+alter vdd acmag = 0
+alter vsigp acmag = 1
+
 option gmin=1e-15
 op
 let shift_mv = abs(1000 * (v(out) - v(vmid)) - $out_dc)
