@@ -1,0 +1,94 @@
+# Behavioural model
+
+The model describes the channel as a few equations whose parameters come from block benches at each corner. The preamp is a capacitive-feedback stage whose closed-loop gain is
+
+gain = (C1/C2) / (1 + 1/(A_ol x beta)), with beta = C2 / (C1 + C2 + Cin),
+
+where A_ol is a single-pole OTA (DC gain and GBW) and Cin is the OTA's input capacitance as the loop sees it. The gain stage is a single pole behind a fixed gain, and the source resistors with the input pads add a pole near 1 MHz. The low corner comes from the conductance G that each island sees to its reference (pseudo-resistors, switch halves and junctions) against C2, so f_low = G / (2 pi C2). The high corner follows from beta x GBW and the gain stage's pole. `model/channel.py` holds these equations, and `model/calibration.py` holds the trim search that cal_sar makes.
+
+## Parameters
+
+`python3 -m model.bench` fits every parameter at one corner, and `python3 -m model.params` writes them to `model/params/CORNER.json`. The cocotb bench of the logic reads the trim keys through `load_corner(corner)`.
+
+| Key | Meaning | Source |
+| --- | --- | --- |
+| `c1_f`, `c2_f` | input and feedback capacitance of the feedback island, coupling included | side bench |
+| `island_common_f`, `electrode_common_f` | whole island capacitance, both islands moving together | side bench |
+| `island_loop_f` | C2 / beta, the island as the loop sees it | preamp loop gain over A_ol at 1 kHz |
+| `g_feedback_s`, `g_electrode_s` | island conductance at the lowest gmin | side bench |
+| `ota_dc_gain`, `ota_gbw_hz` | single-pole fit of A_ol up to 100 kHz | preamp bench, loop opened |
+| `ota_white_v2_hz`, `ota_flicker_v2` | OTA input noise, S = a + b/f, 10 Hz to 10 kHz | preamp `.noise` |
+| `gain_stage_gain`, `gain_stage_corner_hz` | closed-loop gain at 10 Hz and -3 dB corner | gain stage bench |
+| `gain_stage_white_v2_hz`, `gain_stage_flicker_v2` | gain stage input noise | gain stage `.noise` |
+| `ilsb_a`, `transresistance_ohm` | DAC LSB into `fb` at `vmid`, and out per current into `fb` | DAC and gain stage benches |
+| `trim_step_v` | ILSB x transresistance | DAC and gain stage benches |
+| `dac_center_code` | code of zero DAC current, from a line through seven codes | DAC bench |
+| `comparator_offset_v` | mean of the up and down trip points of a 0.2 mV stair | comparator bench |
+| `cmp_clear_ns` | `cmp_en` falling to `cmp` clearing, after a decision of 1 | comparator bench |
+| `offset_before_trim_v` | `out - vmid` of the nominal channel in reset at code 32 | channel deck |
+
+## Bench
+
+Every deck includes the corner's header and netlist, so the preamp is the extracted core with its coupling capacitances and the other blocks are schematics. Each block is loaded by its next stage and fed through its real source. The bench runs two ngspice processes at a time, each with one thread, and one corner takes about 1.5 minutes.
+
+| Deck | What it gives |
+| --- | --- |
+| `preamp` | closed-loop gain and corner, A_ol from the loop opened between `pre` and `prefb`, Middlebrook's loop gain, output impedance, `.noise` at `pre` |
+| `gain_stage` | gain and corner from a source of the preamp's output impedance, transresistance from `fb`, `.noise` |
+| `trim_dac` | current into `fb` held at `vmid` at codes 0, 16, 31, 32, 33, 47 and 63 |
+| `comparator_stair`, `comparator_toggle` | trip point, decision delay at 1 mV overdrive, `cmp_clear_ns` |
+| `comparator_noise` | `.noise` at the input pair's gates while the comparator evaluates |
+| `side_GMIN` | island conductance and capacitances at gmin 1e-12 down to 1e-20 |
+| `channel` | reset offsets at codes 32 and 33, then `.ac` and `.noise` of the whole channel in recording |
+
+The side bench drives both islands, `pre`, `vmid`, `vpr` and the inputs, so gmin acts only across the devices themselves. The pseudo-resistors' wells float, as they do in the circuit. The bench steps gmin down by two decades at a time and takes the figure at 1e-20 once the last step has moved it by less than 2 %. At gmin 1e-12 the side bench's conductance gives the same low corner as the channel's `.ac` row at that gmin (1.80 against 1.79 Hz at tt), which checks the two against each other. At slow_cold a slow path through the OTA makes the island admittance move above about 10 mHz, so we read G and C at 10 uHz and require the reading at 100 uHz to agree within 1 %.
+
+The bench writes `params.json`, `channel_ac.csv` (0.1 Hz to 1 MHz) and `noise_density.csv` (1 Hz to 100 kHz) into its run folder.
+
+## Results
+
+From `python3 -m model.params` (three `signoff sim ... model` runs, extracted preamp core). The `_model` figures come from the fitted model and the transistor figures from the whole channel at gmin 1e-12.
+
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Gain at 1 kHz, model / transistors (dB) | 65.74 / 65.71 | 65.80 / 65.71 | 65.72 / 65.69 |
+| `gain_error_db` (row `model_gain`, at most 0.5 dB) | 0.033 | 0.089 | 0.025 |
+| High corner, model / transistors (kHz) | 14.4 / 14.0 | 12.0 / 11.6 | 17.3 / 17.1 |
+| Feedback island conductance (fS) | 22.2 | 3.21 | 3396 |
+| Low corner, model (Hz) | 0.016 | 0.0020 | 2.75 |
+| `release_decay_ms`, 50 mV to 1 mV at `out` | 38,467 | 300,486 | 222 |
+| Noise 10 Hz to 10 kHz, model / transistors (uVrms) | 3.43 / 3.40 | 3.31 / 3.29 | 3.73 / 3.57 |
+| Trim step, model / channel in reset (mV) | 7.953 / 7.953 | 7.084 / 7.084 | 9.325 / 9.325 |
+| ILSB (nA) | 8.38 | 6.86 | 10.88 |
+| `dac_center_code` | 31.06 | 31.25 | 30.87 |
+| Comparator offset (mV) | 0.001 | 0.002 | 0.000 |
+| Comparator decision delay (ns) | 75 | 113 | 57 |
+| `cmp_clear_ns` | 1.76 | 2.47 | 1.34 |
+| Comparator noise, estimate (uVrms) | 86 | 78 | 99 |
+| Offset before trim, nominal, code 32 (mV) | -13.4 | -9.0 | -20.1 |
+| Model's final code and residue (mV) | 30, +2.52 | 30, +5.16 | 29, +7.86 |
+
+The low corners at tt and slow_cold are far below the `.ac` row's bounds, because the row is limited by gmin 1e-12. At fast_hot the junction leakage sets G well above gmin, and the model agrees with the row's 2.75 Hz.
+
+A release error decays through the same conductance, with a time constant of C2 / G. At tt and slow_cold that takes tens of seconds to minutes, so an error left on the islands at `done` stays at `out` for the whole of a typical record.
+
+The comparator noise is an estimate, because the comparator is clocked and its latch has no meaningful small-signal operating point. It integrates the `.noise` at the gates of the input pair, which holds the 50 kOhm drive and the two 500 kOhm and 1 pF input filters (close to the kT/C of the two 1 pF capacitors), and it leaves out the latch devices.
+
+### Island noise
+
+The transistors' `.noise` gives the island conductances no noise of their own. Their 1/f^2 rise at the input would reach 300 nV/rtHz at 10 Hz at fast_hot, and no corner shows it. A conductance in equilibrium carries a current noise of 4kTG, so the model adds that term at both islands and fits the OTA's noise to what remains after the sources. At fast_hot this raises the band noise from 3.61 to 3.73 uVrms. At tt and slow_cold the term is negligible.
+
+## Spike record
+
+`python3 -m model.record` runs the tt model on 60 s sampled at 40 kHz (seed 1) and writes `doc/plots/spike_record.png`. The record holds 240 biphasic spikes of 50 to 500 uV trough depth at random times at least 5 ms apart, a 1 mV peak-to-peak field potential made of five tones from 1.3 to 8.3 Hz, and 10 mV of 50 Hz in common mode. The common mode enters through 58.1 dB, the extracted channel's worst CMRR at 50 Hz in the 8-sample mismatch run at tt (mekspikefront, section Results). A 50 mV electrode offset, the model's noise density and the trim residue at `out` are added, and `out` is limited to 0.1 V from either rail, the gain stage's linear range. Spikes are detected in 300 Hz to 5 kHz at five times the median-estimated sigma and matched to the planted ones within 0.4 ms.
+
+| Figure | Result |
+| --- | --- |
+| Planted, detected, false | 240, 239, 0 |
+| Threshold, input-referred | 11.7 uV |
+| Spikes that reached a rail | 67 |
+| Amplitude error over the other 172, mean and worst | -1.8 uV, -15.9 uV |
+| Time with `out` at a rail | 2.6 % |
+| Noise in 300 Hz to 5 kHz | 2.44 uVrms |
+
+At 66 dB the 1 mV field potential alone swings `out` by about 1.9 V peak to peak, which passes the band because the true low corner is far below 10 Hz. Spikes that ride on its troughs reach the lower rail, and those are counted apart because their trough is lost.
