@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch model-params spike-record plots logic flow pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -97,6 +97,28 @@ en-toggle: rtl layout
 mismatch: rtl layout
 	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_calibrate
 	signoff sim $(MAIN_CONFIG) cmrr --corner tt --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_cmrr
+
+# behavioural model
+# model-params fits the model at the three corners through signoff and writes the
+# committed model/params/*.json, which the logic bench and the spike record read.
+model-params: rtl layout
+	python3 -m model.params
+
+# 60 s seeded spike record through the model at tt
+spike-record:
+	python3 -m model.record
+
+# datasheet plots, from the runs that model-params leaves and one calibrate run with waveforms
+plots: rtl layout
+	python3 sweeps/calibrate_runs.py --waves --seeds 1-1 --jobs 1 --out build/sweeps/waves
+	python3 sweeps/datasheet_plots.py
+
+# calibration logic: cocotb and reset benches, and the stock OpenROAD flow
+logic:
+	python3 tb/run.py
+
+flow:
+	python3 flow/run.py
 
 pending:
 	@echo "open items (signoff/pending):"
