@@ -83,6 +83,11 @@ def variant(run, args, seed):
                               "print reset_after_us gate_close_ns\n.endc", deck)
         if count != 1:
             sys.exit("the deck has no control block")
+    if args.waves:
+        deck, count = re.subn(r"(?m)^(tran 1u \d+u)$", r"\1\nwrdata calibrate.dat v(out) v(vmid) v(en) v(rstb) v(done) "
+                              r"v(xch.xpre.swg) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)", deck)
+        if count != 1:
+            sys.exit("the deck has no tran line")
     if args.tight:
         deck, count = re.subn(r"(?m)^option gmin=1e-15 vntol=1e-5$",
                               "option gmin=1e-15 vntol=1e-5 reltol=1e-4 abstol=1e-15 chgtol=1e-17", deck)
@@ -137,6 +142,7 @@ def main():
     parser.add_argument("--tight", action="store_true", help="reltol 1e-4, abstol 1e-15, chgtol 1e-17")
     parser.add_argument("--en-at", help="enable time, for example 0 for en at the start of the ramp")
     parser.add_argument("--en-toggle", help="OFF,AGAIN: en low and high again at these times after en, e.g. 75u,85u")
+    parser.add_argument("--waves", action="store_true", help="write calibrate.dat for the datasheet plot")
     parser.add_argument("--schematic", action="store_true", help="the preamp as its schematic, not extracted")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/sweeps/calibrate")
