@@ -72,15 +72,16 @@ Findings on the plan
      - moderate
      - The enable is synchronised on both clock edges and done follows the release, 85 to
        95 us after en depending on its phase.
-     - ``cal_time`` row; ``tests/test_cal_sar_cosim.py`` checks every edge of the timing
-       table at several en phases.
+     - ``cal_time`` row; ``tests/test_cal_sar_cosim.py`` and the ``logic`` bench check
+       every edge of the timing table at several en phases.
    * - R8
      - Keeping a bit while out is above vmid ends 0 to +1 step from vmid.
      - moderate
      - DAC offset of half a step. This only centres the range. The residue still lies
        between 0 and +1 step, and the budget now carries a full step (see the design
        failures).
-     - ``trim_error`` row; the logic test checks the 0 to +1 step bound.
+     - ``trim_error`` row; the ``logic`` bench checks the 0 to +1 step bound against the
+       model's search at every corner.
    * - R9
      - A 100 kHz closed-loop corner at tt falls to about 79 kHz at slow_cold and leaves
        10.7 mV of a 128 mV step at the decision.
@@ -163,6 +164,21 @@ the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossi
        with the sources' noise, gave a mean of out - vmid of +15.3 mV with a sigma of 15.6 mV,
        a worst of +42.3 mV and none of 32 over 50 mV.
      - ``trim_error`` at fast_hot in the mismatch run; ``make mismatch``.
+   * - W3
+     - gmin of 1e-12 S on each junction at the islands puts about 4.5e-12 S across each
+       C2, which alone gives a corner of about 3.5 Hz. The ``f_low`` row at tt and
+       slow_cold (1.81 and 1.58 Hz) is therefore gmin's, and the time for a release error
+       or an electrode artefact to decay was unknown at two corners.
+     - moderate
+     - No circuit change. The ``model`` bench drives both islands, ``pre``, ``vmid``,
+       ``vpr`` and the inputs of one preamp, steps gmin down from 1e-12 to 1e-20 and takes
+       the islands' own conductance once the last step moves it by under 2 %. On the
+       extracted core the feedback island sees 22.2 fS, 3.2 fS and 3.4 pS at tt,
+       slow_cold and fast_hot, a low corner of 0.016, 0.0020 and 2.75 Hz. A release error
+       takes 38 s, 5 minutes and 0.22 s to fall from 50 mV to 1 mV at out, so whatever is
+       frozen at done stays for the whole of a record at tt and slow_cold. The row stays
+       the ``.ac`` result, and the datasheet gives both.
+     - ``model`` bench (``f_low_model_hz``, ``release_decay_ms``) at every corner.
 
 Review of the slow release
 --------------------------
@@ -208,7 +224,8 @@ Review of the slow release
        noise), rstb fell 10 ns after en, the switch gate was below 0.1 V 10.5 ns later,
        and the second search ended on the same code (30) with the output 3.3 mV below
        vmid.
-     - ``make en-toggle``; ``tests/test_cal_sar_cosim.py`` for the logic's idle return.
+     - ``make en-toggle``; the ``logic`` bench lowers en four times during the release at
+       every corner and checks the idle return and the next search.
    * - V4
      - The figure depended on the noise step, and a finer step costs run time.
      - serious
@@ -284,3 +301,57 @@ Cases found while building
        on code 30, as with en 60 us after the ramp, with the output 6.3 mV above vmid.
        Every bench still raises en 60 us after the ramp.
      - ``make early-enable``.
+
+Cases found by the model and the logic benches
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A local field potential of 1 mV peak to peak below 10 Hz passes at the full 66 dB,
+       because the true low corner at tt is 0.016 Hz (W3). In the 60 s spike record at
+       tt it swings out by about 1.9 V, holds out at a rail 2.6 % of the time and clips
+       67 of 240 spikes. The ``f_low`` row is only a maximum and cannot show it.
+     - serious
+     - None in this design. The specification holds vpr at one fixed value, and that
+       value is set by the leakage at fast_hot (R2). A corner near 10 Hz at every corner
+       needs a bias that tracks the pseudo-resistors' threshold and the junction leakage.
+       The datasheet states the limit on the input's low-frequency swing.
+     - ``make spike-record``.
+   * - M2
+     - The transistors' ``.noise`` shows no 4kTG noise of the islands' own conductance,
+       whose 1/f^2 rise would reach about 300 nV/rtHz at 10 Hz at fast_hot. The ``noise``
+       row at fast_hot may read low by that term.
+     - moderate
+     - The model adds 4kTG for both islands. At fast_hot that raises the band noise from
+       3.61 to 3.73 uVrms by the model, against 3.57 uVrms from ``.noise`` on the
+       transistors and the 4 uVrms limit. At tt and slow_cold the term is negligible.
+     - ``model`` bench (``noise_model_uvrms``, ``noise_model_no_islands_uvrms``).
+   * - L1
+     - cal_sar reads ``cmp`` on the rising edge that also lowers ``cmp_en``, and the
+       comparator then clears ``cmp``. The read holds only if ``cmp`` stays put for the
+       flop's hold time after the edge.
+     - moderate
+     - No change. The comparator clears ``cmp`` 1.34 to 2.47 ns after ``cmp_en`` falls
+       (``cmp_clear_ns``, fast_hot and slow_cold). The flow times the read with no credit
+       for that delay, as if ``cmp`` could change at the edge itself, and still finds a
+       hold slack of 0.296 ns at its fast corner after repair. The margin is therefore at
+       least 1.6 ns at fast_hot.
+     - ``flow`` bench (``cmp_hold_slack_ns``); ``model`` bench (``cmp_clear_ns``).
+   * - L2
+     - The reset test, the en pulses shorter than a clock period and en lowered during the
+       search and the release (V3) had been checked only at the logic's own timing.
+     - moderate
+     - No change to the logic. The cocotb bench runs 43 cases at each of the three corners
+       around the model's trim search (939 checks with the reset test) and finds no
+       failure. The Icarus reset test finds no unknown output after en falls.
+     - ``logic`` bench (rows ``logic_bench`` and ``logic_reset``); the planted fault
+       ``release_tap_one_bit_short``.
+

@@ -188,3 +188,21 @@ With reltol 1e-4, abstol 1e-15 and chgtol 1e-17, the calibrate deck on the extra
 stops at 65 us, before the search, with a time step too small at the clock source. No
 milder setting has been tried on it. The tolerance arm of ``make noise-convergence``
 therefore runs on the schematic, where seed 3 moved by 0.01 mV.
+
+Supply and 1 kHz runs in the ac and cmrr decks
+----------------------------------------------
+
+The first supply-rejection run in the ``ac`` deck came right after the main sweep, and
+the low-corner measures that followed looked for ``gain`` in the new plot, where it did
+not exist. The supply run now follows the low corner at gmin 1e-12, and the gains it
+needs are carried across as strings. A sweep of ``ac lin 2 50 1k`` also gave a single
+data row in ngspice, so both decks now sweep ``lin 117 40 1200`` and take 50 Hz and
+1 kHz with ``meas ... find ... at``.
+
+Parallel make in the stock flow
+-------------------------------
+
+``make -j2`` on the flow's stages stopped with no rule for ``2_1_floorplan.sdc``. The
+flow script now runs the stages one after another and gives OpenROAD its two threads
+through ``NUM_CORES``. The flow also reads the clock period for ABC from the SDC as
+picoseconds, while ours is in nanoseconds, so ``ABC_CLOCK_PERIOD_IN_PS`` is set.

@@ -33,8 +33,10 @@ estimated wire loads. The extracted figures come from one `signoff run
 signoff/mekspikefront.toml`, the run that `make test` makes. The schematic figures come
 from `signoff sim signoff/mekspikefront.toml ac noise calibrate --schematic` on the same
 commit. The calibration rows are the worst of eight fixed-seed mismatch samples, each
-with the sources' thermal noise. The behavioural model, the logic benches and the
-logic's flow are not built yet, so their rows are open (`signoff/pending`).
+with the sources' thermal noise. The model rows come from the `model` bench of the same
+run, and the logic rows from its `logic` and `flow` benches. The datasheet
+(`doc/datasheet.rst`) carries the rest: noise density, NEF, CMRR and PSRR, the low
+corner from the islands' own conductance, the spike record and the plots.
 
 | Figure | Limit | View | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -57,14 +59,23 @@ logic's flow are not built yet, so their rows are open (`signoff/pending`).
 | Bias start-up after the supply ramp | at most 50 us | extracted | 0 us | 0.06 us | 0 us |
 | CMRR at 50 Hz, worst of 8 (stretch) | at least 60 dB | extracted | 58.1 dB | | |
 | | | schematic | 60.7 dB | | |
+| Model's 1 kHz gain against the transistors' | at most 0.5 dB | model | 0.033 dB | 0.089 dB | 0.025 dB |
+| Low corner from the islands' own conductance | reported | model | 0.016 Hz | 0.0020 Hz | 2.75 Hz |
+| Failed checks of the cocotb bench of cal_sar (939 checks) | 0 | RTL | 0 | | |
+| Unknown outputs after reset, Icarus | 0 | RTL | 0 | | |
+| Worst setup and hold slack, slow and fast cells, 5 % derate | at least 0 ns | routed cal_sar | 9.18 ns, 0.155 ns | | |
+| Routing and antenna violations | 0 | routed cal_sar | 0 | | |
 
 The preamp core alone (`signoff run signoff/preamp.toml`) passes DRC and LVS, covers
 114,570 um2, and its `preamp_noise` bench gives 3.39, 3.28 and 3.57 uVrms at tt,
 slow_cold and fast_hot. The stretch rows for noise (3.2 uVrms) and for CMRR (60 dB) are
-missed, and `signoff/pending` lists them. The low corner at tt and slow_cold is the
-bound at gmin 1e-12 (marked "bound"), because the operating point does not converge at a
-lower gmin there. gmin only adds conductance, so the true corner is lower, and the `ac`
-run says which gmin it used in its `note:` lines. signoff notes that an operating point
+missed, and `signoff/pending` lists them. The `.ac` low corner at tt and slow_cold is
+the bound at gmin 1e-12 (marked "bound"), because the operating point does not converge
+at a lower gmin there. gmin only adds conductance, so the true corner is lower, and the
+`ac` run says which gmin it used in its `note:` lines. The `model` bench finds the true
+one from the islands' own conductance (0.016 and 0.0020 Hz). A slow input therefore
+passes at the full gain, and a 1 mV local field potential below 10 Hz drives `out` into
+a rail (design review case M1). signoff notes that an operating point
 of the `ac` bench converged only by ngspice's transient fallback. That is the attempt at
 gmin 1e-15, whose result the bench discards because it disagrees with the operating
 point at gmin 1e-12.
@@ -94,6 +105,9 @@ from runs on this branch's last layout (`VIEW=--schematic` runs them on the sche
 | `make mismatch` | calibrate, 32 samples at fast_hot, and cmrr, 32 samples at tt | error after trim: mean +15.3 mV, sigma 15.6 mV, worst 42.3 mV, none over 50 mV; CMRR: mean 59.7 dB, sigma 0.8 dB, worst 58.1 dB, 23 under 60 dB |
 | `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
 | `make early-enable` | calibrate at slow_cold with en 1 us into the supply ramp | code 30, as with the normal enable, output 6.3 mV above vmid |
+| `make model-params` | the `model` bench at the three corners, writing `model/params/*.json` for the logic bench | the model figures of the datasheet |
+| `make spike-record` | 60 s seeded spike record through the model at tt | 239 of 240 spikes detected, none false, 67 clipped by the field potential |
+| `make plots` | the datasheet plots, from the `model-params` runs and one calibrate run with waveforms | `doc/plots/*.png` |
 | `make en-toggle` | calibrate at tt with en low 11 us into the release and high 10 us later | gate closed 10.5 ns after rstb fell; the second search ends on code 30, 3.3 mV below vmid |
 
 ## Required tools
@@ -104,9 +118,10 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 everything that failed is on the list of open items in `signoff/pending`, which
 `make test` prints.
 
-The project also uses ngspice 45 with XSPICE and its `vlnggen` script, Verilator, the
-sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with NumPy, pytest and gdstk
-(`requirements.txt`). `make layout` runs the layout script under `$PYTHON_EXE` where it
+The project also uses ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
+Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` with the
+sky130hd platform, the sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with NumPy,
+pytest, gdstk, matplotlib and cocotb (`requirements.txt`). `make layout` runs the layout script under `$PYTHON_EXE` where it
 is set, and installs gdstk there if it is missing. signoff runs Magic, netgen and
 KLayout, which the machine image carries, for DRC, LVS and extraction, and
 `klayout -zz -r layout/plot_layout.py` draws the layout plot.
@@ -120,7 +135,10 @@ KLayout, which the machine image carries, for DRC, LVS and extraction, and
 | `benches` | ngspice decks and the Python measurement of the record bench |
 | `sizing` | gm/ID tables from ngspice sweeps, with their generator and the OTA noise script |
 | `layout` | the gdstk script of the preamp core and its plot script |
-| `sweeps` | recorded runs outside CI: crossings, seeded calibrate runs, switch resistance |
+| `model` | the behavioural model, its `model` bench, its fitted parameters and the spike record |
+| `tb` | the cocotb bench and the Icarus reset test of cal_sar |
+| `flow` | the stock OpenROAD flow script of cal_sar, with its configuration and constraints |
+| `sweeps` | recorded runs outside CI: crossings, seeded calibrate runs, switch resistance, datasheet plots |
 | `signoff` | the sign-off configuration, the locked limits and the open items |
 | `tests` | unit tests, own test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc` | design review, design failures, crossings, block notes and plots |
+| `doc` | datasheet, design review, design failures, crossings, block notes and plots |
