@@ -393,7 +393,8 @@ after en falls. It runs 939 checks with no failure and no unknown output.
 ``tb/README.md`` lists the cases.
 
 The stock OpenROAD flow (``make flow``) takes cal_sar through synthesis, placement,
-clock tree and routing on sky130hd in about 80 s. It repairs and times the slow Liberty
+clock tree and routing on sky130hd in about 140 s (``signoff sim
+signoff/mekspikefront.toml flow``, 141 s for the flow and 179 s for the bench). It repairs and times the slow Liberty
 corner (ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), which bound the
 channel's corners, with 5 % early and late derates on cells and nets.
 
@@ -413,9 +414,9 @@ channel's corners, with 5 % early and late derates on cells and nets.
    * - Hold slack of the cmp read, no credit for the comparator, ns
      -
      - 0.296
-   * - Routing and antenna violations
+   * - Routing and antenna violations, and DRC boxes of the GDS in KLayout and Magic
      - 0
-     - 0
+     - 0, 0, 0, 0
    * - Cells, of which hold buffers
      -
      - 59, 11
@@ -425,8 +426,9 @@ a removal check at the fast corner. cal_sar reads ``cmp`` on the rising edge tha
 ``cmp_en``. The comparator clears ``cmp`` only 1.34 ns after ``cmp_en`` falls at
 fast_hot (model bench), so the real margin of that read is at least 1.6 ns (design
 review case L1). The platform has one extraction rule set, so both flow corners use
-the same parasitics. Magic's DRC of the flow's GDS reports 22 licon.8a boxes, which
-have not been looked into, and the flow's own violation count does not include them.
+the same parasitics. The final GDS takes its cells from the kit's own library GDS
+rather than the platform's copy, whose clkdlybuf4s15_1 fails Magic's licon.8a (see
+the failure notes), and the violation count includes KLayout's and Magic's DRC of it.
 
 Layout
 ------

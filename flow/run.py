@@ -111,6 +111,27 @@ def gds_drc_items(lyrdb):
     return len(re.findall(r"<item>", lyrdb))
 
 
+def magic_drc_items(text):
+    """Error boxes in Magic's DRC listing; the listing must run to its end marker."""
+    if "MAGIC_DRC_BEGIN" not in text or "MAGIC_DRC_END" not in text:
+        raise FlowError("Magic's DRC listing is missing or cut short")
+    # Magic makes an empty cell where the GDS did not hold cal_sar
+    children = re.search(r"^MAGIC_CHILDREN (\d+)$", text, re.M)
+    if not children or not int(children.group(1)):
+        raise FlowError("Magic read no cells under cal_sar from the GDS")
+    body = text.split("MAGIC_DRC_BEGIN", 1)[1].split("MAGIC_DRC_END", 1)[0]
+    total = 0
+    for line in body.splitlines():
+        # listall prints this line of its own when it finds nothing
+        if not line.strip() or line.strip() == "No errors found.":
+            continue
+        match = re.fullmatch(r"RULE (\d+) (.+)", line.strip())
+        if not match:
+            raise FlowError(f"unparsed line in Magic's DRC listing: {line!r}")
+        total += int(match.group(1))
+    return total
+
+
 def worst(per_corner, name):
     """Smallest value of a figure over the corners."""
     if not per_corner:
@@ -126,9 +147,24 @@ def run_logged(command, log_path, env=None):
     return result.returncode
 
 
+def kit_cell_gds():
+    """The kit's own layout of the standard cells."""
+    # The platform's copy of the library GDS draws clkdlybuf4s15_1 and
+    # dlygate4sd3_1 with 0.07 um of poly around a poly contact (Magic's
+    # licon.8a), and hold repair places the first of them. The kit's copy has
+    # the same cells without that fault and the same outlines and pins, so the
+    # final GDS takes its cells from the kit. The platform's GDS_FILES is set
+    # with '=', so only the command line can override it.
+    gds = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    if not gds.is_file():
+        raise FlowError(f"the kit has no standard-cell GDS at {gds}")
+    return gds
+
+
 def make_command(flow_home, work_home, target):
     return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work_home}", f"NUM_CORES={THREADS}", target]
+            f"WORK_HOME={work_home}", f"NUM_CORES={THREADS}", f"GDS_FILES={kit_cell_gds()}",
+            target]
 
 
 def lib_files(flow_home, work_home, corner):
@@ -161,6 +197,36 @@ def klayout_drc(flow_home, gds, out):
     if run_logged(command, out / "gds_drc.log") or not report.is_file():
         raise FlowError(f"the GDS DRC failed, see {out / 'gds_drc.log'}")
     return report
+
+
+MAGIC_DRC_SCRIPT = """\
+gds read {gds}
+load cal_sar
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+puts "MAGIC_CHILDREN [llength [cellname list children cal_sar]]"
+puts "MAGIC_DRC_BEGIN"
+foreach {{why boxes}} [drc listall why] {{ puts "RULE [llength $boxes] $why" }}
+puts "MAGIC_DRC_END"
+quit -noprompt
+"""
+
+
+def magic_drc(gds, out):
+    """Magic's full DRC of the GDS with the kit's rules, as its listing."""
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rc.is_file():
+        raise FlowError(f"the kit has no Magic start-up file at {rc}")
+    script = out / "magic_drc.tcl"
+    script.write_text(MAGIC_DRC_SCRIPT.format(gds=gds))
+    log = out / "magic_drc.log"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
+    if run_logged(command, log):
+        raise FlowError(f"Magic's DRC failed, see {log}")
+    return log
 
 
 def run_flow(flow_home, work_home, log_folder):
@@ -203,7 +269,7 @@ def main():
         raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
     if not os.environ.get("PDK_ROOT"):
         raise FlowError("PDK_ROOT is not set")
-    for tool in ("make", "openroad", "yosys", "klayout"):
+    for tool in ("make", "openroad", "yosys", "klayout", "magic"):
         if not shutil.which(tool):
             raise FlowError(f"{tool} is not installed")
 
@@ -229,6 +295,7 @@ def main():
     drc = route_violations(route_log.read_text(), drc_report.read_text())
 
     gds_drc = gds_drc_items(klayout_drc(flow_home, results / "6_final.gds", out).read_text())
+    magic_drc_count = magic_drc_items(magic_drc(results / "6_final.gds", out).read_text())
 
     layout = layout_figures(results / "6_final.odb", out)
     per_corner = {}
@@ -241,7 +308,7 @@ def main():
     lines = [
         ("setup_slack_ns", f"{worst(per_corner, 'setup_slack_ns'):.4f}"),
         ("hold_slack_ns", f"{worst(per_corner, 'hold_slack_ns'):.4f}"),
-        ("violations", f"{drc + antenna}"),
+        ("violations", f"{drc + antenna + gds_drc + magic_drc_count}"),
         ("cmp_hold_slack_ns", f"{worst(per_corner, 'cmp_hold_slack_ns'):.4f}"),
     ]
     for corner, figures in per_corner.items():
@@ -251,6 +318,7 @@ def main():
         ("route_drc_violations", f"{drc}"),
         ("antenna_violations", f"{antenna}"),
         ("gds_drc_violations", f"{gds_drc}"),
+        ("magic_drc_violations", f"{magic_drc_count}"),
         ("cells", f"{int(layout['cells'])}"),
         ("cell_area_um2", f"{layout['cell_area_um2']:.2f}"),
         ("flow_time_s", f"{flow_seconds:.1f}"),

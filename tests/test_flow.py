@@ -219,3 +219,54 @@ def test_gds_drc_counts_every_marker():
 def test_missing_or_cut_gds_drc_report_fails(text):
     with pytest.raises(run.FlowError):
         run.gds_drc_items(text)
+
+
+# Magic DRC
+
+MAGIC_LISTING = "Loading DRC CIF style.\nMAGIC_CHILDREN 3\nMAGIC_DRC_BEGIN\n{rules}MAGIC_DRC_END\n"
+
+
+def test_magic_drc_adds_the_boxes_of_every_rule():
+    assert run.magic_drc_items(MAGIC_LISTING.format(rules="No errors found.\n")) == 0
+    rules = "RULE 22 poly overlap of poly contact < 0.08um in one direction (licon.8a)\nRULE 3 x (m1.2)\n"
+    assert run.magic_drc_items(MAGIC_LISTING.format(rules=rules)) == 25
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    MAGIC_LISTING.format(rules="RULE 1 x\n").split("MAGIC_DRC_END")[0],
+    MAGIC_LISTING.format(rules="poly overlap of poly contact\n"),
+    MAGIC_LISTING.format(rules="").replace("MAGIC_CHILDREN 3", "MAGIC_CHILDREN 0"),
+    MAGIC_LISTING.format(rules="").replace("MAGIC_CHILDREN 3\n", ""),
+])
+def test_missing_cut_or_unparsed_magic_listing_fails(text):
+    with pytest.raises(run.FlowError):
+        run.magic_drc_items(text)
+
+
+def one_cell_top(source, cell, path):
+    """A top cell cal_sar holding one standard cell, taken from a library GDS."""
+    import gdstk
+    library = gdstk.read_gds(str(source))
+    cells = {item.name: item for item in library.cells}
+    out = gdstk.Library(unit=library.unit, precision=library.precision)
+    for item in [cells[cell]] + cells[cell].dependencies(True):
+        out.add(item)
+    top = gdstk.Cell("cal_sar")
+    top.add(gdstk.Reference(cells[cell]))
+    out.add(top)
+    out.write_gds(str(path))
+    return path
+
+
+def test_magic_drc_finds_the_platform_cells_licon_fault(tmp_path):
+    # The platform's copy of clkdlybuf4s15_1 has two poly contacts with
+    # 0.07 um of poly on one side; the kit's copy has none. Alone, either cell
+    # also shows Magic's tap and latch-up rules, which a placed row satisfies.
+    platform = one_cell_top(PLATFORM / "gds/sky130_fd_sc_hd.gds",
+                            "sky130_fd_sc_hd__clkdlybuf4s15_1", tmp_path / "platform.gds")
+    kit = one_cell_top(run.kit_cell_gds(), "sky130_fd_sc_hd__clkdlybuf4s15_1", tmp_path / "kit.gds")
+    platform_text = run.magic_drc(platform, tmp_path).read_text()
+    kit_text = run.magic_drc(kit, tmp_path).read_text()
+    assert "(licon.8a)" in platform_text and "(licon.8a)" not in kit_text
+    assert run.magic_drc_items(platform_text) == run.magic_drc_items(kit_text) + 2

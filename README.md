@@ -64,7 +64,7 @@ corner from the islands' own conductance, the spike record and the plots.
 | Failed checks of the cocotb bench of cal_sar (939 checks) | 0 | RTL | 0 | | |
 | Unknown outputs after reset, Icarus | 0 | RTL | 0 | | |
 | Worst setup and hold slack, slow and fast cells, 5 % derate | at least 0 ns | routed cal_sar | 9.18 ns, 0.155 ns | | |
-| Routing and antenna violations | 0 | routed cal_sar | 0 | | |
+| Routing and antenna violations, and DRC boxes of its GDS (KLayout, Magic) | 0 | routed cal_sar | 0 | | |
 
 The preamp core alone (`signoff run signoff/preamp.toml`) passes DRC and LVS, covers
 114,570 um2, and its `preamp_noise` bench gives 3.39, 3.28 and 3.57 uVrms at tt,
@@ -123,7 +123,8 @@ Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` 
 sky130hd platform, the sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with NumPy,
 pytest, gdstk, matplotlib and cocotb (`requirements.txt`). `make layout` runs the layout script under `$PYTHON_EXE` where it
 is set, and installs gdstk there if it is missing. signoff runs Magic, netgen and
-KLayout, which the machine image carries, for DRC, LVS and extraction, and
+KLayout, which the machine image carries, for DRC, LVS and extraction, the flow script
+runs KLayout's and Magic's DRC of the routed cal_sar, and
 `klayout -zz -r layout/plot_layout.py` draws the layout plot.
 
 ## Layout of the repository
