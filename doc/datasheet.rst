@@ -393,10 +393,10 @@ after en falls. It runs 939 checks with no failure and no unknown output.
 ``tb/README.md`` lists the cases.
 
 The stock OpenROAD flow (``make flow``) takes cal_sar through synthesis, placement,
-clock tree and routing on sky130hd in about 140 s (``signoff sim
-signoff/mekspikefront.toml flow``, 141 s for the flow and 179 s for the bench). It repairs and times the slow Liberty
-corner (ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), which bound the
-channel's corners, with 5 % early and late derates on cells and nets.
+clock tree and routing on sky130hd in 120 s (``signoff sim signoff/mekspikefront.toml
+flow``, whose whole bench took 148 s). It repairs and times the slow Liberty corner
+(ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), which bound the channel's
+corners, with 5 % early and late derates on cells and nets.
 
 .. list-table::
    :header-rows: 1

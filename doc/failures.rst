@@ -215,6 +215,6 @@ under 0.08 um on one side), two in each of the 11 ``clkdlybuf4s15_1`` hold buffe
 0.55 um and 3.245 um across and 1.075 um up the cell. The flow merges the cells from the
 platform's copy of the library GDS, and that copy of ``clkdlybuf4s15_1`` (and of
 ``dlygate4sd3_1``) draws the contacts with 0.07 um of poly; the kit's copy of the same
-cells passes. The flow script now sets ``GDS_FILES`` to the kit's library GDS, Magic's
-DRC of the routed GDS runs in the ``flow`` bench, and its boxes count as violations:
-0 after the change.
+cells passes. The flow's configuration now sets ``GDS_FILES`` to the kit's library
+GDS, Magic's DRC of the routed GDS runs in the ``flow`` bench, and its boxes count as
+violations: 0 after the change.

@@ -29,6 +29,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Cell layouts
+# The platform's copy of the library GDS draws clkdlybuf4s15_1 and
+# dlygate4sd3_1 with 0.07 um of poly around a poly contact (Magic's licon.8a),
+# and hold repair places the first of them. The kit's copy draws the same cells
+# with the same outlines and pins and without that fault. The platform sets
+# GDS_FILES after this file is read, hence override.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
 # Floorplan
 # The die is sized for the met4 and met5 straps (27 um pitch) rather than
 # for the few dozen cells.

@@ -147,24 +147,9 @@ def run_logged(command, log_path, env=None):
     return result.returncode
 
 
-def kit_cell_gds():
-    """The kit's own layout of the standard cells."""
-    # The platform's copy of the library GDS draws clkdlybuf4s15_1 and
-    # dlygate4sd3_1 with 0.07 um of poly around a poly contact (Magic's
-    # licon.8a), and hold repair places the first of them. The kit's copy has
-    # the same cells without that fault and the same outlines and pins, so the
-    # final GDS takes its cells from the kit. The platform's GDS_FILES is set
-    # with '=', so only the command line can override it.
-    gds = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-    if not gds.is_file():
-        raise FlowError(f"the kit has no standard-cell GDS at {gds}")
-    return gds
-
-
 def make_command(flow_home, work_home, target):
     return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work_home}", f"NUM_CORES={THREADS}", f"GDS_FILES={kit_cell_gds()}",
-            target]
+            f"WORK_HOME={work_home}", f"NUM_CORES={THREADS}", target]
 
 
 def lib_files(flow_home, work_home, corner):

@@ -5,6 +5,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,7 @@ SPEC.loader.exec_module(run)
 LIB_FOLDER = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 SLOW_LIB = LIB_FOLDER / "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/sky130hd"
+KIT_CELL_GDS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 OUTPUTS = ["rstb", "cmp_en", "done"] + [f"trim[{bit}]" for bit in range(6)]
 
@@ -246,7 +248,6 @@ def test_missing_cut_or_unparsed_magic_listing_fails(text):
 
 def one_cell_top(source, cell, path):
     """A top cell cal_sar holding one standard cell, taken from a library GDS."""
-    import gdstk
     library = gdstk.read_gds(str(source))
     cells = {item.name: item for item in library.cells}
     out = gdstk.Library(unit=library.unit, precision=library.precision)
@@ -265,7 +266,7 @@ def test_magic_drc_finds_the_platform_cells_licon_fault(tmp_path):
     # also shows Magic's tap and latch-up rules, which a placed row satisfies.
     platform = one_cell_top(PLATFORM / "gds/sky130_fd_sc_hd.gds",
                             "sky130_fd_sc_hd__clkdlybuf4s15_1", tmp_path / "platform.gds")
-    kit = one_cell_top(run.kit_cell_gds(), "sky130_fd_sc_hd__clkdlybuf4s15_1", tmp_path / "kit.gds")
+    kit = one_cell_top(KIT_CELL_GDS, "sky130_fd_sc_hd__clkdlybuf4s15_1", tmp_path / "kit.gds")
     platform_text = run.magic_drc(platform, tmp_path).read_text()
     kit_text = run.magic_drc(kit, tmp_path).read_text()
     assert "(licon.8a)" in platform_text and "(licon.8a)" not in kit_text
