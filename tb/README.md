@@ -4,7 +4,7 @@ The calibration logic is checked in Icarus Verilog by two benches, which `python
 
 ## cocotb bench
 
-The bench drives `clk` at 100 kHz and raises `en` at random phases of the clock, at least 3 ns from any edge. A comparator process stands in for the StrongARM. While `cmp_en` is high it sets `cmp` 1 ns after each falling edge to the model's decision for the present trim code and the case's offset, and it clears `cmp` after the corner's `cmp_clear_ns` once `cmp_en` falls. The model parameters are read from `model/params`, and the bench fails when a corner's file is missing.
+The bench drives `clk` at 100 kHz and raises `en` at random phases of the clock, at least 3 ns from any edge. A comparator process stands in for the StrongARM. While `cmp_en` is high it sets `cmp` 1 ns after each falling edge to the model's decision for the present trim code and the case's offset, and it clears `cmp` after the corner's `cmp_clear_ns` once `cmp_en` falls. The model parameters are read from `model/params`, and the bench fails when a corner's file is missing. The stand-in has no noise, because the bench checks the logic against the model's search, which is deterministic. The comparator's input noise (86, 78 and 99 uVrms at tt, slow_cold and fast_hot, estimated by the model bench) can only turn a decision taken within a few hundred uV of a trial's threshold. The transistor-level calibrate bench carries the sources' noise as seeded random sources, and the datasheet adds the devices' share by calculation.
 
 Every output change is logged and compared with the changes that the timing table of the cal_sar notes gives for the recorded clock edges, so a change one edge early or late, or a glitch, is a failed check.
 
