@@ -359,7 +359,10 @@ def input_field():
 
 Y_ISLAND, Y_REF = -13.5, -14.3
 Y_ROWS = -15.2
-Y_SWG, Y_VDD, Y_VPR = -21.5, -22.3, -23.1
+Y_SWG, Y_VDD, Y_VPR, Y_VMID = -21.5, -22.3, -23.1, -24.1
+
+# inner ends of the two pseudo-resistor diffusions, from the axis
+U_PR1, U_PR2 = 14.1, 17.5
 
 
 def side_cells(side, exits):
@@ -374,7 +377,7 @@ def side_cells(side, exits):
     xi, yi = exits["in", side]
     hline("met2", yi, xi, at(97.5), 0.5)
 
-    hline("met2", Y_ISLAND, at(X_LINE - 0.25), at(13.84), 0.5)
+    hline("met2", Y_ISLAND, at(X_LINE - 0.25), at(U_PR1 + 0.34), 0.5)
     hline("met2", Y_REF, at(7.6), at(-X_VMID + 0.25), 0.5)
     if side < 0:
         via23(X_VMID, Y_REF)
@@ -383,8 +386,9 @@ def side_cells(side, exits):
     # switch fingers around one shared island diffusion
     length = 3 * SD + 2 * 0.15
     start = 9.0 if side > 0 else -9.0 - length
-    # The electrode switch (left, xp) is half as wide as the feedback switch (right, xn).
-    width = 1.25 if side < 0 else 2.5
+    # The electrode switch (left, xp) is a little narrower than the feedback switch (right,
+    # xn), to balance the charge that the gate ramp leaves on the two islands.
+    width = 2.3 if side < 0 else 2.5
     switch = mos(start, Y_ROWS - width, width, 0.15, ["ref", "x", "ref"], ["swg", "swg"], pfet=True, heads="bottom")
     sd_drops(switch, {"x": Y_ISLAND, "ref": Y_REF})
     gate_drops(switch, {"swg": Y_SWG})
@@ -393,26 +397,42 @@ def side_cells(side, exits):
     drop(at(tap_u + 0.205), Y_ROWS, Y_REF)
     rect("nwell", at(8.82), Y_ROWS - 5.18, at(tap_u + 0.41 + 0.18), Y_ROWS + 0.18)
 
-    # pseudo-resistors in their own small well, tapped to the shared source
-    length = 3 * SD + 2 * 1.0
-    start = 13.5 if side > 0 else -13.5 - length
-    nets = ["x", "mid", "ref"] if side > 0 else ["ref", "mid", "x"]
-    pseudo = mos(start, Y_ROWS - 0.42, 0.42, 1.0, nets, ["vpr", "vpr"], pfet=True, heads="bottom", bar=True)
-    sd_drops(pseudo, {"x": Y_ISLAND, "ref": Y_REF}, edge=Y_ROWS - 0.21)
-    gate_drops(pseudo, {"vpr": Y_VPR})
-    mid = pseudo.sd[1][0]
-    tap(mid - 0.205, Y_ROWS + 0.27, mid + 0.205, Y_ROWS + 0.68, True)
-    rect("li", mid - 0.085, Y_ROWS - 0.42, mid + 0.085, Y_ROWS + 0.68)
-    rect("nwell", pseudo.x0 - 0.18, Y_ROWS - 0.6, pseudo.x1 + 0.18, Y_ROWS + 0.86)
+    # pseudo-resistors, each in its own well
+    # The inner device's well is tapped at its inner end and dropped to the vmid bus,
+    # the outer device's is tapped at its outer end and joined to the reference.
+    length = 2 * SD + 1.0
+    rows = []
+    for u, nets in ((U_PR1, ["x", "mid"]), (U_PR2, ["mid", "ref"])):
+        x0 = u if side > 0 else -u - length
+        row = mos(x0, Y_ROWS - 0.42, 0.42, 1.0, nets if side > 0 else nets[::-1], ["vpr"], pfet=True,
+                  heads="bottom", bar=True)
+        sd_drops(row, {"x": Y_ISLAND, "ref": Y_REF}, edge=Y_ROWS - 0.21)
+        gate_drops(row, {"vpr": Y_VPR})
+        rows.append({net: x for x, net in row.sd})
+    inner, outer = rows
+    rect("met1", min(inner["mid"], outer["mid"]) - 0.16, Y_ROWS - 0.42, max(inner["mid"], outer["mid"]) + 0.16, Y_ROWS)
+    label("li", "midp" if side < 0 else "midn", inner["mid"], Y_ROWS - 0.21)
+
+    tap(at(U_PR1 - 0.68), Y_ROWS - 0.42, at(U_PR1 - 0.27), Y_ROWS, True)
+    drop(at(U_PR1 - 0.475), Y_ROWS - 0.21, Y_VMID)
+    rect("nwell", at(U_PR1 - 0.86), Y_ROWS - 0.6, at(U_PR1 + length + 0.18), Y_ROWS + 0.3)
+
+    tap(at(U_PR2 + length + 0.27), Y_ROWS - 0.42, at(U_PR2 + length + 0.68), Y_ROWS, True)
+    rect("met1", outer["ref"] - 0.16 * side, Y_ROWS - 0.42, at(U_PR2 + length + 0.68), Y_ROWS)
+    rect("nwell", at(U_PR2 - 0.18), Y_ROWS - 0.6, at(U_PR2 + length + 0.86), Y_ROWS + 0.3)
 
 
 def reset_buses():
     hline("met2", Y_SWG, -11.2, 11.2, 0.5)
     hline("met2", Y_VDD, -X_VDD - 0.3, X_VDD + 0.3, 0.5)
-    hline("met2", Y_VPR, -16.2, 16.2, 0.5)
+    hline("met2", Y_VPR, -U_PR2 - 1.3, U_PR2 + 1.3, 0.5)
     for side in (-1, 1):
         via23(side * X_VDD, Y_VDD)
-    label("met2", "vpr", -16.0, Y_VPR)
+    label("met2", "vpr", -U_PR2 - 1.1, Y_VPR)
+
+    # vmid for the inner pseudo-resistor wells of both sides
+    hline("met2", Y_VMID, X_VMID - 0.25, U_PR1 - 0.475 + 0.25, 0.5)
+    via23(X_VMID, Y_VMID)
 
 
 # Input pair

@@ -5,18 +5,53 @@
 * Logic runs at L = 0.3. At L = 0.15 the reset current was 160 nA at fast_hot,
 * all of it leakage, against 2.5 nA now.
 
-* clock and enable inputs
-XICLKP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XICLKN clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable input
 XIENP enb cmp_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIENN enb cmp_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIEN2P en enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIEN2N en enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* precharge while clk is high or cmp_en is low
-XNEVP1 evalb clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clock delay line, four slow stages and two squaring inverters
+* Each slow stage charges a MIM load through a long device, so the line delays clk
+* by some tens of ns. The latch precharges while clk and its delayed copy differ,
+* which makes a short precharge after every clock edge.
+XDL1P cd1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL1N cd1 clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC1 cd1 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XDL2P cd2 cd1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL2N cd2 cd1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC2 cd2 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XDL3P cd3 cd2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL3N cd3 cd2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC3 cd3 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XDL4P cd4 cd3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL4N cd4 cd3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC4 cd4 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XDL5P cd5 cd4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDL5N cd5 cd4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL6P clkd cd5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDL6N clkd cd5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* edge detect, steady = clk xnor clkd
+XEGN1 eg_nand clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGN2 eg_nand clkd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGN3 eg_nand clk eg_n1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGN4 eg_n1 clkd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGO1 eg_p1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEGO2 eg_nor clkd eg_p1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEGO3 eg_nor clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGO4 eg_nor clkd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGIP eg_or eg_nor vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGIN eg_or eg_nor vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGS1 steady eg_nand vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGS2 steady eg_or vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGS3 steady eg_nand eg_s1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEGS4 eg_s1 eg_or vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* precharge after each clock edge or while cmp_en is low
+XNEVP1 evalb steady vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNEVP2 evalb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNEVN1 evalb clkb nev_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNEVN1 evalb steady nev_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNEVN2 nev_n en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIEVP eval evalb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIEVN eval evalb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58

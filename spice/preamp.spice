@@ -2,7 +2,7 @@
 
 * one input side: C1 in, C2 and pseudo-resistors from x to ref
 * Both sides use this cell, so their capacitors and leakage match.
-.subckt preamp_side in x ref vpr
+.subckt preamp_side in x ref vpr mid vmid
 
 * input capacitor, top plate on the OTA side
 XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
@@ -11,10 +11,12 @@ XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
 XC2 x ref sky130_fd_pr__cap_mim_m3_1 W=10 L=10          $ one unit, 206 fF
 
 * pseudo-resistor
-* The two devices meet at their sources with the n-well there, so they behave alike for
-* either sign of swing. The gates sit on vpr, in deep subthreshold.
-XPR1 x vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
-XPR2 ref vpr mid mid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The two devices meet at their sources, with their gates on vpr in deep subthreshold.
+* Each has its own n-well, XPR1's on vmid, where the loop holds the island, and XPR2's
+* on ref. No well floats, so no substrate leakage pulls the island, and no island
+* junction sits in a well that follows pre, where a large swing would forward bias it.
+XPR1 x vpr mid vmid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
+XPR2 ref vpr mid ref sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends preamp_side
 
@@ -137,8 +139,8 @@ XCG7 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCG8 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * electrode side to vmid, reference side across the feedback path
-XSIDEP inp xp vmid vpr preamp_side
-XSIDEN inn xn prefb vpr preamp_side
+XSIDEP inp xp vmid vpr midp vmid preamp_side
+XSIDEN inn xn prefb vpr midn vmid preamp_side
 
 * reset switches
 * Short channel with the n-well on the low-impedance side keeps Ron low at slow_cold,
@@ -148,15 +150,15 @@ XSIDEN inn xn prefb vpr preamp_side
 * the islands are still joined to their references and no dummy is needed.
 * While the gate ramps, each switch couples charge into its island. The feedback island
 * sheds part of it through its switch into pre, the electrode island keeps all of it, and
-* the preamp amplifies the difference by C1/C2. The electrode switch is therefore half the
-* width of the feedback switch, which brought the trimmed offset on the schematic from
-* +72 mV to +8 mV at fast_hot and to -16 and -11 mV at tt and slow_cold (nominal, noiseless
-* calibrate runs). The extracted core gives +1.2, +4.8 and +24.4 mV at tt, slow_cold and
-* fast_hot.
+* the preamp amplifies the difference by C1/C2. The electrode switch is therefore a little
+* narrower than the feedback switch. Its width was set on the extracted core from noisy,
+* mismatch-free calibrate runs at 1.25, 1.55, 1.85 and 2.3 um a finger, which moved the
+* mean after trim by about 15 mV per um at every corner, to put the three corners' means
+* within a few mV of vmid.
 XSWNA xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ feedback switch, Ron 5.4 kOhm at tt
 XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72     $ half the shared island diffusion each
-XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22   $ electrode switch, half the feedback switch
-XSWPB xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.225 as=0.45 pd=1.61 ps=3.22
+XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=2.3 L=0.15 ad=0.414 as=0.828 pd=2.66 ps=5.32   $ electrode switch, balances the islands' ramp charge
+XSWPB xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=2.3 L=0.15 ad=0.414 as=0.828 pd=2.66 ps=5.32
 
 XOTA vdd vss xp xn vbn vbp run pre cs preamp_ota
 

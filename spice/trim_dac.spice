@@ -12,7 +12,18 @@ XSF fb bitb node vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4
 XSD vdd bit node vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends trim_dac_unit
 
-.subckt trim_dac vdd vss trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp fb
+* half unit: the unit's sink at twice its length, with the unit's cascode and switches
+* It carries 0.514 to 0.517 of an LSB at tt, slow_cold and fast_hot. Two unit sinks in
+* series gave 0.54 and one unit split by a pair of cascodes 0.46, because in both the
+* halves see different drain or source voltages.
+.subckt trim_dac_half vdd vss fb vnu vcas bit bitb
+XMU tail vnu vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC node vcas tail vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF fb bitb node vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSD vdd bit node vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends trim_dac_half
+
+.subckt trim_dac vdd vss trim5 trim4 trim3 trim2 trim1 trim0 rstb vbn vbp fb
 * vbn is unused; the port keeps the common bias interface
 
 * input buffers
@@ -40,6 +51,10 @@ XI5N b5n trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XI5P b5n trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XB5N b5 b5n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB5P b5 b5n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIHN bhn rstb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIHP bhn rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBHN bh bhn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBHP bh bhn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Iref/8 from eight bias units in series
 * A stack of equal devices on one gate behaves as one device eight times as long in
@@ -92,6 +107,14 @@ XMO6 fb vps vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58
 XMO7 fb vps vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO8 fb vps vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO9 fb vps vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half-step sink, on while rstb is low
+* The search keeps a bit while out is above vmid, so without a shift it ends 0 to 1
+* step above the threshold. Half an LSB taken out of fb while the preamp is held in
+* reset raises out by half a step for every comparison, and the code that the search
+* leaves then sits within half a step of the threshold once rstb turns the sink off.
+* It is on in idle too, so the first decision sees code 32 with the shift settled.
+XUH vdd vss fb vnu vcas bh bhn trim_dac_half
 
 * bit 0
 XU0A vdd vss fb vnu vcas b0 b0n trim_dac_unit
