@@ -20,17 +20,22 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # Comparator decision
-# cmp settles 55 to 115 ns after the falling edge and holds through the rising
-# edge that reads it. The same edge lowers cmp_en, and only then does the
-# comparator clear cmp. We take no credit for that clear delay, so -min is 0
-# and the hold slack of cmp is a lower bound.
-set_input_delay -min 0 {*}$outside [get_ports cmp]
-set_input_delay -max 115 {*}$outside -clock_fall -add_delay [get_ports cmp]
+# The comparator precharges for 24 to 72 ns after every clock edge and then
+# decides, so cmp settles within 180 ns of each edge at 1 mV overdrive (300 ns
+# allowed here) and holds until the next decision. Both banks of the search
+# register read it, and trim follows it through logic alone. We take no credit
+# for the precharge, so -min is 0 and the hold slack of cmp is a lower bound.
+set_input_delay -max 300 {*}$outside [get_ports cmp]
+set_input_delay -max 300 {*}$outside -clock_fall -add_delay [get_ports cmp]
+set_input_delay -min 0 {*}$outside -add_delay [get_ports cmp]
+set_input_delay -min 0 {*}$outside -clock_fall -add_delay [get_ports cmp]
 
 # Enable
 # en is asynchronous. It clears every flop at once and its release enters the
 # two-edge synchroniser, so it gets a bound of 10 ns to the clear pins instead
-# of a clocked check, and no removal check.
+# of a clocked check, and no removal check. The clears of the search register
+# come from the synchroniser, each from a flop of the opposite edge, and are
+# timed as recovery and removal.
 set_input_delay 0 {*}$outside [get_ports en]
 set_max_delay 10 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
@@ -38,9 +43,10 @@ set_false_path -hold -from [get_ports en]
 # Outputs
 # The analog blocks act on these levels at the next clock edge of either
 # polarity, and the DAC and gain stage need most of the half period to settle.
-# An output delay of 4800 ns at both edges leaves 200 ns from the launching edge.
+# An output delay of 4500 ns at both edges asks trim to follow cmp within
+# 500 ns of the edge that started the decision.
 set analog_outputs [get_ports {rstb cmp_en trim[*] done}]
-set_output_delay -max 4800 {*}$outside $analog_outputs
-set_output_delay -max 4800 {*}$outside -clock_fall -add_delay $analog_outputs
+set_output_delay -max 4500 {*}$outside $analog_outputs
+set_output_delay -max 4500 {*}$outside -clock_fall -add_delay $analog_outputs
 set_output_delay -min 0 {*}$outside -add_delay $analog_outputs
 set_output_delay -min 0 {*}$outside -clock_fall -add_delay $analog_outputs

@@ -22,7 +22,9 @@ STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 THREADS = 2
 CORNERS = ["slow", "fast"]
 
-STA_FIGURES = ["setup_slack_ns", "hold_slack_ns", "cmp_hold_slack_ns"]
+STA_FIGURES = ["setup_slack_ns", "hold_slack_ns", "cmp_hold_slack_ns", "cmp_trim_slack_ns"]
+# cal_sar's register banks have asynchronous clears, so its timing must show them
+ASYNC_FIGURES = ["recovery_slack_ns", "removal_slack_ns"]
 LAYOUT_FIGURES = ["antenna_nets", "cells", "cell_area_um2"]
 
 # Anything beyond this is OpenSTA's infinity, which means no path was timed
@@ -233,13 +235,13 @@ def run_openroad(script, env, log_path):
     return text
 
 
-def time_corner(corner, lib, odb, spef, log_folder):
+def time_corner(corner, lib, odb, spef, log_folder, expected=STA_FIGURES):
     env = {"CAL_SAR_LIB": str(lib), "CAL_SAR_ODB": str(odb),
            "CAL_SAR_SPEF": str(spef), "CAL_SAR_SDC": str(SDC)}
     text = run_openroad(STA_SCRIPT, env, log_folder / f"sta_{corner}.log")
     check_annotation(text)
     check_setup_clean(text)
-    return parse_figures(text, STA_FIGURES)
+    return parse_figures(text, expected)
 
 
 def layout_figures(odb, log_folder):
@@ -287,7 +289,7 @@ def main():
     for corner in CORNERS:
         lib = lib_files(flow_home, work_home, corner)
         per_corner[corner] = time_corner(corner, lib, results / "6_final.odb",
-                                         results / "6_final.spef", out)
+                                         results / "6_final.spef", out, STA_FIGURES + ASYNC_FIGURES)
 
     antenna = int(layout["antenna_nets"])
     lines = [
@@ -295,9 +297,13 @@ def main():
         ("hold_slack_ns", f"{worst(per_corner, 'hold_slack_ns'):.4f}"),
         ("violations", f"{drc + antenna + gds_drc + magic_drc_count}"),
         ("cmp_hold_slack_ns", f"{worst(per_corner, 'cmp_hold_slack_ns'):.4f}"),
+        ("recovery_slack_ns", f"{worst(per_corner, 'recovery_slack_ns'):.4f}"),
+        ("removal_slack_ns", f"{worst(per_corner, 'removal_slack_ns'):.4f}"),
+        ("cmp_trim_slack_ns", f"{worst(per_corner, 'cmp_trim_slack_ns'):.4f}"),
     ]
     for corner, figures in per_corner.items():
-        for name in ("setup_slack", "hold_slack", "cmp_hold_slack"):
+        for name in ("setup_slack", "hold_slack", "cmp_hold_slack", "recovery_slack", "removal_slack",
+                     "cmp_trim_slack"):
             lines.append((f"{name}_{corner}_ns", f"{figures[name + '_ns']:.4f}"))
     lines += [
         ("route_drc_violations", f"{drc}"),

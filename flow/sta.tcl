@@ -1,5 +1,6 @@
 # Final timing of the routed cal_sar at one corner
 
+set sta_recovery_removal_checks_enabled 1
 read_liberty $::env(CAL_SAR_LIB)
 read_db $::env(CAL_SAR_ODB)
 
@@ -27,6 +28,9 @@ puts "CHECK_SETUP_END"
 report_checks -path_delay max -group_path_count 5 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -from [get_ports cmp] -fields {slew cap input_pins} -digits 3
+report_checks -path_delay max -through [get_ports cmp] -to [get_ports {trim[*]}] -fields {slew cap input_pins} -digits 3
+report_checks -path_delay max -path_group asynchronous -group_path_count 5 -digits 3
+report_checks -path_delay min -path_group asynchronous -group_path_count 5 -digits 3
 
 # Figures
 proc figure {name value} {
@@ -35,6 +39,33 @@ proc figure {name value} {
 
 figure setup_slack_ns [format %.4f [worst_slack -max]]
 figure hold_slack_ns [format %.4f [worst_slack -min]]
+
+# recovery and removal of the search register's clears
+proc async_slack {min_max name} {
+    set slacks {}
+    foreach path_end [find_timing_paths -path_group asynchronous -path_delay $min_max \
+                          -group_path_count 1000 -endpoint_path_count 1] {
+        lappend slacks [sta::time_sta_ui [$path_end slack]]
+    }
+    if {[llength $slacks]} {
+        figure ${name}_paths [llength $slacks]
+        return [tcl::mathfunc::min {*}$slacks]
+    }
+}
+set recovery [async_slack max recovery]
+set removal [async_slack min removal]
+if {$recovery ne ""} { figure recovery_slack_ns [format %.4f $recovery] }
+if {$removal ne ""} { figure removal_slack_ns [format %.4f $removal] }
+
+# cmp through to trim
+set through {}
+foreach path_end [find_timing_paths -from [get_ports cmp] -to [get_ports {trim[*]}] -path_delay max \
+                      -group_path_count 1000 -endpoint_path_count 1] {
+    lappend through [sta::time_sta_ui [$path_end slack]]
+}
+if {[llength $through]} {
+    figure cmp_trim_slack_ns [format %.4f [tcl::mathfunc::min {*}$through]]
+}
 
 set cmp_slacks {}
 foreach path_end [find_timing_paths -from [get_ports cmp] -path_delay min \

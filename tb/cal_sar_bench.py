@@ -8,11 +8,12 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from cal_sar_checks import IDLE, OUTPUTS, expected_changes, first_difference, residue, residue_in_bounds, trial_codes
-from model.calibration import PARAMS, load_corner
+from cal_sar_checks import (IDLE, OUTPUTS, expected_changes, first_difference, residue, residue_in_bounds, settled,
+                            trial_codes)
+from model.calibration import PARAMS, load_corner, read_params
 
 CORNERS = os.environ.get("LOGIC_CORNERS", "tt,slow_cold,fast_hot").split(",")
 PARAMS_FOLDER = Path(os.environ.get("LOGIC_PARAMS", PARAMS))
@@ -24,9 +25,11 @@ NS = 1_000
 PERIOD = 10 * US
 HALF = PERIOD // 2
 DECIDE_DELAY = 1 * NS
-DEFAULT_CLEAR_NS = 3.0
 EDGE_MARGIN = 3 * NS
 HORIZON = 100 * US
+
+# en to done, from the second edge after en plus 16 half periods
+DONE_AFTER_US = (85, 90)
 
 
 def now():
@@ -46,8 +49,8 @@ class Bench:
         self.dut = dut
         self.corner = corner
         self.trim = load_corner(corner, PARAMS_FOLDER)
-        params = json.loads((PARAMS_FOLDER / f"{corner}.json").read_text())
-        self.clear_delay = round(float(params.get("cmp_clear_ns", DEFAULT_CLEAR_NS)) * NS)
+        params = read_params(corner, PARAMS_FOLDER, ("cmp_clear_ns",))
+        self.clear_delay = round(float(params["cmp_clear_ns"]) * NS)
         self.random = random.Random(f"cal_sar {corner}")
         self.offset = 0.0
         self.log = []
@@ -55,6 +58,7 @@ class Bench:
         self.failures = []
         self.case = 0
         self.clock_start = None
+        self.idle_code = IDLE["trim"]
 
     def check(self, passed, text):
         self.checks += 1
@@ -66,21 +70,26 @@ class Bench:
 
     # model comparator
 
-    # The decision is taken 1 ns after the falling edge, so that a cmp_en rising on that
-    # same edge is seen, as the comparator decides at once when rst_n rises on a falling edge.
+    # The comparator decides 1 ns after every clock edge on the code that trim held
+    # before the edge, which the gain stage has settled to over the half period. trim
+    # changes at the edge itself are the logic's next trial, not yet seen at out.
     async def decide(self):
         dut = self.dut
         while True:
-            await FallingEdge(dut.clk)
+            await Edge(dut.clk)
+            code = self.code_before(now())
             await Timer(DECIDE_DELAY, "step")
             if read(dut.cmp_en) != 1:
                 continue
-            code = read(dut.trim)
             if isinstance(code, str):
-                self.check(False, f"trim is {code} at a decision")
+                self.check(False, f"trim is {code} before a decision")
                 dut.cmp.value = 0
             else:
                 dut.cmp.value = int(self.trim.decision(code, self.offset))
+
+    def code_before(self, time):
+        changes = [value for when, name, value in self.log if name == "trim" and when < time]
+        return changes[-1] if changes else self.idle_code
 
     async def clear(self):
         dut = self.dut
@@ -163,12 +172,14 @@ class Bench:
 
         # output changes against the timing table
         clock_edges = [(time, value) for time, name, value in self.log if name == "clk"]
-        wanted = expected_changes(clock_edges, start, stop, trials, final)
-        seen = {name: [(time, value) for time, signal, value in self.log if signal == name and start <= time <= end]
+        wanted = expected_changes(clock_edges, start, stop, trials, final, DECIDE_DELAY)
+        seen = {name: settled([(time, value) for time, signal, value in self.log
+                               if signal == name and start <= time <= end])
                 for name in OUTPUTS}
         for name in OUTPUTS:
             difference = first_difference(seen[name], wanted[name])
             self.check(difference is None, f"{label}: {name} {self.describe(difference, start)}")
+        self.idle_code = self.code_before(end + 1)
         self.log = [entry for entry in self.log if entry[0] > end - 2 * PERIOD]
         return label, start, held, seen
 
@@ -201,15 +212,28 @@ class Bench:
 
         done_at = next((time for time, value in seen["done"] if value == 1), None)
         delay = None if done_at is None else (done_at - start) / US
-        self.check(delay is not None and 85 <= delay <= 95 and held["done"] == 1,
-                   f"{label}: done {held['done']} {delay} us after en, expected 1 within 85 to 95 us")
+        low, high = DONE_AFTER_US
+        self.check(delay is not None and low <= delay <= high and held["done"] == 1,
+                   f"{label}: done {held['done']} {delay} us after en, expected 1 within {low} to {high} us")
+
+        # six decisions in 30 us
+        enabled = [time for time, value in seen["cmp_en"]]
+        search = None if len(enabled) < 2 else (enabled[1] - enabled[0]) / US
+        self.check(search is not None and abs(search - 30) < 1e-6,
+                   f"{label}: cmp_en high for {search} us, expected 30 us for six decisions")
+
+        # release length, from rstb to done
+        rstb_at = next((time for time, value in seen["rstb"] if value == 1), None)
+        release = None if done_at is None or rstb_at is None else (done_at - rstb_at) / US
+        self.check(release is not None and release >= 50,
+                   f"{label}: release {release} us from rstb to done, expected at least 50 us")
 
     async def abort(self, offset, during):
         """en falls during the search or the release, then the search runs again."""
         if during == "search":
-            window = (12 * US, 58 * US)
+            window = (11 * US, 34 * US)
         else:
-            window = (71 * US, 84 * US)
+            window = (41 * US, 84 * US)
         high_for = self.random.randrange(*window)
         label, _, held, _ = await self.episode(f"en low during the {during}", offset, high_for=high_for)
         if during == "search":

@@ -18,33 +18,39 @@ def trial_codes(trim, offset):
     return trials, code
 
 
-def expected_changes(clock_edges, start, stop, trials, final):
+def expected_changes(clock_edges, start, stop, trials, final, decide_delay):
     """Output changes for en high from start to stop, as (time, value) lists by output.
 
-    clock_edges holds (time, level) of every clk edge, sorted by time. A change falls
-    on an edge of the table, and every output that is not idle returns to idle at stop.
+    clock_edges holds (time, level) of every clk edge, sorted by time. The search starts
+    on the second edge after en, and a decision follows each edge by decide_delay. trim
+    takes the next trial bit on the edge and the decided bit with the decision, so it
+    first shows the previous decision, which cmp still holds. Every output that is not
+    idle returns to idle at stop.
     """
-    after = [(time, level) for time, level in clock_edges if time > start]
+    edges = [time for time, _ in clock_edges if time > start]
     raw = []
+
+    def edge(index):
+        return edges[index] if index < len(edges) else None
 
     def add(time, name, value):
         if time is not None and time < stop:
             raw.append((time, name, value))
 
-    # en taken on the first edge, confirmed on the next
-    confirm = after[1][0] if len(after) > 1 else None
-    rises = [time for time, level in after if level == 1 and confirm is not None and time > confirm]
-
-    def rise(index):
-        return rises[index] if index < len(rises) else None
-
-    add(confirm, "cmp_en", 1)
-    for index, code in enumerate(trials[1:] + [final]):
-        add(rise(index), "trim", code)
-    add(rise(5), "cmp_en", 0)
-    add(rise(5), "rstb", 1)
-    if rise(7) is not None:
-        add(next((time for time, level in after if level == 0 and time > rise(7)), None), "done", 1)
+    decisions = [(final >> bit) & 1 for bit in reversed(range(6))]
+    add(edge(1), "cmp_en", 1)
+    for number, bit in enumerate(reversed(range(6))):
+        time = edge(1 + number)
+        if time is None:
+            break
+        code = trials[number] & ~((2 << bit) - 1)
+        stale = decisions[number - 1] if number else 0
+        following = 1 << (bit - 1) if bit else 0
+        add(time, "trim", code | (stale << bit) | following)
+        add(time + decide_delay, "trim", code | (decisions[number] << bit) | following)
+    add(edge(7), "cmp_en", 0)
+    add(edge(7), "rstb", 1)
+    add(edge(17), "done", 1)
 
     # back to idle when en falls
     state = dict(IDLE)
@@ -59,6 +65,17 @@ def expected_changes(clock_edges, start, stop, trials, final):
             changes[name].append((time, value))
             last[name] = value
     return changes
+
+
+def settled(entries):
+    """A signal's changes with only the last value of each time step, and no repeats."""
+    result = []
+    for time, value in entries:
+        if result and result[-1][0] == time:
+            result.pop()
+        if not result or result[-1][1] != value:
+            result.append((time, value))
+    return result
 
 
 def first_difference(seen, wanted):
@@ -77,8 +94,9 @@ def residue(trim, code, offset):
 
 
 def residue_in_bounds(trim, code, offset):
-    """Between 0 and one step inside the trim range, and beyond it only at code 0 or 63."""
+    """Within half a step inside the trim range, and beyond it only at code 0 or 63."""
     value = residue(trim, code, offset)
-    inside = -TOLERANCE < value <= trim.step_v + TOLERANCE
-    at_end = (code == 0 and value <= 0) or (code == 63 and value > trim.step_v)
+    half = trim.step_v / 2
+    inside = -half - TOLERANCE < value <= half + TOLERANCE
+    at_end = (code == 0 and value <= -half) or (code == 63 and value > half)
     return inside or at_end

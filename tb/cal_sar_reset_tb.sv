@@ -6,6 +6,7 @@ module cal_sar_reset_tb;
     localparam int Period = 10_000;
     localparam int ClearDelay = 3;
     // out - vmid at code 32 in half trim steps, 11.5 steps, so the search ends on code 43
+    // and leaves out half a step above vmid
     localparam int OffsetHalfSteps = 23;
     localparam logic [5:0] Expected = 6'd43;
 
@@ -43,16 +44,27 @@ module cal_sar_reset_tb;
     end
 
     // Comparator
-    // cmp is left unknown whenever the comparator is disabled, as in reset.
-    always @(negedge clk) begin
+    // It decides 1 ns after every clock edge on the code that trim has held for the
+    // last 200 ns, the settled one, and ignores the trial that the edge has just
+    // applied. The search shifts out up by half a step, hence the + 1. cmp starts
+    // unknown and is cleared ClearDelay after cmp_en falls, as the comparator's latch
+    // is. trim shows that cleared value from the first edge of the search until the
+    // first decision.
+    logic [5:0] trim_settled;
+
+    assign #200 trim_settled = trim;
+
+    always @(clk) begin
+        logic [5:0] code;
+        code = trim_settled;
         #1;
         if (cmp_en === 1'b1)
-            cmp = OffsetHalfSteps - 2 * (int'(trim) - 32) > 0;
+            cmp = OffsetHalfSteps + 1 - 2 * (int'(code) - 32) > 0;
     end
 
     always @(negedge cmp_en) begin
         #ClearDelay;
-        if (cmp_en === 1'b0) cmp = 1'bx;
+        if (cmp_en === 1'b0) cmp = 1'b0;
     end
 
     // Sampling

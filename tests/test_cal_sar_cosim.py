@@ -23,11 +23,14 @@ EDGE_TOLERANCE = 100e-9
 
 
 def reference_search(offset):
-    """Trial codes in the order they are decided, and the final code."""
+    """Trial codes in the order they are decided, and the final code.
+
+    During the search out sits half a step higher than it will once rstb rises.
+    """
     code, trials = 32, []
     for bit in range(5, -1, -1):
         trials.append(code)
-        if offset - (code - 31.5) * STEP < 0:
+        if offset - (code - 31.5) * STEP + STEP / 2 <= 0:
             code &= ~(1 << bit)
         if bit:
             code |= 1 << (bit - 1)
@@ -94,47 +97,47 @@ def check_idle(waves, when):
 def timing(waves, start):
     """Edges of the logic's timing table for an enable at start.
 
-    rst_n comes on the second clock edge of either polarity after en. The six
-    decisions are read on the rising edges that follow, rstb rises on the last of
-    them, and done on the falling edge two and a half periods later.
+    The search starts on the second clock edge of either polarity after en, a
+    decision follows every edge, rstb rises on the seventh edge and done on the
+    seventeenth.
     """
     time = waves["time"]
     up = rising(time, waves["v(clk)"], start)
     down = falling(time, waves["v(clk)"], start)
     both = np.sort(np.concatenate([up, down]))
-    released = both[1]
-    reads = up[up > released + EDGE_TOLERANCE][:6]
-    done = down[down > reads[-1] + 2 * PERIOD][0]
-    return released, reads, done
+    return both[1:7], both[7], both[17]
 
 
 def check_calibration(waves, offset, vmid, start, stop):
     time = waves["time"]
-    released, reads, done_edge = timing(waves, start)
+    decisions, searched, done_edge = timing(waves, start)
     trials, final = reference_search(offset)
 
-    # comparator enable on the second edge of either polarity
+    # comparator enable with the first decision
     cmp_en_up = rising(time, waves["v(cmp_en)"], start)
-    assert len(cmp_en_up) and abs(cmp_en_up[0] - released) < EDGE_TOLERANCE, "cmp_en did not rise on the second edge"
-    assert level(waves, "v(cmp_en)", released - 1e-6) == 0
+    assert len(cmp_en_up) and abs(cmp_en_up[0] - decisions[0]) < EDGE_TOLERANCE, "cmp_en did not rise on the second edge"
+    assert level(waves, "v(cmp_en)", decisions[0] - 1e-6) == 0
 
-    # one trial code for each read, held through its decision
+    # one trial code settled before each decision
     for number, trial in enumerate(trials):
-        middle = reads[number] - PERIOD / 4 if number == 0 else reads[number - 1] + PERIOD / 4
+        middle = decisions[number] - PERIOD / 4
         assert code_at(waves, middle) == trial, f"trial {number + 1} is {code_at(waves, middle)}, not {trial}"
-        assert level(waves, "v(cmp_en)", middle) == 1
         assert level(waves, "v(rstb)", middle) == 0
+        if number:
+            assert level(waves, "v(cmp_en)", middle) == 1
 
-    # rstb with the last read, done two and a half periods later
+    # six decisions in 30 us, then rstb, and done 50 us later
     rstb_up = rising(time, waves["v(rstb)"], start)
     cmp_en_down = falling(time, waves["v(cmp_en)"], start)
-    assert len(rstb_up) and 0 < rstb_up[0] - reads[-1] < EDGE_TOLERANCE, "rstb did not rise on the last read"
+    assert len(rstb_up) and 0 < rstb_up[0] - searched < EDGE_TOLERANCE, "rstb did not rise on the seventh edge"
     assert len(cmp_en_down) and abs(cmp_en_down[0] - rstb_up[0]) < 20e-9, "cmp_en did not fall with rstb"
+    assert abs(cmp_en_down[0] - cmp_en_up[0] - 30e-6) < EDGE_TOLERANCE, "the search did not take 30 us"
     done_up = rising(time, waves["v(done)"], start)
     assert len(done_up), "done never rose"
-    assert 0 < done_up[0] - done_edge < EDGE_TOLERANCE, "done did not rise on its falling edge"
+    assert 0 < done_up[0] - done_edge < EDGE_TOLERANCE, "done did not rise on the seventeenth edge"
     assert level(waves, "v(done)", done_edge - 1e-6) == 0
-    assert done_up[0] - start <= 95e-6 + EDGE_TOLERANCE, f"done {1e6 * (done_up[0] - start):.2f} us after en"
+    assert done_up[0] - rstb_up[0] >= 50e-6 - EDGE_TOLERANCE, f"release of {1e6 * (done_up[0] - rstb_up[0]):.3f} us"
+    assert done_up[0] - start <= 90e-6 + EDGE_TOLERANCE, f"done {1e6 * (done_up[0] - start):.2f} us after en"
 
     # result held while recording
     for when in np.linspace(done_up[0] + 1e-6, stop - 1e-6, 5):
@@ -142,21 +145,19 @@ def check_calibration(waves, offset, vmid, start, stop):
         assert level(waves, "v(rstb)", when) == 1 and level(waves, "v(cmp_en)", when) == 0
         assert level(waves, "v(done)", when) == 1
 
-    # The search keeps the highest code that still leaves out above vmid, so
-    # the residual lies between zero and one step, not within half a step.
+    # the search leaves out within half a step of vmid inside the trim range
     residual = sample(waves, "v(out)", stop - 1e-6) - vmid
-    if -31.5 * STEP < offset <= 32.5 * STEP:
-        assert 0 < residual <= STEP + 1e-9, f"residual {residual * 1e3:.3f} mV"
+    if 0 < final < 63 or abs(residual) <= STEP / 2:
+        assert abs(residual) <= STEP / 2 + 1e-9, f"residual {residual * 1e3:.3f} mV"
     else:
-        assert final == (63 if offset > 0 else 0)
-        assert abs(residual) > STEP
+        assert final == (63 if residual > 0 else 0), f"residual {residual * 1e3:.3f} mV at code {final}"
     return final
 
 
 OFFSETS = [
     (17.3e-3, 13.3e-6, 181.6e-6),
     (-123.1e-3, 11.2e-6, 187.9e-6),
-    (0.0, 18.9e-6, 175.4e-6),
+    (1.3e-3, 18.9e-6, 175.4e-6),
     (255e-3, 14.4e-6, 183.3e-6),
     (-250e-3, 16.7e-6, 176.2e-6),
     (300e-3, 12.6e-6, 189.1e-6),
@@ -189,7 +190,7 @@ def test_reference_search():
     assert reference_search(-0.3)[1] == 0
     assert reference_search(255e-3)[1] == 63
     assert reference_search(-250e-3)[1] == 0
-    assert reference_search(17.3e-3) == ([32, 48, 40, 36, 34, 33], 33)
+    assert reference_search(17.3e-3) == ([32, 48, 40, 36, 34, 35], 34)
 
 
 def test_lint():

@@ -24,6 +24,12 @@ FIGURE_TEXT = """\
 FIGURE setup_slack_ns 12.5000
 FIGURE hold_slack_ns -0.0400
 FIGURE cmp_hold_slack_ns 0.3100
+FIGURE cmp_trim_slack_ns 197.7000
+"""
+
+ASYNC_TEXT = """\
+FIGURE recovery_slack_ns 4998.8286
+FIGURE removal_slack_ns -0.2000
 """
 
 
@@ -48,6 +54,22 @@ def test_figures_read_back():
 def test_bad_figures_fail(text):
     with pytest.raises(run.FlowError):
         run.parse_figures(text, run.STA_FIGURES)
+
+
+def test_recovery_and_removal_read_back():
+    figures = run.parse_figures(FIGURE_TEXT + ASYNC_TEXT, run.STA_FIGURES + run.ASYNC_FIGURES)
+    assert figures["recovery_slack_ns"] == 4998.8286
+    assert figures["removal_slack_ns"] == -0.2
+
+
+@pytest.mark.parametrize("text", [
+    FIGURE_TEXT,
+    FIGURE_TEXT + ASYNC_TEXT.replace("FIGURE removal_slack_ns -0.2000\n", ""),
+    FIGURE_TEXT + ASYNC_TEXT.replace("4998.8286", "INF"),
+])
+def test_missing_recovery_or_removal_fails(text):
+    with pytest.raises(run.FlowError):
+        run.parse_figures(text, run.STA_FIGURES + run.ASYNC_FIGURES)
 
 
 def test_worst_is_the_smaller_in_either_order():
@@ -169,12 +191,13 @@ def test_feedthrough_has_the_known_slacks(tmp_path):
     odb, spef = feedthrough(tmp_path)
     figures = run.time_corner("slow", SLOW_LIB, odb, spef, tmp_path)
 
-    # cmp is valid 115 ns after the falling edge and every output is due
-    # 200 ns after it, so 85 ns remain less the input driver's delay into
-    # nine 5 fF loads (0.32 ns at the slow corner).
-    assert 84.0 < figures["setup_slack_ns"] < 85.0
+    # cmp is valid 300 ns after either edge and every output is due 500 ns
+    # after it, so 200 ns remain less the input driver's delay into nine
+    # 5 fF loads (0.32 ns at the slow corner).
+    assert 199.0 < figures["setup_slack_ns"] < 200.0
+    assert figures["cmp_trim_slack_ns"] == figures["setup_slack_ns"]
 
-    # Both ends of the hold check sit on the rising edge at 0
+    # Both ends of the hold check sit on the same edge
     assert 0.0 < figures["hold_slack_ns"] < 1.0
     assert figures["cmp_hold_slack_ns"] == figures["hold_slack_ns"]
 

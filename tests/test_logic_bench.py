@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
-from cal_sar_checks import expected_changes, first_difference, residue_in_bounds, trial_codes  # noqa: E402
+from cal_sar_checks import expected_changes, first_difference, residue_in_bounds, settled, trial_codes  # noqa: E402
 from model.calibration import Trim  # noqa: E402
 from run import BenchError, parse_reset, parse_results  # noqa: E402
 
@@ -24,13 +24,14 @@ CLOCK = sorted([(10 * k, 1) for k in range(21)] + [(10 * k + 5, 0) for k in rang
 
 # out 17.3 mV above vmid at code 31.5, as in the example of the cal_sar notes
 OFFSET = 13.3e-3
-TRIALS = [32, 48, 40, 36, 34, 33]
+TRIALS = [32, 48, 40, 36, 34, 35]
+DECIDE = 0.5
 
 
 # search and residue
 
 def test_trial_codes_follow_the_example():
-    assert trial_codes(TRIM, OFFSET) == (TRIALS, 33)
+    assert trial_codes(TRIM, OFFSET) == (TRIALS, 34)
 
 
 def test_trial_codes_of_a_negative_offset():
@@ -40,11 +41,13 @@ def test_trial_codes_of_a_negative_offset():
 
 
 def test_residue_bounds():
-    assert residue_in_bounds(TRIM, 33, OFFSET)
-    assert not residue_in_bounds(TRIM, 32, OFFSET)
-    assert not residue_in_bounds(TRIM, 34, OFFSET)
+    # -2.7 mV at 34, +5.3 mV at 33, -10.7 mV at 35
+    assert residue_in_bounds(TRIM, 34, OFFSET)
+    assert not residue_in_bounds(TRIM, 33, OFFSET)
+    assert not residue_in_bounds(TRIM, 35, OFFSET)
     assert residue_in_bounds(TRIM, 30, -OFFSET)
     assert not residue_in_bounds(TRIM, 31, -OFFSET)
+    assert not residue_in_bounds(TRIM, 29, -OFFSET)
 
 
 def test_residue_at_the_range_ends():
@@ -58,31 +61,39 @@ def test_residue_at_the_range_ends():
 # timing table
 
 def test_changes_of_en_after_a_rising_edge():
-    changes = expected_changes(CLOCK, 1, 150, TRIALS, 33)
+    changes = expected_changes(CLOCK, 1, 150, TRIALS, 34, DECIDE)
     assert changes == {
-        "cmp_en": [(10, 1), (70, 0)],
-        "trim": [(20, 48), (30, 40), (40, 36), (50, 34), (60, 33), (150, 32)],
-        "rstb": [(70, 1), (150, 0)],
-        "done": [(95, 1), (150, 0)],
+        "cmp_en": [(10, 1), (40, 0)],
+        "trim": [(10, 16), (10.5, 48), (15, 56), (15.5, 40), (20, 36), (25, 34), (30, 33), (30.5, 35),
+                 (35.5, 34), (150, 32)],
+        "rstb": [(40, 1), (150, 0)],
+        "done": [(90, 1), (150, 0)],
     }
 
 
 def test_changes_of_en_after_a_falling_edge():
-    changes = expected_changes(CLOCK, 6, 150, TRIALS, 33)
-    assert changes["cmp_en"] == [(15, 1), (70, 0)]
+    changes = expected_changes(CLOCK, 6, 150, TRIALS, 34, DECIDE)
+    assert changes["cmp_en"] == [(15, 1), (45, 0)]
+    assert changes["rstb"] == [(45, 1), (150, 0)]
     assert changes["done"] == [(95, 1), (150, 0)]
 
 
 def test_changes_of_en_low_during_the_release():
-    changes = expected_changes(CLOCK, 1, 80, TRIALS, 33)
-    assert changes["rstb"] == [(70, 1), (80, 0)]
+    changes = expected_changes(CLOCK, 1, 80, TRIALS, 34, DECIDE)
+    assert changes["rstb"] == [(40, 1), (80, 0)]
     assert changes["done"] == []
     assert changes["trim"][-1] == (80, 32)
 
 
 def test_changes_of_a_short_pulse():
-    changes = expected_changes(CLOCK, 1, 8, TRIALS, 33)
+    changes = expected_changes(CLOCK, 1, 8, TRIALS, 34, DECIDE)
     assert all(not entries for entries in changes.values())
+
+
+def test_settled_keeps_the_last_value_of_a_time_step():
+    assert settled([(1, 16), (1, 48), (2, 48), (3, 40), (3, 48)]) == [(1, 48)]
+    assert settled([(1, 48), (1, 16), (2, 40)]) == [(1, 16), (2, 40)]
+    assert settled([]) == []
 
 
 def test_first_difference_in_both_orders():
@@ -183,5 +194,16 @@ def test_fault_is_caught(tmp_path):
 
 def test_missing_params_fail(tmp_path):
     done, figures = run_bench(project_copy(tmp_path, params=False))
+    assert done.returncode != 0
+    assert "failures" not in figures
+
+
+def test_missing_clear_delay_fails(tmp_path):
+    folder = project_copy(tmp_path)
+    path = folder / "model" / "params" / "slow_cold.json"
+    params = json.loads(path.read_text())
+    del params["cmp_clear_ns"]
+    path.write_text(json.dumps(params))
+    done, figures = run_bench(folder)
     assert done.returncode != 0
     assert "failures" not in figures

@@ -21,27 +21,32 @@ abridge_cal_out [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d
 .model cal_sar_model d_cosim simulation="$ROOT/build/rtl/cal_sar_cosim.so" delay=1n
 .model cal_sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 
-* ideal trim DAC and gain stage, 8 mV per step, more code lowers out
+* ideal trim DAC and gain stage, 8 mV per step, more code lowers out, and half a
+* step higher while rstb is low, as the DAC's half-step sink makes it
 bcode code 0 v = (v(trim5) > {vdd/2} ? 32 : 0) + (v(trim4) > {vdd/2} ? 16 : 0)
 + + (v(trim3) > {vdd/2} ? 8 : 0) + (v(trim2) > {vdd/2} ? 4 : 0)
 + + (v(trim1) > {vdd/2} ? 2 : 0) + (v(trim0) > {vdd/2} ? 1 : 0)
-bout out 0 v = {vmid} + {offset} - (v(code) - 31.5) * 8m
+bout out 0 v = {vmid} + {offset} - (v(code) - 31.5) * 8m + (v(rstb) < {vdd/2} ? 4m : 0)
 
-* comparator, decides while clk is low and cmp_en high, held low while cmp_en is low
-* It is level-sensitive like the StrongARM, which evaluates at once when cmp_en rises
-* during the low half of the clock.
+* comparator, one decision after every clock edge, held low while cmp_en is low
+* The ideal out follows trim at once, so the sign of out - vmid is taken 1 ns after
+* the edge, before the trial code of that edge reaches out, and handed to cmp at
+* the end of a 20 ns strobe, by when a cmp_en rising on the same edge has arrived.
 asense [%vd(out vmid)] [above_d] sense
-ainv_clk clk_d clkb_d inverter
+adelay clk_d clk_late_d strobe_delay
+astrobe [clk_d clk_late_d] strobe_d xor2
+ainv_strobe strobe_d strobeb_d inverter
 ainv_en cmp_en_d hold_d inverter
-aeval [clkb_d cmp_en_d] evaluate_d and2
 alow low_d pulldown
-adecide above_d evaluate_d low_d hold_d cmp_q_d cmp_qb_d decision
+asample above_d strobe_d low_d low_d sample_d sample_b_d flop
+adecide sample_d strobeb_d low_d hold_d cmp_q_d cmp_qb_d flop
 abridge_cmp [cmp_q_d] [cmp] cal_sar_out
 .model sense adc_bridge in_low=0 in_high=0 rise_delay=1n fall_delay=1n
+.model strobe_delay d_buffer rise_delay=20n fall_delay=20n
+.model xor2 d_xor rise_delay=1n fall_delay=1n
 .model inverter d_inverter rise_delay=1n fall_delay=1n
 .model pulldown d_pulldown
-.model and2 d_and rise_delay=1n fall_delay=1n
-.model decision d_dlatch data_delay=1n enable_delay=1n set_delay=1n reset_delay=1n
+.model flop d_dff clk_delay=1n set_delay=1n reset_delay=1n
 
 .control
 set num_threads=1

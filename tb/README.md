@@ -4,16 +4,18 @@ The calibration logic is checked in Icarus Verilog by two benches, which `python
 
 ## cocotb bench
 
-The bench drives `clk` at 100 kHz and raises `en` at random phases of the clock, at least 3 ns from any edge. A comparator process stands in for the StrongARM. While `cmp_en` is high it sets `cmp` 1 ns after each falling edge to the model's decision for the present trim code and the case's offset, and it clears `cmp` after the corner's `cmp_clear_ns` once `cmp_en` falls. The model parameters are read from `model/params`, and the bench fails when a corner's file is missing. The stand-in has no noise, because the bench checks the logic against the model's search, which is deterministic. The comparator's input noise (86, 78 and 99 uVrms at tt, slow_cold and fast_hot, estimated by the model bench) can only turn a decision taken within a few hundred uV of a trial's threshold. The transistor-level calibrate bench carries the sources' noise as seeded random sources, and the datasheet adds the devices' share by calculation.
+The bench drives `clk` at 100 kHz and raises `en` at random phases of the clock, at least 3 ns from any edge. A comparator process stands in for the StrongARM. While `cmp_en` is high it sets `cmp` 1 ns after every clock edge to the model's decision for the case's offset and the trim code held before that edge, which is the code the gain stage has settled to. It clears `cmp` after the corner's `cmp_clear_ns` once `cmp_en` falls. The model parameters are read from `model/params`, and the bench fails when a corner's file or any parameter it reads is missing. The stand-in has no noise, because the bench checks the logic against the model's search, which is deterministic. The comparator's input noise (86, 78 and 99 uVrms at tt, slow_cold and fast_hot, estimated by the model bench) can only turn a decision taken within a few hundred uV of a trial's threshold. The transistor-level calibrate bench carries the sources' noise as seeded random sources, and the datasheet adds the devices' share by calculation.
 
-Every output change is logged and compared with the changes that the timing table of the cal_sar notes gives for the recorded clock edges, so a change one edge early or late, or a glitch, is a failed check.
+Every output change is logged and compared with the changes that the timing table of the cal_sar notes gives for the recorded clock edges, so a change one edge early or late, or a glitch, is a failed check. Within one time step only the last value counts, because the simulator may pass through intermediate values of `trim` while it settles the logic of a single edge.
 
 | Check | Rule |
 | --- | --- |
-| Timing | `cmp_en` rises on the second clock edge after `en`, `trim` takes the next trial code on each of the following rising edges, `cmp_en` falls and `rstb` rises on the sixth, and `done` rises on the falling edge 2.5 periods later |
-| Enable to done | 85 to 95 us |
-| Final code | equal to the model's search |
-| Residue | above the comparator threshold by 0 to 1 trim step, or the code is 0 or 63 for an offset beyond the trim range |
+| Timing | `cmp_en` rises on the second clock edge after `en` (edge 0); on each of edges 0 to 5 `trim` shows the next trial bit with the stale decision and then, 1 ns later, the new one; `cmp_en` falls and `rstb` rises on edge 6, and `done` rises on edge 16 |
+| Search | `cmp_en` high for 30 us, six decisions |
+| Release | at least 50 us from `rstb` to `done` |
+| Enable to done | 85 to 90 us |
+| Final code | equal to the model's search, which compares `out` half a step higher than it is afterwards |
+| Residue | within half a trim step of the comparator threshold, or the code is 0 or 63 for an offset beyond the trim range |
 | Idle return | `rstb` 0, `cmp_en` 0, `trim` 32 and `done` 0 in the time step `en` falls, with no change until `en` rises again |
 
 | Cases at each corner | Count |
@@ -29,7 +31,7 @@ The random numbers are seeded by the corner name, so every run repeats the same 
 
 ## Reset test
 
-The reset test starts with `clk`, `en` and `cmp` unknown. `en` is driven low while `clk` and `cmp` are still unknown, the clock starts 20 us later, and two searches follow with an `en` drop between them. `cmp` is unknown whenever `cmp_en` is low. From the moment `en` falls, the outputs are sampled every 50 ns and at every change, and each unknown (X or Z) bit counts towards `unknown_outputs`.
+The reset test starts with `clk`, `en` and `cmp` unknown. `en` is driven low while `clk` and `cmp` are still unknown, the clock starts 20 us later, and two searches follow with an `en` drop between them. Its comparator decides after every edge on the code held 200 ns earlier and drives `cmp` to 0 a few nanoseconds after `cmp_en` falls, as the comparator's latch does. `trim` shows that 0 from edge 0 until the first decision. From the moment `en` falls, the outputs are sampled every 50 ns and at every change, and each unknown (X or Z) bit counts towards `unknown_outputs`.
 
 ## Output
 
@@ -43,4 +45,4 @@ Each failed check is also printed on a line starting with `FAIL`. When a simulat
 
 ## Planted fault
 
-`tests/faults/release_tap_one_bit_short.patch` makes the release counter stop at one, so `done` rises a period early. The search is unchanged and the RTL still passes lint, but the cocotb bench reports 180 failed checks (RTL simulation with the model's parameters of `model/params`).
+`tests/faults/release_tap_one_bit_short.patch` taps only bit 3 of the release counter for `done`, so `done` rises at count 8, one half period early, after a release of 45 us. The search is unchanged and the RTL still passes lint, but the cocotb bench reports 261 failed checks (RTL simulation with the model's parameters of `model/params`).
