@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch model-params spike-record plots logic flow pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch mismatch-cmrr model-params spike-record plots logic flow pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -48,10 +48,13 @@ $(BUILD)/gds/preamp.gds: layout/preamp.py
 	$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) layout/preamp.py $@
 
-# calibrate, then record a 1 kHz sine, at the typical corner
+# one calibration and one recording at the typical corner, side by side
 main: rtl layout
-	signoff sim $(MAIN_CONFIG) calibrate --corner tt
-	signoff sim $(MAIN_CONFIG) record --corner tt
+	@echo "main: the d_cosim logic and the preamp layout are built"
+	@echo "main: calibrate at tt: supply ramp, enable, six-decision trim search, release, 190 us of output (one run, no mismatch)"
+	@echo "main: record at tt: the channel calibrates, then amplifies a 100 uV, 1 kHz sine for 2.4 ms and fits two periods (one run)"
+	@echo "main: both run at once on two cores, about 11 minutes; signoff prints each figure when its run ends"
+	signoff sim $(MAIN_CONFIG) calibrate record --corner tt --samples 0 -j 2 --out build/main
 
 # whole sign-off of every configuration
 signoff: rtl layout
@@ -93,9 +96,17 @@ early-enable: rtl layout
 en-toggle: rtl layout
 	python3 sweeps/calibrate_runs.py $(VIEW) --en-toggle 75u,85u --seeds 1-1 --jobs 1 --out build/sweeps/en_toggle
 
-# longer mismatch runs: calibrate at fast_hot and cmrr at tt, 32 samples each
+# population of the trimmed error on fresh draws
+# MISMATCH_SEED is a draw that CI never uses (CI takes signoff's default). The summary
+# adds the calculated device noise in squares and prints mean + 3 sigma per corner.
+MISMATCH_SEED ?= 7
 mismatch: rtl layout
-	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_calibrate
+	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 48 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_fast_hot
+	signoff sim $(MAIN_CONFIG) calibrate --corner tt,slow_cold --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_tt_slow_cold
+	python3 sweeps/mismatch_summary.py build/sweeps/mismatch_fast_hot build/sweeps/mismatch_tt_slow_cold
+
+# CMRR at 50 Hz over 32 samples at tt
+mismatch-cmrr: rtl layout
 	signoff sim $(MAIN_CONFIG) cmrr --corner tt --samples 32 -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_cmrr
 
 # behavioural model

@@ -13,21 +13,40 @@ vvmid vmid_src 0 pwl(0 0 {ramp} {vmid})
 * The kit's devices are silent in transient, so the noise that the release freezes
 * onto the islands comes from the two 20 kOhm source models alone. Each carries a
 * seeded Gaussian step of sqrt(2kTR/step), a density of 4kTR up to 1/(2 step), from
-* before the search to the end of the window. The input pads band-limit it at 1.6 MHz,
-* well below the 10 MHz that the 50 ns step reaches. A .param cannot read the
+* a few microseconds before the release to the end of the window. During the search
+* the preamp is in reset and its islands are held by the switches, so the noise is
+* left out there to save the run's forced steps. The input pads band-limit it at
+* 1.6 MHz, well below the 10 MHz that the 50 ns step reaches. A .param cannot read the
 * temperature, so the B-sources scale unit steps by it.
 .param noise_step = 50n
-vunitp unitp 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)
-vunitn unitn 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)
+.param noise_at = {en_at + 32u}
+vunitp unitp 0 dc 0 trrandom(2 {noise_step} {noise_at} 1 0)
+vunitn unitn 0 dc 0 trrandom(2 {noise_step} {noise_at} 1 0)
 bsigp sigp 0 v = sqrt(2 * 1.380649e-23 * (temper + 273.15) * {rsrc} / {noise_step}) * v(unitp)
 bsign sign 0 v = sqrt(2 * 1.380649e-23 * (temper + 273.15) * {rsrc} / {noise_step}) * v(unitn)
+
+* feedback switch replica
+* Both fingers of the feedback switch, gate on a copy of swg and source on a copy of
+* pre, with 1 mV across them, so that 1 mV over the current is the switch's resistance
+* as the ramp leaves it. It draws its own mismatch, not the switch's.
+bswg_copy swg_copy 0 v = v(xch.xpre.swg)
+bpre_copy pre_copy 0 v = v(xch.pre)
+bprobe probe_src 0 v = v(xch.pre) - 1m
+vprobe probe_src probe_d 0
+xprobe_a probe_d swg_copy pre_copy pre_copy sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
+xprobe_b probe_d swg_copy pre_copy pre_copy sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=2.86 ps=5.72
+
+* half step of the DAC's search shift at out
+* 0.515 of the trim step at out that the model bench measures, 4.10, 3.65 and 4.80 mV
+* at tt, slow_cold and fast_hot, picked here by the corner's supply.
+.csparam half_step_mv = {vdd < 1.7 ? 3.65 : (vdd > 1.9 ? 4.80 : 4.10)}
 
 .control
 set num_threads=1
 * vntol 1e-5 lies far below reltol times any working node voltage. It only relaxes the
 * nodes near zero during the supply ramp, which otherwise takes ten times as long.
 option gmin=1e-15 vntol=1e-5
-save v(vdd) v(out) v(vmid) v(en) v(done) v(rstb) v(xch.xpre.swg) v(sigp)
+save v(vdd) v(out) v(vmid) v(xch.pre) v(en) v(done) v(rstb) v(xch.xpre.swg) v(sigp) i(vprobe) v(cmp_en)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1u 360u
 let supply = vecmax(v(vdd))
@@ -48,10 +67,21 @@ let cal_time_us = 1e6 * (t_done - t_en)
 let release_us = 1e6 * (t_done - t_release)
 print cal_time_us release_us
 
-* switch gate just before done snaps it
+* switch gate and resistance just before done snaps it
 let gate_at = t_done - 20n
 meas tran release_gate_v find v(xch.xpre.swg) at=$&gate_at
-print release_gate_v
+meas tran probe_a find i(vprobe) at=$&gate_at
+let switch_mohm = 1e-3 / abs(probe_a) / 1e6
+print release_gate_v switch_mohm
+
+* search residue
+* rstb turns off the DAC's half-step sink at the same edge that starts the release, so
+* out never shows the final code without the shift while the preamp is still in reset.
+* Just before rstb it shows the final code with the shift, which is half a step high.
+let shifted_at = t_release - 20n
+meas tran shifted_residue_mv find error at=$&shifted_at
+let search_residue_mv = shifted_residue_mv - half_step_mv
+print search_residue_mv
 
 * error after trim, over the 190 us that follow done
 * The mean, because the sources' wideband noise at out belongs to the noise row.

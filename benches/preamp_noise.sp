@@ -23,7 +23,7 @@ cpadn inn 0 5p
 xbias vdd 0 vbn vbp bias
 xdut vdd 0 inp inn vmid vpr rstb done vbn vbp pre pre preamp
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
-xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
 cload out 0 {cload}
 
 * wires between the blocks, as estimated for the channel

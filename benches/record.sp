@@ -16,7 +16,7 @@ set num_threads=1
 * nodes near zero during the supply ramp, which otherwise takes ten times as long.
 option gmin=1e-15 vntol=1e-5
 save v(vdd) v(vmid) v(inp) v(inn) v(out) v(done) i(vdd)
-tran 1u 3.4m
+tran 1u 2.4m
 let supply = vecmax(v(vdd))
 let half = supply / 2
 
@@ -24,8 +24,8 @@ let half = supply / 2
 meas tran t_done when v(done)=$&half rise=1
 print t_done
 
-* supply power over three whole periods of recording
-meas tran supply_a avg i(vdd) from=0.4m to=3.4m
+* supply power over two whole periods of recording
+meas tran supply_a avg i(vdd) from=0.4m to=2.4m
 let power_uw = 1e6 * supply * abs(supply_a)
 print power_uw
 

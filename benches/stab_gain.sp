@@ -18,7 +18,7 @@ vpre pre 0 dc {vmid} ac 0
 xbias vdd 0 vbn vbp bias
 xgain vdd_gain 0 pre vmid fb vbn vbp out gain_stage
 * trim at mid code (32)
-xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
 cload out 0 {cload}
 
 * injectors
@@ -32,6 +32,18 @@ op
 let supply_ua = 1e6 * i(vgain)
 let offset_out_mv = 1000 * (v(out) - v(vmid))
 print supply_ua offset_out_mv
+
+* headroom of the input pair and the tail, Vds - Vdsat at the operating point
+* Vds comes from node voltages and Vdsat from the kit's device model, so the bench
+* needs the gain stage as its schematic. Each side's first device stands for its pair.
+let vdsat_pair_pre = @m.xgain.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_pair_fb = @m.xgain.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_tail = @m.xgain.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_vds_mv = 1000 * min(v(xgain.c1) - v(xgain.tail), v(xgain.c2) - v(xgain.tail))
+let pair_margin_mv = 1000 * min(v(xgain.c1) - v(xgain.tail) - vdsat_pair_pre, v(xgain.c2) - v(xgain.tail) - vdsat_pair_fb)
+let tail_vds_mv = 1000 * v(xgain.tail)
+let tail_margin_mv = 1000 * (v(xgain.tail) - vdsat_tail)
+print pair_vds_mv pair_margin_mv tail_vds_mv tail_margin_mv
 
 * open-circuit impedances, one injection at a time
 ac dec 40 10 1e9

@@ -27,7 +27,7 @@ iinject 0 prefb dc 0 ac 0
 
 * next stage as the load, trim at mid code
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
-xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
 cload out 0 {cload}
 cw_pre pre 0 20f
 cw_fb fb 0 10f
@@ -218,6 +218,11 @@ print fc_reset_hz pm_reset_deg
 print fc_reset_5k_hz pm_reset_5k_deg
 print fc_release_hz pm_release_deg pm_release_swg_v
 print fc_release_5k_hz pm_release_5k_deg pm_release_5k_swg_v
+
+* release margins, reported beside the row
+let release_pm_20k_deg = pm_release_deg
+let release_pm_5k_deg = pm_release_5k_deg
+print release_pm_20k_deg release_pm_5k_deg
 
 * the row: recording and reset with the 20 kOhm sources
 let pm_deg = pm_record_deg

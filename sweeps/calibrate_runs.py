@@ -47,13 +47,13 @@ def variant(run, args, seed):
         # x(2k) = a(k) + b(k) and x(2k+1) = a(k) - b(k) are independent, with twice the
         # variance, so the density stays 4kTR up to twice the frequency while the content
         # below the old step's band is the same realization.
-        deck, count = re.subn(r"(?m)^(vunitn unitn 0 dc 0 trrandom\(2 \{noise_step\} \{en_at - 10u\} 1 0\))$",
-                              r"\1\nvhalfp halfp 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)"
-                              r"\nvhalfn halfn 0 dc 0 trrandom(2 {noise_step} {en_at - 10u} 1 0)", deck)
+        deck, count = re.subn(r"(?m)^(vunitn unitn 0 dc 0 trrandom\(2 \{noise_step\} \{noise_at\} 1 0\))$",
+                              r"\1\nvhalfp halfp 0 dc 0 trrandom(2 {noise_step} {noise_at} 1 0)"
+                              r"\nvhalfn halfn 0 dc 0 trrandom(2 {noise_step} {noise_at} 1 0)", deck)
         if count != 1:
             sys.exit("the deck has no noise sources")
         if args.halve:
-            deck = deck.replace("\nvhalfn ", "\nvsign_half sign_half 0 pulse(-1 1 {en_at - 10u} 10p 10p "
+            deck = deck.replace("\nvhalfn ", "\nvsign_half sign_half 0 pulse(-1 1 {noise_at} 10p 10p "
                                 "{noise_step/2 - 10p} {noise_step})\nvhalfn ", 1)
             for side in "pn":
                 deck, count = re.subn(rf"(?m)^(bsig{side} sig{side} 0 v = .*) \* v\(unit{side}\)$",

@@ -18,9 +18,13 @@ ROWS = [
     ("calibrate", "error_before_mv", "Error before trim, mV", None),
     ("calibrate", "cal_time_us", "Enable to done, us", None),
     ("calibrate", "release_gate_v", "Switch gate at done, V", None),
+    ("calibrate", "switch_mohm", "Switch resistance at done, MOhm, worst is lowest", None),
     ("stab_preamp", "pm_deg", "Preamp phase margin, worst mode, deg", "{:.1f}"),
-    ("stab_preamp", "pm_release_deg", "Release sweep worst margin, 20 kOhm, deg", "{:.1f}"),
-    ("stab_preamp", "pm_release_5k_deg", "Release sweep worst margin, 5 kOhm, deg", "{:.1f}"),
+    ("stab_preamp", "release_pm_20k_deg", "Release sweep worst margin, 20 kOhm, deg", "{:.1f}"),
+    ("stab_preamp", "release_pm_5k_deg", "Release sweep worst margin, 5 kOhm, deg", "{:.1f}"),
+    ("stab_gain", "f_closed_hz", "Gain stage closed-loop corner, Hz", "{:.0f}"),
+    ("stab_gain", "pair_margin_mv", "Gain stage pair Vds - Vdsat, mV", "{:.0f}"),
+    ("stab_gain", "tail_margin_mv", "Gain stage tail Vds - Vdsat, mV", "{:.0f}"),
     ("cmrr", "cmrr_db", "CMRR at 50 Hz, dB, worst is lowest", None),
 ]
 
@@ -37,6 +41,7 @@ def main():
     spec = Path(args.folder) / "spec"
     if not spec.is_dir():
         sys.exit(f"no spec folder in {args.folder}")
+    missing = 0
     print("| Figure | " + " | ".join(CORNERS) + " |")
     print("| --- |" + " --- |" * len(CORNERS))
     for bench, name, title, form in ROWS:
@@ -46,8 +51,10 @@ def main():
             values = [value(run.read_text(errors="replace"), name) for run in runs]
             if not runs:
                 cells.append("not run")
+                missing += 1
             elif None in values:
                 cells.append("unread")
+                missing += 1
             elif len(values) == 1:
                 cells.append((form or "{:.3g}").format(values[0]))
             else:
@@ -56,6 +63,8 @@ def main():
                 cells.append(f"worst {worst:.3g}, mean {statistics.fmean(values):.3g}, "
                              f"sigma {statistics.stdev(values):.2g} ({len(values)})")
         print(f"| {title} | " + " | ".join(cells) + " |")
+    if missing:
+        sys.exit(f"{missing} cells were not run or not read")
 
 
 if __name__ == "__main__":
