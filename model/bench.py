@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, fit
+from . import decks, fit, trimmed
 from .calibration import MID_CODE, Trim
 from .channel import BAND_HIGH_HZ, BAND_LOW_HZ, Channel
 from .spice import SimulationError, read_table, run, transient_fallback
@@ -242,9 +242,24 @@ def measure_channel(deck):
         "noise_density": density,
         "noise_vrms": deck.values["noise_total_uvrms"] * 1e-6,
         "offset_before_trim_v": deck.values["reset_out_32_mv"] * 1e-3,
+        "common_50_db": deck.values["common_50_db"],
         "trim_step_v": (deck.values["reset_out_32_mv"] - deck.values["reset_out_33_mv"]) * 1e-3,
         "record_out_v": deck.values["record_out_mv"] * 1e-3,
     }
+
+
+def measure_release(deck, step_v):
+    """Release residue at out, the DAC's intended half step taken out, and the switch at done."""
+    before = deck.values["release_before_mv"] * 1e-3
+    after = deck.values["release_after_mv"] * 1e-3
+    switch = deck.values["release_switch_mohm"] * 1e6
+    if not switch > 0:
+        raise SimulationError("release deck: the switch probe gave no resistance")
+    return {"residue_v": after - before + step_v / 2, "switch_ohm": switch}
+
+
+def measure_leakage(deck):
+    return {"drift_v": deck.values["drift_signed"] * 1e-3}
 
 
 # model fit
@@ -304,6 +319,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # first wave, longest deck first
+    release_deck = Deck(folder, "release", decks.release(header, netlist))
+    leakage_deck = Deck(folder, "leakage", decks.project_bench("leakage", header, netlist))
     stair = Deck(folder, "comparator_stair", decks.comparator(header, netlist, 0))
     preamp_deck = Deck(folder, "preamp", decks.preamp(header, netlist))
     side_decks = [(gmin, Deck(folder, f"side_{gmin:g}", decks.side(header, netlist, gmin)))
@@ -311,7 +328,8 @@ def main():
     dac_deck = Deck(folder, "trim_dac", decks.trim_dac(header, netlist))
     noise_deck = Deck(folder, "comparator_noise", decks.comparator_noise(header, netlist))
     channel_deck = Deck(folder, "channel", decks.channel(header, netlist))
-    run_all([stair, preamp_deck] + [deck for _, deck in side_decks] + [dac_deck, noise_deck, channel_deck])
+    run_all([release_deck, stair, preamp_deck] + [deck for _, deck in side_decks]
+            + [dac_deck, noise_deck, channel_deck, leakage_deck])
 
     preamp = measure_preamp(preamp_deck)
     comparator = measure_comparator_stair(stair)
@@ -337,7 +355,13 @@ def main():
     gain_error_db = gain_error(model_1k_db, channel["gain_1k_db"])
     model_noise = model.noise_vrms()
     offset = channel["offset_before_trim_v"]
-    code = trim.search(offset)
+    recording_offset = trim.recording_offset(offset)
+    code = trim.search(recording_offset)
+
+    release = measure_release(release_deck, trim.step_v)
+    leakage = measure_leakage(leakage_deck)
+    differential_50 = abs(fit.value_at(channel["frequency"], 10 ** (channel["gain_db"] / 20), 50.0))
+    cmrr_db = 20 * math.log10(differential_50) - channel["common_50_db"]
 
     quiet_islands = Channel(**{**model.to_params(), "g_feedback_s": 1e-30, "g_electrode_s": 1e-30})
 
@@ -366,7 +390,19 @@ def main():
         "release_decay_ms": 1e3 * model.release_decay_s(),
         "noise_model_vrms": model_noise,
         "gain_1k_model_db": model_1k_db,
+        "cmrr_50_db": cmrr_db,
+        "release_residue_v": release["residue_v"],
+        "release_switch_ohm": release["switch_ohm"],
+        "leakage_drift_v": leakage["drift_v"],
     }
+    error = trimmed.predict(params)
+    params.update({
+        "trimmed_transient_mean_v": error.mean(transient_only=True),
+        "trimmed_transient_sigma_v": error.sigma(transient_only=True),
+        "trimmed_mean_v": error.mean(),
+        "trimmed_sigma_v": error.sigma(),
+        "trimmed_settled_sigma_v": error.sigma(settled=True),
+    })
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
 
     f = channel["frequency"]
@@ -432,7 +468,23 @@ def main():
     show("cmp_clear_ns", comparator["clear_ns"])
     show("offset_before_trim_mv", 1e3 * offset)
     show("model_code", code)
-    show("model_residue_mv", 1e3 * trim.residue(offset))
+    show("model_residue_mv", 1e3 * trim.residue(recording_offset))
+    show("cmrr_50_db", cmrr_db)
+
+    # trimmed error, each term at out
+    show("release_residue_mv", 1e3 * release["residue_v"])
+    show("release_switch_mohm", 1e-6 * release["switch_ohm"])
+    show("leakage_drift_mv", 1e3 * leakage["drift_v"])
+    for name, term in error.terms().items():
+        show(f"trimmed_{name}_mean_mv", 1e3 * term.mean_v)
+        show(f"trimmed_{name}_sigma_mv", 1e3 * term.sigma_v)
+    show("trimmed_transient_mean_mv", 1e3 * error.mean(transient_only=True))
+    show("trimmed_transient_sigma_mv", 1e3 * error.sigma(transient_only=True))
+    show("trimmed_mean_mv", 1e3 * error.mean())
+    show("trimmed_sigma_mv", 1e3 * error.sigma())
+    show("trimmed_3sigma_mv", 1e3 * error.worst())
+    show("trimmed_settled_sigma_mv", 1e3 * error.sigma(settled=True))
+    show("trimmed_settled_3sigma_mv", 1e3 * error.worst(settled=True))
 
     print("note: the preamp is the extracted core with its coupling capacitances; the bias, "
           "gain stage, trim DAC and comparator are schematics")
@@ -452,8 +504,18 @@ def main():
     print("note: comparator_noise_uvrms is an estimate from .noise at the gates while the "
           "comparator evaluates, because the comparator is clocked and its latch has no "
           "small-signal operating point")
+    print("note: trimmed_* figures are the model's prediction of out - vmid after trim: the "
+          "search residue (uniform within half a step), the release residue of the noiseless "
+          "release deck, the sources' and the OTA's noise frozen at the release and averaged over "
+          "the 190 us window, the switch's kT/C2 (all calculated from the fitted model and the "
+          "switch resistance at done), the comparator's offset and, for trimmed_settled_*, the "
+          "leakage drift; trimmed_transient_* leaves out the device noise, which a calibrate "
+          "transient cannot show; mismatch of the switches and of the comparator is in no term, "
+          "because every deck here is nominal (python3 -m model.trimmed prints the terms)")
+    print("note: cmrr_50_db is the nominal channel's, without mismatch")
     print("note: offset_before_trim_mv is the nominal channel in reset at code 32, without "
-          "mismatch, and model_code is the model's search from it")
+          "mismatch and with the DAC's half-step sink on; model_code is the model's search from "
+          "it, and model_residue_mv what the search leaves once the sink is off")
     if any(transient_fallback(deck.log) for deck in [preamp_deck, channel_deck, gain_deck]):
         print("note: an operating point of a block or channel deck converged only through "
               "ngspice's transient start")
@@ -467,6 +529,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, fit.MeasureError, KeyError, OSError) as error:
+    except (SimulationError, fit.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,14 +1,12 @@
 """Small-signal and noise model of the recording channel."""
 
-import json
 import math
 from dataclasses import asdict, dataclass, fields
-from pathlib import Path
 
 import numpy as np
 
 from . import fit
-from .calibration import PARAMS
+from .calibration import PARAMS, read_params
 
 BOLTZMANN = 1.380649e-23
 
@@ -134,9 +132,9 @@ class Channel:
         return asdict(self)
 
 
-def load_params(corner, folder=PARAMS):
-    return json.loads((Path(folder) / f"{corner}.json").read_text())
+def load_params(corner, folder=PARAMS, keys=()):
+    return read_params(corner, folder, keys)
 
 
 def load_channel(corner, folder=PARAMS):
-    return Channel.from_params(load_params(corner, folder))
+    return Channel.from_params(load_params(corner, folder, [field.name for field in fields(Channel)]))

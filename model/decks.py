@@ -80,7 +80,7 @@ izout 0 pre dc 0 ac 0
 
 * next stage as the load, trim at mid code
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
-xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
 cload out 0 {{cload}}
 {WIRES}
 
@@ -134,7 +134,7 @@ rpre pre_src pre {source_ohm:.6g}
 
 xbias vdd 0 vbn vbp bias
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
-xdac vdd 0 vdd 0 0 0 0 0 vbn vbp fb trim_dac
+xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
 cload out 0 {{cload}}
 {WIRES}
 ifb 0 fb dc 0 ac 0
@@ -183,7 +183,7 @@ vfb fb 0 {{vmid}}
 {_trim_sources(32)}
 
 xbias vdd 0 vbn vbp bias
-xdac vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp fb trim_dac
+xdac vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 vdd vbn vbp fb trim_dac
 cw_fb fb 0 10f
 cw_vbn vbn 0 50f
 cw_vbp vbp 0 50f
@@ -308,8 +308,8 @@ def side(header, netlist, gmin):
     """DC conductance and capacitances at both islands of the preamp in recording.
 
     The islands, their references, pre and the inputs are all driven, so that gmin
-    acts only across the devices themselves. The pseudo-resistors' wells float, as
-    they do in the circuit.
+    acts only across the devices themselves. The pseudo-resistors' wells sit on their
+    side's reference, as in the circuit.
     """
     return _head(f"model side: island conductance at gmin {gmin:g}", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
@@ -392,7 +392,7 @@ vclk clk 0 0
 vdd vdd 0 {{vdd}}
 vvmid vmid_src 0 {{vmid}}
 vsigp sigp 0 dc 0 ac 1
-vsign sign 0 dc 0
+vsign sign 0 dc 0 ac 0
 
 .control
 {PRINT_SETTINGS}
@@ -425,7 +425,124 @@ wrdata channel_noise.dat inoise_spectrum
 noise v(out) vsigp dec 20 10 10k
 let noise_total_uvrms = 1e6 * inoise_total
 print noise_total_uvrms
+
+* both inputs together at 50 Hz, for the common-mode gain
+alter vsign acmag = 1
+ac lin 21 40 60
+meas ac common_50_db find vdb(out) at=50
+alter vsign acmag = 0
 echo {DONE_MARK}
 .endc
 .end
 """
+
+
+# release: the channel in reset at code 32, rstb and done from sources, no noise
+RELEASE_START_S = 20e-6
+RELEASE_LENGTH_S = 50e-6
+RELEASE_WINDOW_S = 190e-6
+
+
+def switch_replica(preamp=ROOT / "spice" / "preamp.spice"):
+    """The feedback switch's instance lines from the preamp's schematic, on the probe's nodes.
+
+    The lines are copied rather than typed in, so the replica follows any change of the
+    switch's size.
+    """
+    lines = []
+    for line in Path(preamp).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("XSWN"):
+            continue
+        if words[1:5] != ["xn", "swg", "prefb", "prefb"]:
+            raise ValueError(f"{preamp}: feedback switch {words[0]} is not on xn, swg and prefb")
+        lines.append(" ".join([f"xprobe_{words[0][4:].lower()}", "probe_d", "probe_g", "probe_s", "probe_s",
+                               *words[5:]]))
+    if not lines:
+        raise ValueError(f"{preamp} holds no feedback switch (XSWN...)")
+    return "\n".join(lines)
+
+
+def release(header, netlist):
+    """Release of the reset switches as cal_sar times it, and out before and after.
+
+    The trim DAC's half-LSB sink follows rstb, so out also drops by half a step at the
+    release, which the bench adds back. The switch's resistance at done comes from an
+    operating point of a replica at the gate and pre voltages that the transient reached:
+    a replica inside the transient reads a few hundred picoamperes of solver residue,
+    which is more than the switch conducts near done.
+    """
+    start = RELEASE_START_S
+    done_at = start + RELEASE_LENGTH_S
+    stop = done_at + RELEASE_WINDOW_S
+    return _head("model release: out before rstb and after done, noiseless", header, netlist) + f"""
+.include {CHANNEL}
+
+vdd vdd 0 {{vdd}}
+vvmid vmid_src 0 {{vmid}}
+rvmid vmid_src vmid {VMID_SOURCE_OHM}
+vvpr vpr 0 {VPR_PIN}
+vsigp sigp 0 dc 0
+vsign sign 0 dc 0
+rsrcp sigp inp {{rsrc}}
+rsrcn sign inn {{rsrc}}
+cpadp inp 0 {PAD_F}
+cpadn inn 0 {PAD_F}
+xch vdd 0 inp inn vmid vpr out rstb done cmp_en trim5 trim4 trim3 trim2 trim1 trim0 clk cmp channel
+cload out 0 {{cload}}
+
+vrstb rstb 0 pwl(0 0 {start:.6g} 0 {start + 5e-9:.6g} {{vdd}})
+vdone done 0 pwl(0 0 {done_at:.6g} 0 {done_at + 5e-9:.6g} {{vdd}})
+vcmp_en cmp_en 0 0
+vclk clk 0 0
+{_trim_sources(32)}
+
+* feedback switch replica, both fingers, 1 mV across it, idle during the transient
+vprobe_s probe_s 0 dc {{vmid}}
+vprobe_d probe_s probe_d dc 1m
+vprobe_g probe_g 0 dc {{vdd}}
+{switch_replica()}
+
+.control
+{PRINT_SETTINGS}
+option gmin=1e-15 vntol=1e-5
+save v(out) v(vmid) v(xch.xpre.swg) v(xch.pre) i(vprobe_d)
+tran 0.2u {stop:.6g} 0 0.2u
+let error = 1000 * (v(out) - v(vmid))
+meas tran before_mv avg error from={start - 5e-6:.6g} to={start:.6g}
+meas tran after_mv avg error from={done_at + 1e-6:.6g} to={stop:.6g}
+meas tran release_gate_v find v(xch.xpre.swg) at={done_at - 20e-9:.6g}
+meas tran release_pre_v find v(xch.pre) at={done_at - 20e-9:.6g}
+let release_before_mv = before_mv
+let release_after_mv = after_mv
+print release_before_mv release_after_mv release_gate_v
+set gate_text = "$&release_gate_v"
+set pre_text = "$&release_pre_v"
+
+* replica at the state of done
+alter vprobe_g dc = $gate_text
+alter vprobe_s dc = $pre_text
+op
+let release_switch_mohm = 1e-3 / abs(i(vprobe_d)) / 1e6
+print release_switch_mohm
+echo {DONE_MARK}
+.endc
+.end
+"""
+
+
+def project_bench(name, header, netlist):
+    """A deck of benches/ with the corner's header and netlist, and its includes made absolute."""
+    source = ROOT / "benches" / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {(source.parent / words[1]).resolve()}"
+        body.append(line)
+    text = _head(f"model {lines[0]}", header, netlist) + "\n".join(body) + "\n"
+    marker = "\n.endc"
+    if text.count(marker) != 1:
+        raise ValueError(f"{source} needs exactly one .endc")
+    return text.replace(marker, f"\necho {DONE_MARK}{marker}")

@@ -14,8 +14,10 @@ CONFIG = "signoff/mekspikefront.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
-def command(corner, out):
-    return ["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "2", "--out", str(out)]
+def command(corner, out=None):
+    """The run of one corner; without out, as the parameter files name it."""
+    words = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0"]
+    return words + ["-j", "2", "--out", str(out)] if out else words
 
 
 def view(cells):
@@ -27,17 +29,19 @@ def view(cells):
 
 
 def generate(corner, build):
-    out = build / f"params_{corner}"
-    shutil.rmtree(out, ignore_errors=True)
+    # The command runs from the project root with a relative folder, so the committed
+    # files name no path of this machine.
+    out = Path(build) / f"params_{corner}"
+    shutil.rmtree(ROOT / out, ignore_errors=True)
     result = subprocess.run(command(corner, out), cwd=ROOT)
-    run_folder = out / "spec" / "model" / corner
+    run_folder = ROOT / out / "spec" / "model" / corner
     fitted = run_folder / "params.json"
     if not fitted.is_file():
         raise RuntimeError(f"model bench at {corner} wrote no parameters, see {run_folder}")
 
     params = json.loads(fitted.read_text())
     generated = {
-        "generated": (f"by python3 -m model.params, from `{' '.join(command(corner, out))}`; "
+        "generated": (f"by python3 -m model.params, from `{' '.join(command(corner))}`; "
                       f"{view(run_folder / 'cells.spice')}; do not edit by hand"),
     }
     target = PARAMS / f"{corner}.json"
@@ -57,7 +61,10 @@ def main(argv=None):
     PARAMS.mkdir(exist_ok=True)
     status = 0
     for corner in args.corner or CORNERS:
-        target, code = generate(corner, ROOT / args.build)
+        build = Path(args.build)
+        if build.is_absolute():
+            raise ValueError("--build takes a folder relative to the project root")
+        target, code = generate(corner, build)
         print(f"wrote {target}")
         if code != 0:
             print(f"model params: signoff sim exited with {code} at {corner}", file=sys.stderr)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .calibration import load_corner
+from .calibration import ParameterError, load_corner
 from .channel import Channel, load_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +26,6 @@ LFP_PEAK_TO_PEAK_V = 1e-3
 LFP_TONES_HZ = (1.3, 2.9, 4.7, 6.1, 8.3)
 COMMON_MODE_V = 10e-3
 MAINS_HZ = 50.0
-# worst CMRR at 50 Hz of the extracted channel over the 8-sample mismatch run at tt
-# (mekspikefront, section Results)
-CMRR_DB = 58.1
 ELECTRODE_OFFSET_V = 50e-3
 
 # spike band and threshold of the detector
@@ -129,7 +126,7 @@ def trough_depth(output, index, rate):
     return baseline - window.min()
 
 
-def synthesize(model, vdd, out_offset, rng):
+def synthesize(model, vdd, out_offset, rng, cmrr_db):
     n = int(DURATION_S * RATE_HZ)
     t = np.arange(n) / RATE_HZ
 
@@ -146,7 +143,7 @@ def synthesize(model, vdd, out_offset, rng):
     lfp = sum(np.sin(2 * math.pi * tone * t + phase) for tone, phase in zip(LFP_TONES_HZ, phases))
     lfp *= LFP_PEAK_TO_PEAK_V / (lfp.max() - lfp.min())
 
-    mains = COMMON_MODE_V * 10 ** (-CMRR_DB / 20) * np.sin(2 * math.pi * MAINS_HZ * t)
+    mains = COMMON_MODE_V * 10 ** (-cmrr_db / 20) * np.sin(2 * math.pi * MAINS_HZ * t)
     noise = shaped_noise(rng, n, RATE_HZ, model.noise_density)
     signal = spikes + lfp + mains + noise
 
@@ -233,12 +230,17 @@ def main(argv=None):
     parser.add_argument("--plot", default=str(PLOT), help="PNG to write")
     args = parser.parse_args(argv)
 
-    params = load_params("tt")
+    params = load_params("tt", keys=("vdd_v", "offset_before_trim_v", "release_residue_v", "cmrr_50_db"))
     model = Channel.from_params(params)
     trim = load_corner("tt")
-    residue = trim.residue(params["offset_before_trim_v"]) + trim.comparator_offset_v
 
-    record = synthesize(model, params["vdd_v"], residue, np.random.default_rng(SEED))
+    # the nominal channel after trim: the search's residue, the comparator's offset and
+    # what the release leaves
+    offset = trim.recording_offset(params["offset_before_trim_v"])
+    residue = trim.residue(offset) + trim.comparator_offset_v + params["release_residue_v"]
+
+    cmrr_db = float(params["cmrr_50_db"])
+    record = synthesize(model, params["vdd_v"], residue, np.random.default_rng(SEED), cmrr_db)
     result = analyse(model, record)
     plot(record, result, Path(args.plot))
 
@@ -252,10 +254,11 @@ def main(argv=None):
     print(f"amplitude_error_worst_uv = {result['error_worst_uv']:.3g}")
     print(f"output_clipped_percent = {result['clipped_percent']:.3g}")
     print(f"noise_300_5k_uvrms = {result['noise_band_uvrms']:.3g}")
+    print(f"out_offset_mv = {1e3 * residue:.3g}")
     print(f"note: detection at {THRESHOLD_SIGMA:g} times the median-estimated sigma in "
           f"{DETECT_LOW_HZ:g} Hz to {DETECT_HIGH_HZ:g} Hz, input-referred through the model's 1 kHz gain")
     print(f"note: 50 Hz of {1e3 * COMMON_MODE_V:g} mV in common mode enters through a CMRR of "
-          f"{CMRR_DB} dB, the extracted channel's worst of its 8-sample mismatch run at tt")
+          f"{cmrr_db:.1f} dB, the nominal channel's at tt from the model bench (no mismatch)")
     print(f"note: seed {SEED}, {SPIKE_COUNT} spikes of {SPIKE_MIN_UV:g} to {SPIKE_MAX_UV:g} uV, "
           f"LFP {1e3 * LFP_PEAK_TO_PEAK_V:g} mV peak to peak, electrode offset "
           f"{1e3 * ELECTRODE_OFFSET_V:g} mV; the figures come from the model, not from transistors")
@@ -263,4 +266,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ParameterError as error:
+        print(f"spike record: {error}", file=sys.stderr)
+        sys.exit(1)

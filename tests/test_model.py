@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,8 @@ import pytest
 from model import bench, fit, record, spice
 from model.calibration import Trim, load_corner
 from model.channel import BOLTZMANN, Channel
+
+ROOT = Path(__file__).resolve().parents[1]
 
 MV = 1e-3
 
@@ -244,7 +247,8 @@ def test_gain_error_is_unsigned(model_db, transistor_db):
 # trim search
 
 def test_search_example_of_the_notes():
-    # 17.3 mV above vmid at code 31.5 is 13.3 mV at code 32
+    # 17.3 mV above vmid at code 31.5 is 13.3 mV at code 32, and the search sees out half
+    # a step (4 mV) higher than the channel records it
     trials = []
 
     class Recorded(Trim):
@@ -254,15 +258,15 @@ def test_search_example_of_the_notes():
 
     trim = Recorded(step_v=8 * MV)
     offset = 17.3 * MV - 0.5 * trim.step_v
-    assert trim.search(offset) == 33
-    assert trials == [32, 48, 40, 36, 34, 33]
-    assert trim.residue(offset) == pytest.approx(5.3 * MV)
+    assert trim.search(offset) == 34
+    assert trials == [32, 48, 40, 36, 34, 35]
+    assert trim.residue(offset) == pytest.approx(-2.7 * MV)
 
 
 def test_search_with_comparator_offset():
     trim = Trim(step_v=8 * MV, comparator_offset_v=6 * MV)
-    assert trim.search(13.3 * MV) == 32
-    assert trim.residue(13.3 * MV) == pytest.approx(7.3 * MV)
+    assert trim.search(13.3 * MV) == 33
+    assert trim.residue(13.3 * MV) == pytest.approx(-0.7 * MV)
 
 
 def test_search_below_vmid_and_at_the_ends():
@@ -364,3 +368,207 @@ def test_detect_and_match():
     troughs = np.array([1000, 2500]) / rate + 0.3e-3
     assert len(record.match(troughs, found / rate, 0.4e-3)) == 2
     assert record.trough_depth(signal, found[0], rate) == pytest.approx(100e-6, abs=8e-6)
+
+
+# trimmed error
+
+from model import decks, trimmed  # noqa: E402
+from model.calibration import ParameterError, read_params  # noqa: E402
+from model.trimmed import TrimmedError  # noqa: E402
+
+
+def test_switch_ktc_at_out():
+    # kT/C2 of 206 fF at 27 C is 142 uV at pre, 2.83 mV after the gain stage's 19.95
+    assert trimmed.switch_ktc_v(27.0, 206e-15, 19.95) == pytest.approx(2.83e-3, rel=0.01)
+    assert trimmed.switch_ktc_v(27.0, 412e-15, 19.95) == pytest.approx(2.83e-3 / math.sqrt(2), rel=0.01)
+
+
+def test_freeze_corner():
+    island = 25.2e-12
+    switch = 32e6
+    gbw = 18.4e3 ** 2 * 2 * math.pi * switch * island
+    assert trimmed.freeze_corner_hz(gbw, switch, island) == pytest.approx(18.4e3, rel=1e-9)
+    # four times the resistance halves f_c
+    assert trimmed.freeze_corner_hz(gbw, 4 * switch, island) == pytest.approx(9.2e3, rel=1e-9)
+
+
+def white(level):
+    return lambda frequency: np.full_like(frequency, level)
+
+
+@pytest.mark.parametrize("f_c, window", [(18.4e3, 190e-6), (4.6e3, 190e-6), (18.4e3, 95e-6)])
+def test_sampled_white_noise_adds_sample_and_window(f_c, window):
+    # the sample sees the noise before the freeze and the window the noise after it, so
+    # for a white density the two variances add
+    density = (18.1e-9) ** 2
+    expected = math.sqrt(density * (math.pi / 2 * f_c + 1 / (2 * window))) * 1930
+    found = trimmed.sampled_noise_v(white(density), f_c, 1930, window)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_sampled_noise_cancels_what_is_slower_than_the_window():
+    # a density far below 1/window is common to the sample and the window's mean
+    slow = trimmed.sampled_noise_v(lambda f: np.where(f < 10, 1e-12, 0.0), 18.4e3, 1.0)
+    assert slow < 0.02 * math.sqrt(1e-12 * 10)
+
+    # and a band well above 1/window and well below f_c is held whole by the sample
+    band = trimmed.sampled_noise_v(lambda f: np.where((f > 50e3) & (f < 60e3), 1e-12, 0.0), 1e6, 1.0)
+    assert band == pytest.approx(math.sqrt(1e-12 * 10e3), rel=0.02)
+
+
+def test_sampled_noise_refuses_a_corner_of_zero():
+    with pytest.raises(ValueError):
+        trimmed.sampled_noise_v(white(1e-16), 0.0, 1930)
+
+
+def error(**changes):
+    values = dict(step_v=8e-3, release_residue_v=4e-3, switch_ktc_v=3e-3, ota_noise_v=4e-3,
+                  sources_noise_v=2e-3, comparator_offset_v=-1e-3, drift_v=-6e-3)
+    values.update(changes)
+    return TrimmedError(**values)
+
+
+def test_trimmed_error_terms():
+    model = error()
+    # search residue uniform within half a step: sigma = step / sqrt(12)
+    assert model.terms()["search"].sigma_v == pytest.approx(8e-3 / math.sqrt(12))
+    assert model.mean() == pytest.approx(3e-3)
+    assert model.sigma() == pytest.approx(math.sqrt((8e-3) ** 2 / 12 + 9e-6 + 16e-6 + 4e-6))
+    assert model.worst() == pytest.approx(3e-3 + 3 * model.sigma())
+
+
+def test_transient_terms_leave_out_the_device_noise():
+    model = error()
+    assert model.sigma(transient_only=True) == pytest.approx(math.sqrt((8e-3) ** 2 / 12 + 4e-6))
+    assert model.mean(transient_only=True) == pytest.approx(model.mean())
+
+
+def test_trimmed_error_signs():
+    # a negative release residue beyond the comparator's offset gives a negative mean,
+    # and worst() takes its magnitude
+    model = error(release_residue_v=-9e-3, comparator_offset_v=1e-3)
+    assert model.mean() == pytest.approx(-8e-3)
+    assert model.worst() == pytest.approx(8e-3 + 3 * model.sigma())
+
+
+@pytest.mark.parametrize("drift", [6e-3, -6e-3])
+def test_leakage_drift_counts_once_settled(drift):
+    model = error(drift_v=drift)
+    assert model.terms()["drift"].sigma_v == pytest.approx(6e-3)
+    assert model.sigma(settled=True) == pytest.approx(math.sqrt(model.sigma() ** 2 + 36e-6))
+    assert model.mean(settled=True) == pytest.approx(model.mean())
+
+
+def corner_params():
+    params = channel(ota_dc_gain=5e3, ota_gbw_hz=1.8e6, ota_white_v2_hz=2.4e-16,
+                     gain_stage_gain=19.95, gain_stage_corner_hz=3e5).to_params()
+    params.update(trim_step_v=8e-3, dac_center_code=31.5, comparator_offset_v=-2e-4,
+                  release_residue_v=-3e-3, release_switch_ohm=80e6, leakage_drift_v=1e-3)
+    return params
+
+
+def test_prediction_from_parameters(tmp_path):
+    write(tmp_path / "tt.json", json.dumps(corner_params()))
+    params, found = trimmed.load("tt", tmp_path)
+    assert found.mean() == pytest.approx(-3.2e-3)
+    assert found.step_v == 8e-3
+    model = Channel.from_params(params)
+    f_c = trimmed.freeze_corner_hz(1.8e6, 80e6, model.island_loop_f)
+    sources = 4 * BOLTZMANN * 300.15 * 40e3
+    gain = abs(complex(model.gain(1e3)))
+    expected = math.sqrt(sources * (math.pi / 2 * f_c + 1 / (2 * trimmed.WINDOW_S))) * gain
+    assert found.sources_noise_v == pytest.approx(expected, rel=0.02)
+    text = trimmed.report("tt", params, found)
+    assert "mean_mv = -3.200" in text
+    assert "release_residue_v = -0.003, release deck" in text
+
+
+@pytest.mark.parametrize("key", ["release_switch_ohm", "leakage_drift_v", "c2_f", "trim_step_v"])
+def test_prediction_refuses_a_missing_parameter(tmp_path, key):
+    params = corner_params()
+    del params[key]
+    write(tmp_path / "tt.json", json.dumps(params))
+    with pytest.raises(ParameterError, match=f"lacks {key}"):
+        trimmed.load("tt", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"trim_step_v": "8 mV"}'])
+def test_garbled_parameters_fail(tmp_path, text):
+    write(tmp_path / "tt.json", text)
+    with pytest.raises(ParameterError):
+        read_params("tt", tmp_path, ("trim_step_v",))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError, match="is missing"):
+        read_params("fast_hot", tmp_path)
+
+
+def test_committed_parameters_name_no_machine_path():
+    for path in (ROOT / "model" / "params").glob("*.json"):
+        text = path.read_text()
+        assert "/work/" not in text and "/home/" not in text and "/tmp/" not in text, path
+        for value in json.loads(text).values():
+            assert not (isinstance(value, str) and "--out /" in value), path
+
+
+def test_release_residue_adds_back_the_half_step():
+    deck = bench.Deck("unused", "release", "")
+    deck.values = {"release_before_mv": 2.0, "release_after_mv": -1.0, "release_switch_mohm": 120.0}
+    found = bench.measure_release(deck, 8e-3)
+    assert found["residue_v"] == pytest.approx(1e-3)
+    assert found["switch_ohm"] == pytest.approx(120e6)
+    deck.values["release_switch_mohm"] = 0.0
+    with pytest.raises(spice.SimulationError):
+        bench.measure_release(deck, 8e-3)
+    del deck.values["release_after_mv"]
+    with pytest.raises(KeyError):
+        bench.measure_release(deck, 8e-3)
+
+
+def test_project_bench_deck_takes_the_corner():
+    text = decks.project_bench("leakage", "/corner/header.spice", "/corner/cells.spice")
+    lines = text.splitlines()
+    assert lines[1] == ".include /corner/header.spice"
+    assert lines[2] == ".include /corner/cells.spice"
+    assert all(not line.startswith(".include ..") for line in lines)
+    assert text.count(spice.DONE_MARK) == 1
+    assert text.index(spice.DONE_MARK) < text.index(".endc")
+
+
+def test_record_takes_cmrr_from_the_parameters():
+    model = channel()
+    rng = np.random.default_rng(1)
+    low = record.synthesize(model, 1.8, 0.0, np.random.default_rng(1), 40.0)
+    high = record.synthesize(model, 1.8, 0.0, np.random.default_rng(1), 80.0)
+    difference = low["input"] - high["input"]
+    # the mains amplitude at the input scales as 10^(-CMRR/20)
+    expected = 10e-3 * (10 ** (-40 / 20) - 10 ** (-80 / 20))
+    assert np.max(np.abs(difference)) == pytest.approx(expected, rel=1e-3)
+    assert rng is not None
+
+
+def test_switch_replica_follows_the_preamp(tmp_path):
+    preamp = write(tmp_path / "preamp.spice",
+                   "* reset switches\n"
+                   "XSWNA xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.5 as=1 pd=3 ps=6   $ note\n"
+                   "XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.5 as=1 pd=3 ps=6\n"
+                   "XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.5 L=0.15\n")
+    lines = decks.switch_replica(preamp).splitlines()
+    assert lines == [
+        "xprobe_a probe_d probe_g probe_s probe_s sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.5 as=1 pd=3 ps=6",
+        "xprobe_b probe_d probe_g probe_s probe_s sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.5 as=1 pd=3 ps=6",
+    ]
+    assert "xprobe_a probe_d probe_g" in decks.release("/corner/header.spice", "/corner/cells.spice")
+
+
+@pytest.mark.parametrize("text", ["XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=1.5 L=0.15\n",
+                                  "XSWNA xn swg pre pre sky130_fd_pr__pfet_01v8 W=3 L=0.15\n"])
+def test_switch_replica_refuses_a_preamp_without_it(tmp_path, text):
+    with pytest.raises(ValueError):
+        decks.switch_replica(write(tmp_path / "preamp.spice", text))
+
+
+def test_recording_offset_takes_out_the_half_step():
+    trim = Trim(step_v=8 * MV)
+    assert trim.recording_offset(10 * MV) == pytest.approx(6 * MV)

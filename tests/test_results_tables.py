@@ -1,0 +1,333 @@
+"""Tests of the results-table generator on the small run folders in tests/cases/results_run."""
+
+import hashlib
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sweeps"))
+
+import results_tables as tables  # noqa: E402
+from results_tables import Figure, TableError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "results_run"
+CORNERS = ("tt", "slow_cold")
+
+FIGURES = [
+    Figure("calibrate.error_after_mv", "Error after trim, worst of {samples}", "mV", "{:.1f}", "max",
+           ("readme",), "at most 50 mV", None, 50, row="trim_error", corners=CORNERS),
+    Figure("calibrate.switch_mohm", "Switch at done, lowest of {samples}", "MOhm", "{:.0f}", "min",
+           ("readme",), corners=CORNERS),
+    Figure("calibrate.search_residue_mv", "Search residue", "mV", "{:.2f}", "abs", ("readme",),
+           corners=CORNERS),
+    Figure("stab_gain.pm_deg", "Gain stage margin", "deg", "{:.1f}", "min", ("readme",),
+           "at least 45 deg", 45, None, row="gain_stage_stability", corners=CORNERS),
+    Figure("stab_gain.pair_margin_mv", "Pair headroom", "mV", "{:.0f}", "min", ("readme",), corners=CORNERS),
+    Figure("stab_gain.f_closed_hz", "Closed-loop corner", "kHz", "{:.0f}", "min", ("readme",),
+           corners=CORNERS, scale=1e-3),
+    Figure("preamp.area_um2", "Area", "um2", "{:,.0f}", "max", ("readme",), key="preamp.area_um2",
+           run="preamp", view="drawn layout", corners=("tt",)),
+]
+
+PROVENANCE = {"runs": {"mekspikefront": ("2026-01-01 00:00 UTC", "PASS")}, "inputs": "as in commit 0000000"}
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def runs_of(folder):
+    return {name: tables.load_run(name, folder / name) for name in ("mekspikefront", "preamp")}
+
+
+def lines(folder, figures=FIGURES):
+    return {line[0]: line for line in tables.lines_of("readme", runs_of(folder), figures)}
+
+
+# known answers
+
+def test_rows_and_logs_give_each_corner(case):
+    found = lines(case)
+    _, limit, view, cells = found["Error after trim, worst of 2"]
+    assert limit == "at most 50 mV"
+    assert view == "extracted core"
+    assert cells["tt"] == "12.5 mV"
+    assert cells["slow_cold"] == "31.5 mV"
+    assert cells["fast_hot"] == ""
+
+    assert found["Switch at done, lowest of 2"][1] == "reported"
+    assert found["Switch at done, lowest of 2"][3] == {"tt": "96 MOhm", "slow_cold": "290 MOhm", "fast_hot": ""}
+    assert found["Gain stage margin"][2] == "schematic"
+    assert found["Gain stage margin"][3]["slow_cold"] == "71.2 deg"
+    assert found["Closed-loop corner"][3]["slow_cold"] == "220 kHz"
+    assert found["Pair headroom"][3]["tt"] == "82 mV"
+    assert found["Area"][2] == "drawn layout"
+    assert found["Area"][3]["tt"] == "114,568 um2"
+
+
+def test_worst_keeps_its_sign(case):
+    found = lines(case)
+    assert found["Search residue"][3]["tt"] == "-3.50 mV"
+    assert found["Search residue"][3]["slow_cold"] == "-4.75 mV"
+
+
+@pytest.mark.parametrize("order", [(1.0, 7.0), (7.0, 1.0)])
+def test_worst_of_both_orders(order):
+    assert tables.pick(list(order), "max") == 7.0
+    assert tables.pick(list(order), "min") == 1.0
+    signed = [-9.0, 2.0] if order[0] < order[1] else [2.0, -9.0]
+    assert tables.pick(signed, "abs") == -9.0
+
+
+@pytest.mark.parametrize("first, second", [("-20.0", "5.0"), ("5.0", "-20.0")])
+def test_worst_of_samples_in_both_orders(case, first, second):
+    folder = case / "mekspikefront" / "spec" / "calibrate"
+    (folder / "tt_sample_1" / "run.log").write_text(f"switch_mohm = 50\nsearch_residue_mv = {first}\n")
+    (folder / "tt_sample_2" / "run.log").write_text(f"switch_mohm = 60\nsearch_residue_mv = {second}\n")
+    found = lines(case)
+    assert found["Search residue"][3]["tt"] == "-20.00 mV"
+    assert found["Switch at done, lowest of 2"][3]["tt"] == "50 MOhm"
+
+
+def test_missed_value_is_marked(case):
+    values = case / "mekspikefront" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("trim_error,slow_cold sample 1,31.5", "trim_error,slow_cold sample 1,61.5"))
+    report = case / "mekspikefront" / "report.json"
+    report.write_text(report.read_text().replace("31.5", "61.5"))
+    assert lines(case)["Error after trim, worst of 2"][3]["slow_cold"] == "61.5 mV (missed)"
+
+
+def test_scaled_figure_is_judged_in_its_printed_unit(case):
+    figure = Figure("stab_gain.f_closed_hz", "Closed-loop corner", "kHz", "{:.0f}", "min", ("readme",),
+                    "at least 250 kHz", 250e3, None, corners=CORNERS, scale=1e-3)
+    cells = lines(case, [figure])["Closed-loop corner"][3]
+    assert cells["tt"] == "306 kHz"
+    assert cells["slow_cold"] == "220 kHz (missed)"
+
+
+def test_markdown_names_the_run(case):
+    text = tables.markdown(tables.lines_of("readme", runs_of(case), FIGURES), PROVENANCE)
+    assert text.startswith("Generated by `python3 sweeps/results_tables.py`")
+    assert "signoff run signoff/mekspikefront.toml` of 2026-01-01 00:00 UTC (SIGNOFF PASS)" in text
+    assert "as in commit 0000000" in text
+    assert "| Error after trim, worst of 2 | at most 50 mV | extracted core | 12.5 mV | 31.5 mV |  |" in text
+
+
+def test_markers_are_replaced(case):
+    readme = case / "README.md"
+    text = tables.replace_between(readme.read_text(), *tables.markers(readme, "readme"), "new", readme)
+    assert "old" not in text
+    assert text.endswith("new\n\n<!-- end generated table readme -->\n\nafter\n")
+    begin, end = tables.markers(Path("doc/datasheet.rst"), "logic")
+    assert begin.startswith("..") and end.startswith("..")
+
+
+def test_generate_fills_the_readme_and_names_only_its_runs(case):
+    provenance = {"runs": {"mekspikefront": ("2026-01-01 00:00 UTC", "PASS"),
+                           "preamp": ("2026-01-01 00:10 UTC", "FAIL")},
+                  "inputs": "as in commit 0000000"}
+    mekspikefront_only = [figure for figure in FIGURES if figure.run == "mekspikefront"]
+    texts = tables.generate(runs_of(case), provenance, case, mekspikefront_only,
+                            {"README.md": (("readme", tables.markdown),)})
+    text = texts[case / "README.md"]
+    assert "| Closed-loop corner | reported | schematic | 306 kHz | 220 kHz |  |" in text
+    assert "preamp.toml" not in text
+    assert text.startswith("# case\n\n<!-- begin generated table readme -->\n\nGenerated by")
+    assert text.endswith("<!-- end generated table readme -->\n\nafter\n")
+    assert (case / "README.md").read_text().count("old") == 1
+
+
+def test_restructured_table_has_every_cell(case):
+    text = tables.restructured(tables.lines_of("readme", runs_of(case), FIGURES), PROVENANCE)
+    assert ".. list-table::" in text
+    # a heading, then one line a figure, each with six cells
+    assert text.count("   * - ") == 1 + len(FIGURES)
+    cells = [line for line in text.splitlines() if line.startswith("     -")]
+    assert len(cells) == 5 * (1 + len(FIGURES))
+
+
+def test_single_column_table(case):
+    area = [figure for figure in FIGURES if figure.key]
+    text = tables.restructured_single(tables.lines_of("readme", runs_of(case), area), PROVENANCE)
+    assert text.endswith("   * - Area\n     - reported\n     - drawn layout\n     - 114,568 um2")
+    with pytest.raises(TableError, match="exactly one value"):
+        tables.restructured_single(tables.lines_of("readme", runs_of(case), FIGURES[:1]), PROVENANCE)
+
+
+def test_inputs_must_match_the_run(tmp_path):
+    (tmp_path / "deck.sp").write_text("deck\n")
+    digest = hashlib.sha256(b"deck\n").hexdigest()
+    report = {"name": "mekspikefront", "inputs": {"benches/../deck.sp": digest, "build/gds/x.gds": "1"}}
+    assert tables.inputs_text([report], tmp_path, "abc1234", {"deck.sp"}) == "as in commit abc1234"
+    (tmp_path / "deck.sp").write_text("deck, changed\n")
+    with pytest.raises(TableError, match="changed after"):
+        tables.inputs_text([report], tmp_path, "abc1234", {"deck.sp"})
+
+
+def test_command_bench_figures_come_from_its_log(case):
+    figure = Figure("model.trimmed_sigma_mv", "Trimmed sigma, model", "mV", "{:.2f}", "max", ("readme",),
+                    view="model", corners=CORNERS)
+    found = lines(case, [figure])["Trimmed sigma, model"]
+    assert found[2] == "model"
+    assert found[3] == {"tt": "4.10 mV", "slow_cold": "3.75 mV", "fast_hot": ""}
+
+
+def test_post_script_figures_are_read_beside_the_deck(case):
+    folder = case / "mekspikefront" / "spec" / "stab_gain" / "slow_cold"
+    (folder / "post.log").write_text("ringing_us = 7.5\n")
+    figure = Figure("stab_gain.ringing_us", "Ringing", "us", "{:.1f}", "max", ("readme",), corners=("slow_cold",))
+    assert lines(case, [figure])["Ringing"][3]["slow_cold"] == "7.5 us"
+
+
+def test_flag_follows_the_value_where_the_log_says_so(case):
+    folder = case / "mekspikefront" / "spec" / "stab_gain" / "slow_cold"
+    (folder / "run.log").write_text((folder / "run.log").read_text() + "note: no operating point with gmin 1e-15\n")
+    figure = Figure("stab_gain.f_closed_hz", "Closed-loop corner", "kHz", "{:.0f}", "min", ("readme",),
+                    corners=CORNERS, scale=1e-3, flag=(r"no operating point with gmin 1e-15", "(bound)"))
+    cells = lines(case, [figure])["Closed-loop corner"][3]
+    assert cells["tt"] == "306 kHz"
+    assert cells["slow_cold"] == "220 kHz (bound)"
+
+
+# inputs that must fail
+
+def test_missing_report_fails(case):
+    (case / "mekspikefront" / "report.json").unlink()
+    with pytest.raises(TableError, match="no report"):
+        runs_of(case)
+
+
+@pytest.mark.parametrize("text", ["{\"name\": \"mekspikefront\", \"verdict\": ", "[]", "5",
+                                  "{\"name\": \"mekspikefront\"}", "\u0000\u00ff"])
+def test_garbled_report_fails(case, text):
+    (case / "mekspikefront" / "report.json").write_text(text)
+    with pytest.raises(TableError):
+        runs_of(case)
+
+
+def test_report_of_another_configuration_fails(case):
+    shutil.copy(case / "preamp" / "report.json", case / "mekspikefront" / "report.json")
+    with pytest.raises(TableError, match="not of mekspikefront"):
+        runs_of(case)
+
+
+def test_missing_figure_fails(case):
+    figure = Figure("stab_gain.tail_margin_mv", "Tail headroom", "mV", "{:.0f}", "min", ("readme",),
+                    corners=CORNERS)
+    with pytest.raises(TableError, match="no figure tail_margin_mv"):
+        lines(case, [figure])
+
+
+def test_missing_corner_fails(case):
+    figure = Figure("stab_gain.pair_margin_mv", "Pair headroom", "mV", "{:.0f}", "min", ("readme",))
+    with pytest.raises(TableError, match="not run at fast_hot"):
+        lines(case, [figure])
+
+
+def test_missing_figure_in_a_command_log_fails(case):
+    figure = Figure("model.trimmed_3sigma_mv", "Bound", "mV", "{:.1f}", "max", ("readme",), view="model",
+                    corners=CORNERS)
+    with pytest.raises(TableError, match="no figure trimmed_3sigma_mv"):
+        lines(case, [figure])
+
+
+def test_run_folder_without_a_log_fails(case):
+    (case / "mekspikefront" / "spec" / "stab_gain" / "tt" / "run.log").unlink()
+    with pytest.raises(TableError, match="holds no log"):
+        lines(case)
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(TableError, match="no report"):
+        tables.load_run("mekspikefront", tmp_path / "absent")
+
+
+def test_missing_row_fails(case):
+    figure = Figure("ac.gain_db", "Gain", "dB", "{:.2f}", "min", ("readme",), row="gain", corners=CORNERS)
+    with pytest.raises(TableError, match="no row gain"):
+        lines(case, [figure])
+
+
+def test_report_disagreeing_with_values_fails(case):
+    report = case / "mekspikefront" / "report.json"
+    data = json.loads(report.read_text())
+    data["figures"]["spec.trim_error"] = 0.0
+    report.write_text(json.dumps(data))
+    with pytest.raises(TableError, match="none of its values"):
+        lines(case)
+
+
+@pytest.mark.parametrize("line", ["search_residue_mv = failed", "search_residue_mv = nan", "search_residue_mv =",
+                                  "search_residue_mv = 1.2.3"])
+def test_unparsed_value_fails(case, line):
+    (case / "mekspikefront" / "spec" / "calibrate" / "tt_sample_2" / "run.log").write_text(
+        f"switch_mohm = 60\n{line}\n")
+    with pytest.raises(TableError):
+        lines(case)
+
+
+def test_garbled_values_fail(case):
+    values = case / "mekspikefront" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("12.5", "twelve"))
+    with pytest.raises(TableError, match="has no number"):
+        runs_of(case)
+
+
+def test_missing_view_fails(case):
+    (case / "mekspikefront" / "spec" / "stab_gain" / "tt" / "cells.spice").unlink()
+    with pytest.raises(TableError, match="view is unknown"):
+        lines(case)
+
+
+def test_missing_marker_fails(case):
+    readme = case / "README.md"
+    with pytest.raises(TableError, match="exactly one"):
+        tables.replace_between("no markers here\n", *tables.markers(readme, "readme"), "new", readme)
+
+
+def test_missing_section_fails(case):
+    report = case / "mekspikefront" / "report.json"
+    data = json.loads(report.read_text())
+    del data["inputs"]
+    report.write_text(json.dumps(data))
+    with pytest.raises(TableError, match="inputs section"):
+        runs_of(case)
+
+
+# the project's own figure list
+
+def test_figure_list_is_well_formed():
+    names = [figure.figure for figure in tables.FIGURES]
+    assert len(names) == len(set(names))
+    for figure in tables.FIGURES:
+        assert figure.worst in ("max", "min", "abs")
+        assert figure.run in tables.RUNS
+        assert figure.view is None or figure.view in tables.VIEWS
+        assert set(figure.corners) <= set(tables.CORNERS)
+        assert figure.tables and set(figure.tables) <= {tables.README, tables.ELECTRICAL, tables.LOGIC}
+        assert "." in figure.figure
+        figure.form.format(1.0)
+
+
+def test_every_figure_has_its_bench_and_row_in_its_configuration():
+    import tomllib
+
+    for figure in tables.FIGURES:
+        config = tomllib.loads((ROOT / "signoff" / f"{figure.run}.toml").read_text())
+        limits = tomllib.loads((ROOT / config["include"]).read_text())
+        benches = {bench["name"] for bench in config.get("bench", [])}
+        rows = {row["name"]: row for row in config.get("spec", []) + limits.get("spec", [])}
+        if figure.row:
+            row = rows.get(figure.row, {})
+            assert row.get("figure") == figure.figure, f"{figure.figure}: row {figure.row} judges another figure"
+            assert (figure.low, figure.high) == (row.get("min"), row.get("max")), f"{figure.figure}: limits"
+        if figure.key:
+            assert figure.key.endswith(".area_um2"), figure.figure
+        else:
+            assert figure.bench in benches, f"{figure.figure}: no bench {figure.bench} in {figure.run}.toml"

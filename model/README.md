@@ -25,7 +25,14 @@ where A_ol is a single-pole OTA (DC gain and GBW) and Cin is the OTA's input cap
 | `dac_center_code` | code of zero DAC current, from a line through seven codes | DAC bench |
 | `comparator_offset_v` | mean of the up and down trip points of a 0.2 mV stair | comparator bench |
 | `cmp_clear_ns` | `cmp_en` falling to `cmp` clearing, after a decision of 1 | comparator bench |
-| `offset_before_trim_v` | `out - vmid` of the nominal channel in reset at code 32 | channel deck |
+| `offset_before_trim_v` | `out - vmid` of the nominal channel in reset at code 32, with the DAC's half-step sink on | channel deck |
+| `cmrr_50_db` | differential over common-mode gain at 50 Hz, nominal channel | channel deck |
+| `release_residue_v` | move of `out` from just before `rstb` to the mean over 190 us after `done`, the DAC's half step added back | release deck |
+| `release_switch_ohm` | feedback switch resistance just before `done` | release deck |
+| `leakage_drift_v` | settled move of `out` from the islands' junction leakage, sides 20 % apart | leakage deck |
+| `trimmed_transient_mean_v`, `trimmed_transient_sigma_v` | predicted trimmed error over the 190 us window, terms that a calibrate transient carries | all of the above |
+| `trimmed_mean_v`, `trimmed_sigma_v` | the same with the device noise added | all of the above |
+| `trimmed_settled_sigma_v` | the same once the leakage drift has settled | all of the above |
 
 ## Bench
 
@@ -39,36 +46,37 @@ Every deck includes the corner's header and netlist, so the preamp is the extrac
 | `comparator_stair`, `comparator_toggle` | trip point, decision delay at 1 mV overdrive, `cmp_clear_ns` |
 | `comparator_noise` | `.noise` at the input pair's gates while the comparator evaluates |
 | `side_GMIN` | island conductance and capacitances at gmin 1e-12 down to 1e-20 |
-| `channel` | reset offsets at codes 32 and 33, then `.ac` and `.noise` of the whole channel in recording |
+| `channel` | reset offsets at codes 32 and 33, then `.ac` and `.noise` of the whole channel in recording, and both inputs together at 50 Hz |
+| `release` | the whole channel at code 32, `rstb` and `done` from sources 50 us apart as cal_sar times them, no noise; then an operating point of a replica of the feedback switch at the gate and `pre` voltages of `done` |
+| `leakage` | `benches/leakage.sp` with the corner's header and netlist |
 
-The side bench drives both islands, `pre`, `vmid`, `vpr` and the inputs, so gmin acts only across the devices themselves. The pseudo-resistors' wells float, as they do in the circuit. The bench steps gmin down by two decades at a time and takes the figure at 1e-20 once the last step has moved it by less than 2 %. At gmin 1e-12 the side bench's conductance gives the same low corner as the channel's `.ac` row at that gmin (1.80 against 1.79 Hz at tt), which checks the two against each other. At slow_cold a slow path through the OTA makes the island admittance move above about 10 mHz, so we read G and C at 10 uHz and require the reading at 100 uHz to agree within 1 %.
+The replica's instance lines are copied from the feedback switch in `spice/preamp.spice` (`XSWN...`), so it follows the switch's size. It is solved alone in an operating point because a replica inside the transient reads a few hundred picoamperes of solver residue, more than the switch conducts near `done`.
+
+The side bench drives both islands, `pre`, `vmid`, `vpr` and the inputs, so gmin acts only across the devices themselves. The pseudo-resistors' wells sit on their side's reference, as in the circuit. The bench steps gmin down by two decades at a time and takes the figure at 1e-20 once the last step has moved it by less than 2 %. At gmin 1e-12 the side bench's conductance gives the same low corner as the channel's `.ac` row at that gmin (1.80 against 1.79 Hz at tt), which checks the two against each other. At slow_cold a slow path through the OTA makes the island admittance move above about 10 mHz, so we read G and C at 10 uHz and require the reading at 100 uHz to agree within 1 %.
 
 The bench writes `params.json`, `channel_ac.csv` (0.1 Hz to 1 MHz) and `noise_density.csv` (1 Hz to 100 kHz) into its run folder.
 
+## Trimmed error
+
+The bench predicts the trimmed error's mean and sigma at its corner from these terms, each at `out`, and `model/trimmed.py` combines them (means add, sigmas add in squares). `python3 -m model.trimmed --corner fast_hot` prints the terms, the totals and the parameters behind them from `model/params/fast_hot.json`, to be set beside a mismatch run at the same corner.
+
+| Term | Mean | Sigma | In a calibrate transient | Source |
+| --- | --- | --- | --- | --- |
+| Search residue | 0 | step / sqrt(12) | yes | the half-LSB sink during the search leaves `out` uniform within half a step of the threshold |
+| Release residue | `release_residue_v` | not modelled | yes | release deck, nominal |
+| Sources' noise, frozen and in the window | 0 | see below, with the sources' 4kT x 2 rsrc | yes | calculated |
+| Comparator offset | `comparator_offset_v` | not modelled | yes | comparator stair deck, nominal |
+| Switch kT/C2 | 0 | sqrt(kT / C2) x gain stage gain | no | calculated |
+| OTA noise, frozen and in the window | 0 | see below, with the OTA's input noise | no | calculated |
+| Leakage drift, once settled | 0 | `leakage_drift_v` | no | leakage deck; its 20 % difference between the sides is taken as one sigma, since no bench measures the wells' mismatch |
+
+While the switch fades, the loop makes the feedback island follow the input-referred noise up to f_c = sqrt(GBW / (2 pi R C)), with GBW the fitted `ota_gbw_hz`, R the switch resistance at `done` and C the island as the loop sees it (`island_loop_f`). At `done` the island keeps that noise, and calibrate then averages `out` over 190 us of the noise that follows. The error is the difference of the two, so the model integrates the input-referred density S(f) times |W(f) - F(f)|^2, with F = 1 / (1 + j f / f_c) for the sample and W the 190 us mean, and multiplies by the channel's gain at 1 kHz. The sample holds only noise from before `done` and the mean only noise from after it, so for white noise the two add: S ((pi/2) f_c + 1/(2 x 190 us)). Noise much slower than the window is common to both and cancels, which keeps the OTA's 1/f finite.
+
+The device noise (switch kT/C2 and the OTA) is left out of `trimmed_transient_*`, because the kit's devices are silent in transient, so those figures compare directly with a calibrate run's spread. Every deck is nominal, so the mismatch of the switches' charge and of the comparator's pair is in no term. The prediction is therefore a lower bound on the spread of a mismatch run, and the difference between the two is that mismatch.
+
 ## Results
 
-From `python3 -m model.params` (three `signoff sim ... model` runs, extracted preamp core). The `_model` figures come from the fitted model and the transistor figures from the whole channel at gmin 1e-12.
-
-| Figure | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- |
-| Gain at 1 kHz, model / transistors (dB) | 65.74 / 65.71 | 65.80 / 65.71 | 65.72 / 65.69 |
-| `gain_error_db` (row `model_gain`, at most 0.5 dB) | 0.033 | 0.089 | 0.025 |
-| High corner, model / transistors (kHz) | 14.4 / 14.0 | 12.0 / 11.6 | 17.3 / 17.1 |
-| Feedback island conductance (fS) | 22.2 | 3.21 | 3396 |
-| Low corner, model (Hz) | 0.016 | 0.0020 | 2.75 |
-| `release_decay_ms`, 50 mV to 1 mV at `out` | 38,467 | 300,486 | 222 |
-| Noise 10 Hz to 10 kHz, model / transistors (uVrms) | 3.43 / 3.40 | 3.31 / 3.29 | 3.73 / 3.57 |
-| Trim step, model / channel in reset (mV) | 7.953 / 7.953 | 7.084 / 7.084 | 9.325 / 9.325 |
-| ILSB (nA) | 8.38 | 6.86 | 10.88 |
-| `dac_center_code` | 31.06 | 31.25 | 30.87 |
-| Comparator offset (mV) | 0.001 | 0.002 | 0.000 |
-| Comparator decision delay (ns) | 75 | 113 | 57 |
-| `cmp_clear_ns` | 1.76 | 2.47 | 1.34 |
-| Comparator noise, estimate (uVrms) | 86 | 78 | 99 |
-| Offset before trim, nominal, code 32 (mV) | -13.4 | -9.0 | -20.1 |
-| Model's final code and residue (mV) | 30, +2.52 | 30, +5.16 | 29, +7.86 |
-
-The low corners at tt and slow_cold are far below the `.ac` row's bounds, because the row is limited by gmin 1e-12. At fast_hot the junction leakage sets G well above gmin, and the model agrees with the row's 2.75 Hz.
+The datasheet's results table carries the model's figures of the sign-off run (gain, band, noise, trim step, low corner, release decay, trimmed error). Figures that only this bench prints are in each run's log (`build/signoff/mekspikefront/spec/model/CORNER/command.log`). Where the `.ac` row's low corner is limited by gmin 1e-12, the model's corner from the islands' own conductance lies far below it. Where the junction leakage sets G well above gmin (fast_hot), the two agree.
 
 A release error decays through the same conductance, with a time constant of C2 / G. At tt and slow_cold that takes tens of seconds to minutes, so an error left on the islands at `done` stays at `out` for the whole of a typical record.
 
@@ -80,7 +88,7 @@ The transistors' `.noise` gives the island conductances no noise of their own. T
 
 ## Spike record
 
-`python3 -m model.record` runs the tt model on 60 s sampled at 40 kHz (seed 1) and writes `doc/plots/spike_record.png`. The record holds 240 biphasic spikes of 50 to 500 uV trough depth at random times at least 5 ms apart, a 1 mV peak-to-peak field potential made of five tones from 1.3 to 8.3 Hz, and 10 mV of 50 Hz in common mode. The common mode enters through 58.1 dB, the extracted channel's worst CMRR at 50 Hz in the 8-sample mismatch run at tt (mekspikefront, section Results). A 50 mV electrode offset, the model's noise density and the trim residue at `out` are added, and `out` is limited to 0.1 V from either rail, the gain stage's linear range. Spikes are detected in 300 Hz to 5 kHz at five times the median-estimated sigma and matched to the planted ones within 0.4 ms.
+`python3 -m model.record` runs the tt model on 60 s sampled at 40 kHz (seed 1) and writes `doc/plots/spike_record.png`. The record holds 240 biphasic spikes of 50 to 500 uV trough depth at random times at least 5 ms apart, a 1 mV peak-to-peak field potential made of five tones from 1.3 to 8.3 Hz, and 10 mV of 50 Hz in common mode. The common mode enters through `cmrr_50_db` of the tt parameters, the nominal channel's CMRR at 50 Hz. A 50 mV electrode offset, the model's noise density and the nominal channel's offset after trim (the search's residue, the comparator's offset and `release_residue_v`) are added, and `out` is limited to 0.1 V from either rail, the gain stage's linear range. Spikes are detected in 300 Hz to 5 kHz at five times the median-estimated sigma and matched to the planted ones within 0.4 ms.
 
 | Figure | Result |
 | --- | --- |

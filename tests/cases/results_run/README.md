@@ -1,0 +1,7 @@
+# case
+
+<!-- begin generated table readme -->
+old
+<!-- end generated table readme -->
+
+after
