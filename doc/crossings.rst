@@ -58,9 +58,9 @@ From the repository root::
    make crossings
 
 This builds the d_cosim model of the calibration logic and the drawn preamp core, then
-runs ``signoff run sweeps/crossings.toml -j 2``. The configuration lies outside the folder
-that CI reads, so CI never runs it. A run takes about 20 minutes on two cores and leaves
-its logs in ``build/signoff/crossings``.
+runs ``signoff run sweeps/crossings.toml -j $(JOBS)``, with four jobs unless ``JOBS`` is
+given. The configuration lies outside the folder that CI reads, so CI never runs it. It
+leaves its logs in ``build/signoff/crossings``.
 
 The configuration runs ``ac``, ``noise``, ``stab_preamp``, ``stab_gain``, ``startup`` and
 ``calibrate`` of the main configuration, once at each crossing. Its rows carry the limits
@@ -75,8 +75,11 @@ Results
 -------
 
 The figures below come from one run of ``make crossings JOBS=6`` on commit 2fa226c, the
-layout with the timing capacitor moved away from the bias filters. The preamp is its
-drawn core, extracted with its coupling capacitances, and the other blocks are their
+layout with the timing capacitor moved away from the bias filters. That logic decided
+once per clock period and released the switches for 25 us, so the calibration figures
+(trimmed error, error before trim, enable to done) are those of the earlier timing. The
+crossings have not been run with the both-edge search and the 50 us release yet. The
+preamp is its drawn core, extracted with its coupling capacitances, and the other blocks are their
 schematics, as in the main configuration. The gain stage margin is the only figure from
 schematics alone, since ``stab_gain`` holds no preamp. The run took 8 minutes on six
 cores, most of it in ``calibrate``.
@@ -209,5 +212,5 @@ specification's 20 kOhm sources, is met there at 65.8 degrees.
 The release sweep gives 24 to 26 degrees with 20 kOhm sources and 16 to 20 degrees with
 5 kOhm sources at every crossing, much as at the three corners. The stability row covers
 only recording and reset, so these margins while the switch is partly on are reported
-and not judged. At tt the ramp takes the switch through that range (about 0.5 to
+and not judged. At tt the ramp took the switch through that range (about 0.5 to
 10 MOhm) in the first 9 us of the 25 us release (see the preamp note).

@@ -4,7 +4,7 @@ mekspikefront datasheet
 mekspikefront is one low-noise recording channel for an implantable nerve-bridging chip,
 in SKY130 on 1.8 V devices. The electrode and its reference enter through 20.6 pF input
 capacitors into a capacitive-feedback preamp with a gain of 100. A DC-coupled gain stage
-of about 19.3 follows and drives the chip's ADC with an output centred on the ADC's
+of 20 (1 + Rf/Rg) follows and drives the chip's ADC with an output centred on the ADC's
 mid-supply reference. At every enable a 6-bit successive-approximation search trims the
 output offset with a current DAC at the gain stage's summing node, reading a StrongARM
 comparator against mid-supply. A beta multiplier with start-up biases every block.
@@ -14,7 +14,7 @@ comparator against mid-supply. A beta multiplier with start-up biases every bloc
                rsrc                 pre                              out
     inp  ----/\/\---+--C1--+-----------+   +------------+          +----> ADC, 2 pF
                            | preamp    +---+ gain_stage +----+-----+
-    inn  ----/\/\---+--C1--+ x100      |   | x19.3      |    |     |
+    inn  ----/\/\---+--C1--+ x100      |   | x20        |    |     |
                            | OTA, C2,  |   +-----+------+    |  +--+---------+
     vpr  ------------------+ pseudo-R, |         | fb        |  | comparator +--> cmp
                            | reset     |      trim_dac       |  +--+---------+
@@ -57,7 +57,8 @@ Pins
      - enable, asynchronous; low holds the channel idle
    * - out
      - output
-     - vmid + 2000 x (inp - inn) over the band, into up to 2 pF
+     - vmid + A x (inp - inn) over the band, into up to 2 pF, with A the channel's gain
+       at 1 kHz from the results table
    * - done
      - output
      - calibration and release complete, out is valid
@@ -86,13 +87,14 @@ Modes and timing
      - 0
      - 1
      - search
-     - one comparator decision on each clock edge, code searched MSB first
+     - one comparator decision on each clock edge, code searched MSB first, with half
+       an LSB more taken out of fb while rstb is low
    * - Release
      - 1
      - 1
      - 0
      - result
-     - the reset switches fade out under a gate ramp for 25 us
+     - the reset switches fade out under a gate ramp for 50 us (ten clock edges)
    * - Record
      - 1
      - 1
@@ -101,231 +103,444 @@ Modes and timing
      - done high, the switch gates snapped off, the channel amplifies
 
 The system raises en once vdd has been in range for 50 us, the bias start-up bound.
-en is taken on the first clock edge of either polarity and confirmed half a period
-later. Six decisions on alternate edges then take 30 us, the release 25 us more, and
-done rises on the falling edge that ends the release. From en to done this is 85 to
-95 us at 100 kHz, depending on the phase of en, and 89.0 us in the benches. Lowering en
-closes the reset switches within nanoseconds and returns every output of the logic to
-idle, whatever the state. The next enable calibrates again from the start.
+en is taken on the first clock edge of either polarity and confirmed on the next edge,
+half a period later, which we call edge 0. From there the logic acts on every clock
+edge, rising and falling, 5 us apart at 100 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Event
+   * - 0 to 5
+     - the comparator decides one bit after each edge, MSB first, so the six decisions
+       take 30 us and the gain stage has the 5 us half period to settle after each code
+       change
+   * - 6
+     - the last bit is registered, cmp_en falls, rstb rises and the release starts
+   * - 16
+     - done rises, ten edges (50 us) after rstb, and snaps the switch gates off
+
+Edge 0 comes 5 to 10 us after en, depending on the phase of en within the clock period,
+so calibration ends within the specification's 100 us at every phase. The results table
+gives the worst enable-to-done time over the benches' samples. Lowering en closes the
+reset switches within nanoseconds and returns every output of the logic to idle,
+whatever the state, and the next enable calibrates again from the start.
 
 Electrical characteristics
 --------------------------
 
-The figures come from three kinds of run, and the Source column names the view.
-"Extracted" figures simulate the drawn preamp core with its coupling capacitances and
-the other blocks as schematics with junction areas and estimated wire loads, in
-``signoff run signoff/mekspikefront.toml``, the run that ``make test`` makes. "Model"
-figures come from the behavioural model fitted at each corner by the ``model`` bench
-(``make model-params``). "Calculated" figures are worked from printed figures and say
-how. The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and
-capacitors high) and fast_hot (ff, 1.98 V, 70 C, low). Each input is driven from
-20 kOhm with 5 pF of pad capacitance, out carries 2 pF, and vpr is 0.85 V.
+The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors
+high) and fast_hot (ff, 1.98 V, 70 C, low). Each input is driven from 20 kOhm through
+5 pF of pad and wiring capacitance to ground, out carries 2 pF, and vpr is 0.85 V. The
+5 pF pads are a condition of the trimmed-error figures: they band-limit the sources'
+thermal noise that the release freezes onto the islands, and a channel with less
+capacitance on its inputs freezes more of it.
+
+Every figure below comes from one run of ``signoff run signoff/mekspikefront.toml`` (the
+run that ``make test`` makes), except the preamp core's own noise and area, which come
+from ``signoff run signoff/preamp.toml``. The sentence above the table names both runs,
+and ``python3 sweeps/results_tables.py`` writes the table from their folders. The View
+column names the netlist. "Extracted core" figures simulate the drawn preamp core with
+its coupling capacitances and the other blocks as schematics with junction areas and
+estimated wire loads. "Schematic" figures come from benches that hold no preamp.
+"Model" figures come from the behavioural model that the ``model`` bench fits at each
+corner in the same run.
+
+Note that signoff words every row of the channel configuration "on the schematic", also
+where the preamp is extracted. It adds those words to a row whenever its bench runs any
+of its cells from the schematic, and in this configuration only the preamp has a
+layout, while the bias, gain stage, trim DAC and comparator are still schematics. The
+run folder's ``cells.spice`` of each bench shows what was simulated (its preamp reads
+"preamp, extracted by Magic"), and the View column is read from it.
+
+.. begin generated table electrical
+
+Generated by ``python3 sweeps/results_tables.py`` from ``signoff run signoff/mekspikefront.toml`` of 2026-12-25 05:07 UTC (SIGNOFF PASS); ``signoff run signoff/preamp.toml`` of 2026-12-25 05:07 UTC (SIGNOFF PASS), with inputs as in commit c2f7c2c. The table's figures are changed in the script's figure list, never here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 12 11 11 11
+   :widths: 34 14 14 12 12 12
 
    * - Parameter
      - Limit
-     - Source
+     - View
      - tt
      - slow_cold
      - fast_hot
-   * - Gain at 1 kHz, dB
-     - 64.5 to 67.5
-     - extracted
-     - 65.71
-     - 65.71
-     - 65.69
-   * -
-     -
+   * - Gain at 1 kHz, ``.ac``
+     - 64.5 to 67.5 dB
+     - extracted core
+     - 65.71 dB
+     - 65.71 dB
+     - 65.69 dB
+   * - Gain at 1 kHz, model
+     - reported
      - model
-     - 65.74
-     - 65.80
-     - 65.72
-   * - Model against transistors at 1 kHz, dB
-     - at most 0.5
+     - 65.72 dB
+     - 65.77 dB
+     - 65.69 dB
+   * - Model against transistors, 1 kHz gain
+     - at most 0.5 dB
      - model
-     - 0.033
-     - 0.089
-     - 0.025
-   * - Low -3 dB corner, ``.ac`` at gmin 1e-12, Hz
-     - at most 10
-     - extracted
-     - 1.81 (bound)
-     - 1.58 (bound)
-     - 2.75
-   * - Low -3 dB corner from the islands' own conductance, Hz
-     -
+     - 0.010 dB
+     - 0.058 dB
+     - 0.005 dB
+   * - Low -3 dB corner, vpr = 0.85 V
+     - at most 10 Hz
+     - extracted core
+     - 1.45 Hz (gmin 1e-12 bound)
+     - 1.26 Hz (gmin 1e-12 bound)
+     - 3.63 Hz (gmin 1e-12 bound)
+   * - Low corner from the islands' own conductance
+     - reported
      - model
-     - 0.016
-     - 0.0020
-     - 2.75
+     - 0.0094 Hz
+     - 0.0002 Hz
+     - 2 Hz
    * - Time for a 50 mV release error to fall to 1 mV at out
-     -
-     - model
-     - 38 s
-     - 5.0 min
-     - 0.22 s
-   * - High -3 dB corner, kHz
-     - at least 10
-     - extracted
-     - 13.97
-     - 11.56
-     - 17.07
-   * -
-     -
-     - model
-     - 14.4
-     - 12.0
-     - 17.3
-   * - Input noise, 10 Hz to 10 kHz, sources included, uVrms
-     - at most 4
-     - extracted
-     - 3.40
-     - 3.29
-     - 3.57
-   * -
-     -
-     - model
-     - 3.43
-     - 3.31
-     - 3.73
-   * - Input noise density at 1 kHz and 10 kHz, nV/rtHz
-     -
-     - extracted
-     - 35.5, 31.5
-     - 34.3, 30.3
-     - 37.3, 33.3
-   * - Noise efficiency factor, whole channel
-     -
-     - calculated
-     - 4.9
-     -
-     -
-   * - CMRR at 50 Hz and 1 kHz, worst of 8 mismatch samples, dB
-     - 60 (stretch)
-     - extracted
-     - 58.1, 58.1
-     -
-     -
-   * - PSRR at 50 Hz and 1 kHz, dB
-     -
-     - extracted
-     - 65.1, 65.1
-     - 64.6, 64.6
-     - 64.2, 64.2
-   * - Trim step at out, mV
-     -
-     - model
-     - 7.95
-     - 7.08
-     - 9.33
-   * - Output error before trim, code 32, worst of 8, mV
      - reported
-     - extracted
-     - 36.4
-     - 32.8
-     - 42.3
-   * - Output error after trim, worst of 8, mV
-     - at most 50
-     - extracted
-     - 12.9
-     - 19.0
-     - 27.5
-   * - Device noise frozen at the release, at out, mVrms
+     - model
+     - 65.2 s
+     - 3.06e+03 s
+     - 0.306 s
+   * - High -3 dB corner
+     - at least 10 kHz
+     - extracted core
+     - 14.0 kHz
+     - 11.6 kHz
+     - 17.1 kHz
+   * - High -3 dB corner, model
+     - reported
+     - model
+     - 14.4 kHz
+     - 12.0 kHz
+     - 17.3 kHz
+   * - Input noise, 10 Hz to 10 kHz, sources included
+     - at most 4 uVrms
+     - extracted core
+     - 3.40 uVrms
+     - 3.29 uVrms
+     - 3.57 uVrms
+   * - Input noise of the preamp core alone
+     - at most 4 uVrms
+     - extracted core
+     - 3.39 uVrms
+     - 3.28 uVrms
+     - 3.57 uVrms
+   * - Input noise, model
+     - reported
+     - model
+     - 3.43 uVrms
+     - 3.31 uVrms
+     - 3.74 uVrms
+   * - PSRR at 50 Hz
+     - reported
+     - extracted core
+     - 65.2 dB
+     - 64.7 dB
+     - 64.3 dB
+   * - CMRR at 50 Hz, worst of 8 (stretch)
+     - at least 60 dB
+     - extracted core
+     - 59.2 dB (missed)
      -
-     - calculated
-     - 6.5
-     - 4.5
-     - 7.4
-   * - Enable to done, us
-     - at most 100
-     - extracted
-     - 89.0
-     - 89.0
-     - 89.0
-   * - Supply power while recording, uW
-     - at most 90
-     - extracted
-     - 58.3
      -
-     -
-   * - Preamp phase margin, worst of recording and reset, deg
-     - at least 45
-     - extracted
-     - 79.2
-     - 76.5
-     - 75.2
-   * - Gain stage phase margin with 2 pF, deg
-     - at least 45
+   * - Output error after trim, worst of 8
+     - at most 50 mV
+     - extracted core
+     - 14.4 mV
+     - 19.2 mV
+     - 20.9 mV
+   * - Output error before trim, code 32, worst of 8
+     - reported
+     - extracted core
+     - 36.5 mV
+     - 33.6 mV
+     - 41.7 mV
+   * - Enable to done, 100 kHz clock, worst of 8
+     - at most 100 us
+     - extracted core
+     - 89.0 us
+     - 89.0 us
+     - 89.0 us
+   * - Release, rstb to done, shortest of 8
+     - reported
+     - extracted core
+     - 50.0 us
+     - 50.0 us
+     - 50.0 us
+   * - Feedback switch at done, lowest of 8
+     - reported
+     - extracted core
+     - 58 MOhm
+     - 40 MOhm
+     - 101 MOhm
+   * - Search residue at the final code, worst of 8
+     - reported
+     - extracted core
+     - -4.3 mV
+     - 4.0 mV
+     - -6.4 mV
+   * - Trimmed error, model, mean (nominal decks, no mismatch)
+     - reported
+     - model
+     - -3.3 mV
+     - -2.7 mV
+     - 4.9 mV
+   * - Trimmed error, model, sigma (nominal decks, no mismatch)
+     - reported
+     - model
+     - 9.7 mV
+     - 9.5 mV
+     - 9.9 mV
+   * - Trim step at out
+     - reported
+     - model
+     - 7.95 mV
+     - 7.08 mV
+     - 9.33 mV
+   * - Comparator offset, nominal
+     - reported
      - schematic
-     - 75.7
-     - 79.0
-     - 71.1
-   * - Area of the preamp core, um2
+     - -0.20 mV
+     - -0.20 mV
+     - -0.20 mV
+   * - Comparator pair, Vds - Vdsat
      - reported
-     - layout
-     - 114,570
-     -
-     -
-   * - Area of the routed cal_sar, um2
+     - schematic
+     - 1857 mV
+     - 1656 mV
+     - 1873 mV
+   * - Comparator tail node (triode tail)
      - reported
-     - flow
-     - 862
+     - schematic
+     - 334 mV
+     - 231 mV
+     - 450 mV
+   * - Supply power while recording
+     - at most 90 uW
+     - extracted core
+     - 58.5 uW
      -
      -
+   * - Gain at 1 kHz, calibrated transient
+     - 64.5 to 67.5 dB
+     - extracted core
+     - 65.71 dB
+     - 65.71 dB
+     - 65.70 dB
+   * - Output drift from the islands' junction leakage, sides 20 % apart
+     - at most 10 mV
+     - extracted core
+     - 0.00 mV
+     - 0.00 mV
+     - 0.02 mV
+   * - out - vmid 30 ms after a 5 mVpp burst
+     - reported
+     - extracted core
+     - -13.2 mV
+     - -11.3 mV
+     - -9.7 mV
+   * - out - vmid 1 s after a 5 mVpp burst
+     - reported
+     - extracted core
+     - -16.3 mV
+     - -11.7 mV
+     - -27.9 mV
+   * - Shift by the burst at 30 ms, against no burst
+     - reported
+     - extracted core
+     - 3.4 mV
+     - -0.2 mV
+     - 18.5 mV
+   * - Shift by the burst at 1 s, against no burst
+     - reported
+     - extracted core
+     - 0.4 mV
+     - 0.2 mV
+     - -0.3 mV
+   * - Preamp phase margin, worst of recording and reset
+     - at least 45 deg
+     - extracted core
+     - 80.2 deg
+     - 77.1 deg
+     - 76.1 deg
+   * - Preamp margin over the release, worst, 20 kOhm sources
+     - reported
+     - extracted core
+     - 25.3 deg
+     - 26.8 deg
+     - 23.2 deg
+   * - Preamp margin over the release, worst, 5 kOhm sources
+     - reported
+     - extracted core
+     - 17.9 deg
+     - 20.1 deg
+     - 14.9 deg
+   * - Ringing after a step in the release, to 1 % (stretch)
+     - at most 5 us
+     - extracted core
+     - 55.8 us (missed)
+     - 72.5 us (missed)
+     - 43.9 us (missed)
+   * - Gain stage phase margin, 2 pF
+     - at least 45 deg
+     - schematic
+     - 75.7 deg
+     - 79.0 deg
+     - 71.1 deg
+   * - Gain stage closed-loop corner
+     - reported
+     - schematic
+     - 306 kHz
+     - 220 kHz
+     - 442 kHz
+   * - Gain stage input pair, Vds - Vdsat
+     - reported
+     - schematic
+     - 82 mV
+     - 71 mV
+     - 92 mV
+   * - Gain stage tail, Vds - Vdsat
+     - reported
+     - schematic
+     - 153 mV
+     - 78 mV
+     - 221 mV
+   * - Bias start-up after the supply ramp
+     - at most 50 us
+     - extracted core
+     - 0.000 us
+     - 0.064 us
+     - 0.000 us
+   * - Area of the preamp core
+     - reported
+     - drawn layout
+     - 114,568 um2
+     -
+     -
+
+.. end generated table electrical
 
 Notes on the table:
 
-- The ``.ac`` low corner at tt and slow_cold is an upper bound, because the operating
-  point needs gmin 1e-12 there and gmin adds conductance across the islands. The model
-  bench drives every node of one preamp side, steps gmin down to 1e-20, and takes the
-  islands' own conductance (22.2 fS, 3.2 fS and 3.4 pS on the feedback island). At
-  fast_hot the junction leakage dominates and both agree.
+- The ``.ac`` low corner is an upper bound wherever the table marks it as the gmin
+  1e-12 bound, because the operating point did not converge at a lower gmin there and
+  gmin only adds conductance across the islands. The model bench drives every node of
+  one preamp side, steps gmin down to 1e-20, and takes the islands' own conductance,
+  which gives the model's low corner. Where the junction leakage dominates, both agree.
+  The time for a release error to decay follows from the same conductance.
 - The model adds the islands' own 4kTG noise, which ``.noise`` on the transistors does
-  not show. That is why the model reads 3.73 uVrms at fast_hot against 3.57 uVrms.
-- The noise efficiency factor takes the amplifier's own noise, 2.22 uVrms (the
-  3.40 uVrms total less the two sources' 2.57 uVrms in squares), and the whole channel's
-  supply current of 32.4 uA from the power figure, over 9.99 kHz at 27 C. The preamp
-  alone draws 26 uA by design, which would give 4.4.
-- CMRR without mismatch is far higher, so the table gives the 8-sample run at tt only.
-  Over those samples it ranges from 58.1 to 61.2 dB at 50 Hz. The 32-sample run of
-  ``make mismatch`` gave a mean of 59.7 dB and a worst of 58.1 dB at 50 Hz.
+  not show, so the model can read higher than the transistors where the islands'
+  conductance is large (fast_hot).
+- The noise efficiency factor follows from the table's tt figures. The amplifier's own
+  noise is the input noise less the two sources' 2.57 uVrms in squares, taken with the
+  whole channel's supply current (the power over 1.8 V) over 9.99 kHz at 27 C. For
+  example, the sign-off run of the previous landing gave 3.40 uVrms and 58.3 uW at tt
+  (extracted core), which is 2.22 uVrms of own noise, 32.4 uA and a factor of 4.9.
+- CMRR without mismatch is far higher, so the table gives the mismatch run at tt only.
 - PSRR is the differential gain over the gain from vdd to out, with vmid held by the
-  ADC. On the schematic it is 74.9 dB at tt, so the drawn core loses about 10 dB. The
-  supply reaches ``pre`` at 17 mV/V on the schematic. In one trial on the schematic at
-  tt, with the electrode switch widened to the feedback switch's size, it moved by only
-  0.4 dB, so the switches' unequal overlap is not the path. The path has not been found
-  yet.
-- The device noise frozen at the release is calculated in the preamp note (the switch's
-  kT/C2 and the OTA's noise sampled at the freeze), because the kit's devices are silent
-  in transient. The error-after-trim figures carry the sources' noise as seeded random
-  sources but not this term. Added in squares to the 32-sample spread at fast_hot
-  (+15.3 mV mean, 15.6 mV sigma), it puts about 2 % of power-ups at fast_hot above
-  50 mV by a normal fit.
-- The comparator's input noise is estimated from ``.noise`` at its input pair's gates
-  while it evaluates, because it is clocked: 86, 78 and 99 uVrms at the three corners
-  (model bench). Noise can only turn a decision taken near that trial's threshold, so
-  it moves the final code by one step at most.
+  ADC. On the schematic it was about 10 dB higher at tt in the previous landing's runs,
+  so the drawn core loses about 10 dB. The path has not been found yet.
+- The trimmed-error rows of the transient carry the sources' thermal noise as seeded
+  random sources, and the kit's devices are silent in transient. The model's rows add
+  the device noise (the feedback switch's kT/C2 and the OTA's noise frozen at the
+  release) to the terms of nominal decks, as described under Calibration below. Their
+  sigma holds no mismatch, so a mismatch run spreads wider.
+- The comparator's offset in the table is the nominal one, without mismatch. Its input
+  noise is estimated from ``.noise`` at its input pair's gates while it evaluates,
+  because it is clocked (``model`` bench, ``comparator_noise_uvrms``). Noise can only
+  turn a decision taken near that trial's threshold, so it moves the final code by one
+  step at most.
+- The release sweep of ``stab_preamp`` holds the reset switches' gate at DC values from
+  fully on to off. Its worst margins lie where the switch is between about 0.5 and
+  10 MOhm, which the gate ramp passes within about the first 9 us of the release. The
+  stability row covers recording and reset only, so these margins are reported.
+  ``release_step`` holds the gate at the worst point, steps the input by 20 uV, and
+  gives the time until ``pre`` stays within 1 % of its final value. The ringing lasts
+  far longer than the 5 us aim, and the sign-off keeps it as an open item.
+- The feedback switch's resistance at done is aimed at 100 MOhm. It falls short at tt
+  and slow_cold, and the sign-off keeps that as an open item. A faster gate ramp clears
+  it but moves the error after trim much further (see the failure notes).
+- Headroom figures are Vds - Vdsat of the named device at the operating point. Vds comes
+  from node voltages and Vdsat from the kit's device model, so those benches run the
+  block as its schematic. The comparator's tail has its gate at vdd and works in triode
+  as a current-limiting resistor, so the table gives the tail node, which must stay
+  well above zero for the pair to conduct, rather than a saturation margin.
+- The leakage row's bench places the kit's well diode at the drawn area on each
+  pseudo-resistor well, which no extraction of the gdstk layout carries, and leaks 20 %
+  more on the feedback side than on the electrode side, so that the sides' difference
+  reaches out. The recovery rows follow a 5 mVpp differential burst of 1 ms while
+  recording, and give out - vmid 30 ms and 1 s after it, alone and against the same
+  run without the burst.
 
 Calibration
 -----------
 
-At each enable the search trims out to between 0 and one step above vmid at the
-comparator's threshold, then the release and its frozen noise add their share. Without
-mismatch the channel sits 13.4, 9.0 and 20.1 mV below vmid at code 32 (model bench,
-nominal), and the model's search ends on codes 30, 30 and 29 with 2.5, 5.2 and 7.9 mV
-left. The DAC's zero-current code is 31.06, 31.25 and 30.87, close to the 31.5 of the
-offset-binary design, and its seven measured codes lie on one line.
+At each enable the search trims out toward the comparator's threshold. A bit is kept
+while out is above the threshold, so a plain search ends 0 to 1 step above it. During
+the search the trim DAC takes half an LSB more out of fb, which raises out by half a
+step for every comparison, and rstb removes that current when the release starts. The
+code that the search leaves therefore puts out within half a step of the threshold. The
+release and its frozen noise then add their share, and the leakage of the islands'
+junctions moves out slowly afterwards (the drift row of the results table, with the
+two sides' leakage 20 % apart).
+
+The behavioural model predicts the trimmed error's mean and sigma at each corner from
+these terms, each taken at out. ``python3 -m model.trimmed --corner fast_hot`` prints
+them for one corner from ``model/params``, and the ``model`` bench prints the same in
+every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Term
+     - Mean and sigma
+     - Source
+   * - Search residue
+     - 0, step / sqrt(12)
+     - uniform within half a step, step from the DAC and gain stage decks
+   * - Release residue
+     - as simulated, no sigma
+     - noiseless release of the nominal channel, ``rstb`` and ``done`` 50 us apart
+   * - Sources' noise, frozen and in the window
+     - 0, calculated
+     - the feedback island's sample at ``done`` and the 190 us mean after it
+   * - Comparator offset
+     - as simulated, no sigma
+     - the nominal comparator's trip point
+   * - Feedback switch kT/C2
+     - 0, calculated
+     - C2 and the gain stage's gain
+   * - OTA noise, frozen and in the window
+     - 0, calculated
+     - the OTA's input noise from the preamp's ``.noise``
+   * - Leakage drift, once settled
+     - 0, the drift
+     - the leakage bench, whose 20 % between the sides is taken as one sigma
+
+The noise is frozen when ``done`` snaps the feedback switch off. Up to then the loop
+makes the feedback island follow the input-referred noise up to
+f_c = sqrt(GBW / (2 pi R C)), with R the switch at ``done`` and C the island as the
+loop sees it. After it, the 190 us mean of out carries the noise that follows. The two
+see separate stretches of time, so for white noise of density S their variances add:
+S ((pi/2) f_c + 1/(2 x 190 us)) at the input, times the channel's gain. The model
+integrates its own noise density in the same way, so slow noise common to the sample
+and the mean cancels. The first four terms are what a calibrate transient shows, and
+the model prints them apart (``trimmed_transient_*``) for a comparison with a mismatch
+run. Every deck of the model is nominal, so the mismatch of the switches' charge and of
+the comparator's pair is in no term, and a mismatch run spreads wider by that much.
+The model's own README lists the parameters.
 
 .. image:: plots/calibration.png
    :alt: out - vmid, the trim code, en, rstb, done and the switch gate during calibration
 
 The plot is one extracted calibrate run at tt with the sources' noise (seed 1,
-``make plots``). The search decides codes 32, 16, 24, 28, 30 and 31 and ends on 30.
-The ramp on the switch gate then fades the reset switches out, and done snaps them off
-89 us after en. The mean of out - vmid over the 190 us after done is -2.6 mV.
+``make plots``). It was recorded with the earlier logic, which decided once per clock
+period and released for 25 us, and ``make plots`` renews it.
 
 Frequency response and noise
 ----------------------------
@@ -354,9 +569,12 @@ vdd = 1.8 V to keep out linear. A 1 mV peak-to-peak local field potential exceed
 The 60 s spike record (``make spike-record``) runs the model at tt, sampled at 40 kHz,
 with seed 1. It holds 240 biphasic spikes of 50 to 500 uV at random times, a 1 mV
 peak-to-peak field potential of five tones from 1.3 to 8.3 Hz, 10 mV of 50 Hz in common
-mode through 58.1 dB of CMRR (the extracted worst of 8 at tt), a 50 mV electrode offset,
-and the model's noise. Spikes are detected in 300 Hz to 5 kHz at five times the
-median-estimated sigma.
+mode through the CMRR of the model's parameters at tt, a 50 mV electrode offset, and
+the model's noise. Spikes are detected in 300 Hz to 5 kHz at five times the
+median-estimated sigma. The figures below were recorded with the common mode through a
+fixed 58.1 dB, the worst of an earlier mismatch run, and ``make spike-record`` renews
+them once the parameters hold the model bench's CMRR. The 50 Hz tone lies outside the
+detection band, so the CMRR barely moves them.
 
 .. list-table::
    :header-rows: 1
@@ -383,52 +601,73 @@ median-estimated sigma.
 Calibration logic
 -----------------
 
-cal_sar holds 19 flip-flops. The ``logic`` bench checks it in Icarus Verilog in two
-parts. A cocotb bench closes the loop around the model's trim search at tt, slow_cold
-and fast_hot with 43 cases each: the timing of every output change against the timing
-table, the final code against the model's search, the residue between 0 and +1 step,
-the idle return when en falls during the search or the release, and en pulses shorter
-than a clock period. A reset test starts from unknown inputs and counts unknown outputs
-after en falls. It runs 939 checks with no failure and no unknown output.
-``tb/README.md`` lists the cases.
+The ``logic`` bench checks cal_sar in Icarus Verilog in two parts. A cocotb bench closes
+the loop around the model's trim search at tt, slow_cold and fast_hot: the timing of
+every output change against the timing above, the final code against the model's
+search, the residue within half a step, the idle return when en falls during the search
+or the release, and en pulses shorter than a clock period. A reset test starts from
+unknown inputs and counts unknown outputs after en falls. The README of ``tb`` lists the
+cases.
 
 The stock OpenROAD flow (``make flow``) takes cal_sar through synthesis, placement,
-clock tree and routing on sky130hd in 120 s (``signoff sim signoff/mekspikefront.toml
-flow``, whose whole bench took 148 s). It repairs and times the slow Liberty corner
-(ss, 1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), which bound the channel's
-corners, with 5 % early and late derates on cells and nets.
+clock tree and routing on sky130hd. It repairs and times the slow Liberty corner (ss,
+1.60 V, -40 C) and the fast one (ff, 1.95 V, -40 C), which bound the channel's corners,
+with 5 % early and late derates on cells and nets. The platform has one extraction rule
+set, so both flow corners use the same parasitics. The final GDS takes its cells from
+the kit's own library GDS rather than the platform's copy, whose clkdlybuf4s15_1 fails
+Magic's licon.8a (see the failure notes), and the violation count includes KLayout's and
+Magic's DRC of it.
+
+.. begin generated table logic
+
+Generated by ``python3 sweeps/results_tables.py`` from ``signoff run signoff/mekspikefront.toml`` of 2026-12-25 05:07 UTC (SIGNOFF PASS), with inputs as in commit c2f7c2c. The table's figures are changed in the script's figure list, never here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 16 16 16
 
-   * - Figure (routed layout, extracted)
+   * - Parameter
      - Limit
+     - View
      - Result
-   * - Worst setup slack, ns
-     - at least 0
-     - 9.18
-   * - Worst hold slack, ns
-     - at least 0
-     - 0.155
-   * - Hold slack of the cmp read, no credit for the comparator, ns
-     -
-     - 0.296
-   * - Routing and antenna violations, and DRC boxes of the GDS in KLayout and Magic
+   * - Failed checks of the cocotb bench of cal_sar
      - 0
-     - 0, 0, 0, 0
-   * - Cells, of which hold buffers
-     -
-     - 59, 11
+     - RTL
+     - 0
+   * - Unknown outputs after reset, Icarus
+     - 0
+     - RTL
+     - 0
+   * - Worst setup slack, slow and fast cells, 5 % derate
+     - at least 0 ns
+     - routed logic
+     - 9.116 ns
+   * - Worst hold slack, slow and fast cells, 5 % derate
+     - at least 0 ns
+     - routed logic
+     - 0.262 ns
+   * - Worst recovery slack of the asynchronous clear
+     - reported
+     - routed logic
+     - 4998.829 ns
+   * - Worst removal slack of the asynchronous clear
+     - reported
+     - routed logic
+     - 4999.913 ns
+   * - Routing, antenna and GDS DRC violations
+     - 0
+     - routed logic
+     - 0
+   * - Cells of the routed cal_sar
+     - reported
+     - routed logic
+     - 160
+   * - Cell area of the routed cal_sar
+     - reported
+     - routed logic
+     - 1874 um2
 
-The worst setup slack is the 10 ns bound on en to the clear pins, and the worst hold is
-a removal check at the fast corner. cal_sar reads ``cmp`` on the rising edge that lowers
-``cmp_en``. The comparator clears ``cmp`` only 1.34 ns after ``cmp_en`` falls at
-fast_hot (model bench), so the real margin of that read is at least 1.6 ns (design
-review case L1). The platform has one extraction rule set, so both flow corners use
-the same parasitics. The final GDS takes its cells from the kit's own library GDS
-rather than the platform's copy, whose clkdlybuf4s15_1 fails Magic's licon.8a (see
-the failure notes), and the violation count includes KLayout's and Magic's DRC of it.
+.. end generated table logic
 
 Layout
 ------
@@ -436,6 +675,8 @@ Layout
 .. image:: plots/preamp_layout.png
    :alt: layout of the preamp core
 
-The preamp core is drawn by ``layout/preamp.py`` in 114,570 um2. It passes DRC in
-KLayout and Magic and matches its schematic in netgen (``signoff run
-signoff/preamp.toml``).
+The preamp core is drawn by ``layout/preamp.py``, and its area is in the results table.
+``signoff run signoff/preamp.toml`` runs DRC in KLayout and Magic, LVS in netgen and the
+extraction. Its DRC does not run the antenna rules ("antenna rules are not run" in the
+report) and runs the density rules only on cells that set ``density = true``, which the
+preamp core does not, so neither rule set has been checked on the core.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, with
 concrete failing cases worked by hand and a few operating-point runs on the kit. The
-findings below were folded into the plan. Later cases found while building, and cases
-from a second reading of the plan, follow in their own tables. Each entry names the
-bench or run that covers it.
+findings below were folded into the plan. Cases from a second reading of the plan, the
+reviews of the landed channel, and cases found while building follow in their own
+tables. Each entry names the bench or run that covers it.
 
 Findings on the plan
 --------------------
@@ -21,13 +21,15 @@ Findings on the plan
      - Covered by
    * - R1
      - A pfet_01v8 input pair at vmid needs about 1.04 V of Vsg at the planned bias, so its
-       common source would sit above vdd and the OTA would not work at any corner.
+       common source would sit above vdd. The reading expected the OTA to fail at every
+       corner, but the planted fault's run gives 65.9 dB at 1 kHz at tt and fails
+       only at slow_cold, where the supply is lowest and the threshold highest.
      - serious
      - Pair and tail in pfet_01v8_lvt, bodies on the common source. No pfet_01v8 pair sits at
        vmid anywhere (the gain stage and comparator pairs are nfet_01v8).
      - ``ac`` prints the tail's source-drain voltage (``tail_vsd_mv``) at every corner.
        The planted fault ``regular_vt_pair`` swaps the pair back in the schematic and the
-       layout script and fails the ``f_high`` row on the extracted core.
+       layout script and fails the ``f_high`` row at slow_cold on the extracted core.
    * - R2
      - At one fixed vpr the pseudo-resistors change by several hundred times from tt to
        fast_hot, so a corner placed at tt lands far above 10 Hz at fast_hot.
@@ -150,8 +152,8 @@ the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossi
        of out - vmid over the 190 us after done. On the extracted core at tt, 16 seeds
        gave a mean of -1.2 mV, a sigma of 8.9 mV, a worst of 16.0 mV and none over 50 mV
        with the slow release. With the switch gates snapped off at rstb they gave -135.5
-       mV, 33.5 mV, 195.8 mV and 16 of 16, since the half-width electrode switch leaves
-       its charge unbalanced when it opens at once.
+       mV, 33.5 mV, 195.8 mV and 16 of 16, since the electrode switch, narrower than the
+       feedback switch, leaves its charge unbalanced when it opens at once.
      - ``trim_error`` at every corner in the mismatch run, with the sources' noise;
        ``make release-seeds``.
    * - W2
@@ -197,23 +199,22 @@ Review of the slow release
        freeze and tail-noise drift between the freezes, about 8.4 mVrms at out in all.
      - serious
      - The bias-filter bypasses open with ``run``, one inverter before the ramp starts.
-       The switch's kT/C2 and the OTA's sampled noise are calculated in the preamp note
-       and combined by root sum of squares: 6.5, 4.5 and 7.4 mVrms at out at tt,
-       slow_cold and fast_hot. The switch freezes at 24 to 32 MOhm at tt and fast_hot,
-       lower than the plan hoped, so the OTA term is the larger one. At fast_hot, added in squares to the 32-sample
-       run's sigma, it gives 17.3 mV around a mean of +15.3 mV, and a normal fit puts about
-       2 % of power-ups above 50 mV there.
-     - ``calibrate`` with the sources' noise in the mismatch run; the calculation in the
-       preamp note.
+       The switch's kT/C2 and the OTA's sampled noise are calculated by the model, as the
+       preamp note describes, and combined by root sum of squares in the model's
+       trimmed-error sigma (results table, ``model.trimmed_sigma_mv``). The feedback
+       switch's resistance at the snap is in the results table
+       (``calibrate.switch_mohm``). It is still short of the 100 MOhm aim at tt and
+       slow_cold (X2), so the freeze has not moved as far as the plan hoped.
+     - ``calibrate`` with the sources' noise in the mismatch run; the ``model`` bench.
    * - V2
      - done marked only the start of the release, so the output was not yet valid when
        the row was timed.
      - serious
-     - The search decides on both clock edges, which leaves 25 us for the release inside
-       the 100 us, and done rises at its end. The gain stage settles within the half
-       period, since its closed-loop corner is at least 174 kHz (``stab_gain``,
-       slow_cold). ``cal_time`` is 89.0 us at every corner and 85 to 95 us over the
-       phase of en.
+     - done rises at the end of the release. As first built, the search made one
+       decision per clock period, 60 us in all, which left 25 us for the release; this
+       entry said wrongly that it decided on both edges. The both-edge search of X2
+       now takes 30 us and leaves 50 us for the release, and ``cal_time`` stays within
+       the 100 us over every phase of en (results table, ``calibrate.cal_time_us``).
      - ``cal_time`` in the mismatch run; ``tests/test_cal_sar_cosim.py``.
    * - V3
      - An enable toggled during a release left the switches partly on and the next search
@@ -241,11 +242,165 @@ Review of the slow release
      - The reset loop's margin dips while the switch is partly on, near 1 MOhm.
      - moderate
      - The ramp runs at a nearly fixed share of one e-fold per R times C2, so it is fast
-       at low resistance. At tt it takes the switch from 0.5 to 10 MOhm in the first
-       8.7 us of the 25 us release. ``stab_preamp`` sweeps the switch gate over the
-       ramp's values at every corner with 20 kOhm and 5 kOhm sources: the worst margins
-       are 23.3 to 26.9 and 15.1 to 20.2 degrees (extracted core).
-     - ``stab_preamp`` release sweep (``pm_release_deg``, ``pm_release_5k_deg``).
+       at low resistance. At tt it takes the switch from 0.5 to 10 MOhm in about the
+       first 9 us after rstb (a noiseless calibrate run on the extracted core with the
+       earlier 25 us release and the same ramp), so the 50 us release spends most of its
+       time above that range. ``stab_preamp`` sweeps the switch gate over the ramp's
+       values at every corner with 20 kOhm and 5 kOhm sources, and the results table
+       gives the worst margins (``stab_preamp.release_pm_20k_deg``,
+       ``stab_preamp.release_pm_5k_deg``). They stay far below 45 degrees, and X3
+       follows the ringing.
+     - ``stab_preamp`` release sweep (``release_pm_20k_deg``, ``release_pm_5k_deg``).
+
+Review of the second and third landings
+---------------------------------------
+
+The landed channel was read as netlists, waveforms and documents, tried from a clean
+clone, and run on fresh mismatch draws that CI does not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Each side's two pseudo-resistors shared a floating n-well on their middle node.
+       Its junction to the substrate leaks a few fA, while the pseudo-resistor carries
+       about 1 fA in its linear range, so the well and the island settled below their
+       reference. Only the sides' difference reaches out, 20 times larger, and 1 % of
+       leakage mismatch gave about 6.7 mV there. No bench simulated it, and no
+       extraction carries the well diode.
+     - serious
+     - Each pseudo-resistor has its own n-well, XPR1's on vmid and XPR2's on its side's
+       reference (vmid on the electrode side, prefb on the feedback side), in the
+       schematic and the layout, so no well floats. ``leakage`` places the kit's well
+       diode at the drawn area of every pseudo-resistor well, with the feedback side's
+       leakage 20 % above the electrode side's, and prints the settled move of out
+       (``leakage.drift_mv``). The island diffusions leak through the devices' own
+       junctions at their drawn areas. The same deck on the netlist with the shared
+       floating well gave 0.89, 0.0047 and 93.3 mV at tt, slow_cold and fast_hot
+       (extracted core). The figure for the present wells is in the results table.
+     - ``leakage`` at every corner, held within 10 mV by the channel configuration's own
+       ``leakage`` row; the model's drift term.
+   * - X2
+     - cal_sar made one decision per clock period, so the search took 60 us, the release
+       had 25 us, and done snapped the switches off at 24 to 32 MOhm (tt, fast_hot). On
+       24 fresh draws at fast_hot the trimmed error had a mean of +17.5 mV and a sigma of
+       12.8 mV, about 0.5 % of parts over 50 mV by a normal fit, and the search left a
+       residue that was positive by construction.
+     - serious
+     - cal_sar decides on both clock edges, six decisions in 30 us, and the release gets
+       50 us. The results table gives the enable-to-done time over the phases of en and
+       the release (``calibrate.cal_time_us``, ``calibrate.release_us``). The trim DAC's
+       half-step sink centres the search residue (see the design failures).
+       ``calibrate`` prints the feedback switch's resistance at the snap
+       (``calibrate.switch_mohm``) and the search residue (``calibrate.search_residue_mv``).
+       The fresh-draw run's figures, the search residue's centre among them (open as
+       ``search_residue_centre`` at fast_hot), are in the README's Recorded runs.
+       The aim of 100 MOhm at the snap is met at fast_hot and missed at tt and slow_cold.
+       Three ramp rates were tried (design failures, "Ramp rate and the switch at the
+       snap"), and the open item ``switch_at_snap`` in ``signoff/pending`` keeps the aim
+       open.
+     - ``cal_time`` row; ``tests/test_cal_sar_cosim.py`` and the ``logic`` bench for the
+       timing; ``make mismatch`` (48 fresh draws at fast_hot, 16 at tt and slow_cold, on
+       a seed that CI does not use), whose results are in the README's Recorded runs
+       table.
+   * - X3
+     - The release sweep of ``stab_preamp`` gave 25.4, 26.9 and 23.3 degrees with
+       20 kOhm sources and 18.1, 20.2 and 15.1 degrees with 5 kOhm (tt, slow_cold,
+       fast_hot) on every power-up, and no row or datasheet line showed it.
+     - moderate
+     - The results tables give the release margins (``stab_preamp.release_pm_20k_deg``,
+       ``stab_preamp.release_pm_5k_deg``). ``release_step`` holds the switch gate at the
+       worst margin at every corner, steps the input by 20 uV, and prints the time until
+       pre stays within 1 % of its final value (``release_step.settle_us``). The ringing
+       lasts far beyond the 5 us aim (about 56 us at tt in the ``release_step`` run on
+       the extracted core), so the case stays open as ``release_ringing`` in
+       ``signoff/pending``.
+     - ``stab_preamp`` release sweep and ``release_step`` at every corner.
+   * - X4
+     - At slow_cold the gain stage's input pair had 0.131 V of Vds against a Vdsat of
+       0.063 V and its tail 0.179 V against 0.116 V. The comparator's pair sat over a
+       single W = 0.42, L = 16 tail, and its offset bench ran in no configuration.
+     - moderate
+     - ``stab_gain`` prints Vds - Vdsat of the gain stage's input pair and tail at every
+       corner. ``comparator_offset`` is a bench of the channel configuration and prints
+       the nominal offset, the pair's Vds - Vdsat and the tail node, whose device works
+       in triode by design. The results tables carry all five.
+     - ``stab_gain`` (``pair_margin_mv``, ``tail_margin_mv``); ``comparator_offset``
+       (``offset_mv``, ``pair_margin_mv``, ``tail_vds_mv``).
+   * - X5
+     - The model gave only the search residue, so it could not predict the trimmed
+       error's distribution or the leakage drift of X1.
+     - moderate
+     - The model carries the release residue and the leakage drift, taken from benches
+       at the same corner, and predicts the trimmed error's mean and sigma
+       (``model.trimmed_mean_mv``, ``model.trimmed_sigma_mv`` in the results table).
+       ``tb/cal_sar_bench.py`` fails on a missing parameter, and ``model/record.py``
+       takes the CMRR from the parameters.
+     - ``model`` bench at every corner.
+   * - X6
+     - The 5 pF on each input band-limits the sources' noise that the release freezes,
+       but it was a bench condition that the datasheet did not state.
+     - moderate
+     - The README and the datasheet state the 5 pF of pad and wiring capacitance on each
+       input as a condition of the trimmed-error figures.
+     - The datasheet's electrical characteristics; the README's results.
+   * - X7
+     - Figures were copied by hand into six documents, and some copies were stale or
+       wrong. The datasheet gave 30 us for the search when the RTL took 60 us, and a
+       bias start-up of 0 us at every corner where CI gave 0.064 us at slow_cold.
+     - moderate
+     - ``sweeps/results_tables.py`` writes the README's and the datasheet's results
+       tables from the named run's report and says so above each table, and
+       ``tests/test_results_tables.py`` tests it. The notes cite those tables. The
+       statements that the review listed were corrected where they stood in the
+       documents: the search timing, the gain (the datasheet takes A from the table),
+       the start-up time, the extracted margin of the 5 kOhm reset loop (design
+       failures), R1 above, and the DRC rules that are not run (README and datasheet).
+       The model's parameter files carry no absolute path. The README's command for
+       the schematic figures names ``cmrr``, and its hand-written table gave way to the
+       generated one. The gains in
+       the planted faults' headers were not compared with a run again.
+     - ``tests/test_results_tables.py``.
+   * - X8
+     - ``make main`` ran the eight-sample ``calibrate`` and then ``record``, 27 minutes
+       on two cores with nothing printed until the end, and CI took 42 to 50 minutes
+       against its 30-minute aim.
+     - moderate
+     - ``make main`` runs one calibration and one recording at tt on two cores and says
+       what it runs before it starts. The README states its time, which misses the
+       5-minute aim because of the recording transient (``main_time`` in
+       ``signoff/pending``). The noisy window of ``calibrate`` starts 32 us after en,
+       shortly before the release.
+     - The README's commands and its time of CI.
+   * - X9
+     - A 5 mVpp differential burst of 1 ms while recording at tt railed out, and out then
+       drifted for seconds (-18 mV at 30 ms against -1.5 mV without the burst), because
+       the feedback side's middle node, the floating well of X1, kept the swing's charge.
+     - moderate
+     - With XPR2's well on its side's reference and XPR1's on vmid, the middle node no
+       longer stores the swing's charge in a floating well. ``recovery`` drives a 5 mVpp
+       differential burst while recording and prints out - vmid 30 ms and 1 s after it,
+       and the shift against the same run without the burst (``recovery.*``). Before the
+       fix the shift at 30 ms was 0.06, -0.25 and 20.65 mV at tt, slow_cold and fast_hot
+       (extracted core). The figures for the present wells are in the results table. At
+       fast_hot the shift 30 ms after the burst is about as large as before the fix and is
+       gone 1 s after it (design failures, "Feedback well on pre").
+     - ``recovery`` at every corner.
+   * - X10
+     - When en returned, the search flops left reset on the same rising edge that clocked
+       them, and the flow timed setup and hold only.
+     - moderate
+     - Each register bank's clear is released by the other edge's synchroniser flop,
+       half a period from its own clock edge (see the cal_sar note). The flow prints the
+       recovery and removal slack of the asynchronous clear at both corners
+       (``flow.recovery_slack_ns``, ``flow.removal_slack_ns``).
+     - ``flow`` bench; the datasheet's logic table.
 
 Cases found while building
 --------------------------

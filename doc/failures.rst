@@ -42,7 +42,10 @@ ss and 0 C, because its gm fell and its gate capacitance rose. Raising the nulli
 resistor from 20 to 41 kOhm moved the Miller zero into the left half-plane near the
 loop's second pole and gave 62 degrees at the same corner. The reset loop with a 5 kOhm
 electrode still had only 44 degrees at slow_cold after the later changes, and 51 kOhm
-lifts it to 53 degrees there.
+lifted it to 53 degrees there on the schematic. On the extracted core the same loop
+gives 46.9 degrees at slow_cold (``stab_preamp`` in the sign-off run of the previous
+landing), and 37.9 degrees at the crossing with low resistors and capacitors (see the
+crossings).
 
 Search residue of up to one step
 --------------------------------
@@ -50,10 +53,11 @@ Search residue of up to one step
 The plan expected the offset-binary DAC, I = (code - 31.5) x ILSB, to leave the output
 within half a step of vmid. It does not. Keeping a bit while out is above vmid ends on
 the highest code that still leaves out above vmid, so the residue lies between 0 and
-+1 step whatever the DAC's offset. The half step only centres the trim range. The
-logic testbench checks the true bound, and the offset budget now carries a full step
-(9.2 mV at 70 C) for quantisation. Centring the residue would need the search to
-compare against a level half a step away from the one used while recording.
++1 step whatever the DAC's offset. The half step only centres the trim range. On 24
+fresh mismatch draws at fast_hot the search left +5.3 mV on average (design review,
+case X2). The trim DAC now sinks half an LSB more from fb while rstb is low, so every
+comparison sees out half a step higher, and the sink turns off when the release starts.
+The code that the search leaves then puts out within half a step of the threshold.
 
 Bias held near zero current at slow_cold
 ----------------------------------------
@@ -129,13 +133,11 @@ Mirror ratio of narrow devices
 ------------------------------
 
 A W = 0.42 diode mirrored into one W = 2.1 output gave about a tenth of the expected
-charge current, because the kit's narrow devices have their own threshold. The
-output is now repeated units of the diode's own size. The mirror gates were then kept
-small (W = 0.42, L = 0.5), because W = 2, L = 2 devices lagged the replica by several
-microseconds at sub-nanoampere currents and the ramp overshot. Under mismatch those small
-gates spread the ramp rate, so the mirrors are now W = 2, L = 2 again, with the timing
-capacitor at eight units (1.65 pF) and the replica at 1.8 times the feedback switch's
-width, so that the same ramp rate needs a larger charge current.
+charge current of the gate ramp, because the kit's narrow devices have their own
+threshold. The output is now repeated units of the diode's own size. Small mirror
+gates then spread the ramp rate under mismatch, so the mirrors are W = 2, L = 2, with
+the timing capacitor at eight units (1.65 pF) and the replica at 1.8 times the feedback
+switch's width, so that the same ramp rate needs a larger charge current.
 
 Island junctions of the drawn switch
 ------------------------------------
@@ -151,20 +153,15 @@ the schematic and the layout. The extracted low corner at fast_hot is 2.75 Hz
 Ramp coupling into the bias filter nodes
 ----------------------------------------
 
-On the first extracted core the trimmed output sat at +53 to +117 mV at every corner,
-noiseless, where the schematic gave -16 to +8 mV. Removing groups of the extracted
-coupling capacitances from the netlist, one calibrate run at tt each, found the cause:
-4.5 fF from the switch gate line to the tail's filtered gate (vtf), with the timing
-capacitor column beside the tail filter's capacitors, moved the output by +82 mV, and
-0.42 fF to the second stage's filtered gate (vbpf) by -7 mV. Both filter nodes sit
-behind an off pfet for seconds, so the charge that the ramp and the snap put on them
-after the islands freeze stays, and it shifts the OTA's currents and so its offset,
-which the preamp carries to out at about 2000 times. The timing capacitor now sits in
-the field's left column behind a met4 vss line, its lead leaves the field on the far
-left, and cs and vdd metal lie under the swg line where it crosses the tail and the
-vbpf bar. The couplings fell to 0.28 and 0.23 fF, and the nominal noiseless outputs to
-+1.2, +4.8 and +24.4 mV at tt, slow_cold and fast_hot (``sweeps/calibrate_runs.py
---noiseless``, extracted core).
+On the first extracted core the noiseless trimmed output sat at +53 to +117 mV at
+every corner, where the schematic gave -16 to +8 mV. Removing groups of extracted
+coupling capacitances found the cause: 4.5 fF from the switch gate line to the tail's
+filtered gate (vtf) moved the output by +82 mV, and 0.42 fF to the second stage's
+filtered gate (vbpf) by -7 mV. Both nodes sit behind an off pfet for seconds, so the
+charge that the ramp and the snap put on them after the islands freeze shifts the
+OTA's offset, which reaches out about 2000 times larger. The timing capacitor now sits
+behind a met4 vss line away from the tail filter, and cs and vdd metal shield the gate
+line where it crosses. The couplings fell to 0.28 and 0.23 fF.
 
 Second operating point of the CMRR deck
 ---------------------------------------
@@ -218,3 +215,86 @@ platform's copy of the library GDS, and that copy of ``clkdlybuf4s15_1`` (and of
 cells passes. The flow's configuration now sets ``GDS_FILES`` to the kit's library
 GDS, Magic's DRC of the routed GDS runs in the ``flow`` bench, and its boxes count as
 violations: 0 after the change.
+
+Switch replica inside the release transient
+-------------------------------------------
+
+The model's release deck first read the feedback switch's resistance at done from a
+replica inside the transient, with 1 mV across it. Its current changed sign from one
+time point to the next by a few hundred picoamperes, also with the gate at vdd, which is
+solver residue and more than the switch conducts near done. The deck now takes the gate
+and pre voltages at done from the transient and solves the replica alone in an
+operating point (81 MOhm at a gate of 0.72 V in the model bench at tt). The replica's
+lines are copied from the switch in the preamp's netlist, so it follows any resize.
+
+Half-step sink counted twice in the model's search
+--------------------------------------------------
+
+The model bench takes the channel's offset at code 32 in reset, where the trim DAC's
+half-step sink is already on, and its search model then added the half step again. Its
+printed code and residue therefore described a channel half a step higher than the one
+simulated. The bench now takes the half step out of the reset offset before the search,
+and the spike record uses the same offset.
+
+Window share of the frozen noise
+--------------------------------
+
+The first calculation of the noise frozen at the release subtracted the band below
+1/(2 pi 190 us) from the island's sample, as if the 190 us mean after done averaged it
+away. The sample holds only noise from before done and the mean only noise from after
+it, so for white noise their variances add. The model now integrates the input noise
+density against the difference of the two responses, which adds the window's share and
+cancels only what is slower than the window. On the same fitted parameters at tt
+(model bench) the sources' term rose from 6.45 to 7.08 mVrms and the OTA's from 5.00 to
+5.57 mVrms.
+
+Floating pseudo-resistor wells
+------------------------------
+
+Each side's two pseudo-resistors first shared one n-well on their middle node
+(``midp``, ``midn``), and nothing drove it. The well's junction to the substrate leaks a
+few fA, while the pseudo-resistor carries about 1 fA in its linear range, so the well
+and with it the island settled below their reference. The sides' difference in leakage
+reaches out 20 times larger. With the feedback side's leakage 20 % above the electrode
+side's, the leakage bench on that netlist gave a drift of 0.89, 0.0047 and 93.3 mV at
+tt, slow_cold and fast_hot (extracted core). Each pseudo-resistor now has its own well,
+XPR1's on vmid and XPR2's on its side's reference (vmid on the electrode side, prefb on
+the feedback side), so no well floats (design review, case X1). The drift with these
+wells is in the results table, figure ``leakage.drift_mv``.
+
+Feedback well on pre
+--------------------
+
+The first fix put both wells of each side on that side's reference. On the feedback side
+that is prefb, which the channel joins to pre, so XPR1's island junction sat in a well
+that follows pre, and a large input swing can forward bias it. XPR1's well went to
+vmid, where the loop holds the island. Neither arrangement changed the recovery bench's
+shift of out 30 ms after the burst at fast_hot much: 20.65 mV with the floating wells,
+18.6 mV with both wells on the reference (extracted core), and the present figure is in
+the results table (``recovery.shift_30ms_mv``). At fast_hot that shift is gone 1 s after
+the burst (``recovery.shift_1s_mv``).
+
+Ramp rate and the switch at the snap
+------------------------------------
+
+With the 50 us release and the gate ramp at its former rate (ramp 1:1), the feedback
+switch was at 78.6, 52.1 and 136.5 MOhm at the snap at tt, slow_cold and fast_hot, and
+the mean error after trim was -15.2, -19.9 and -11.4 mV. Doubling the rate (1:2) gave
+226, 137 and 477 MOhm but -28.9, -25.2 and -154.7 mV, and tripling it (1:3) gave 521,
+262 and 1264 MOhm and -127, -35.6 and -635 mV. The faster the ramp, the further the
+trimmed output fell below vmid, by far more than the 50 mV limit at fast_hot. We have not
+separated the cause of that shift. We kept the 1:1 rate, so the 100 MOhm aim stays open
+at tt and slow_cold. Each figure comes from a single calibrate run on the extracted core
+with the sources' noise and without mismatch, so the means carry that run's noise.
+
+Operating point of one CMRR sample
+----------------------------------
+
+With the wells on their references, mismatch sample 2 of the ``cmrr`` bench at tt gave
+40.2 dB, with a differential gain of 2.3e-4 instead of about 1930. Newton failed at
+gmin 1e-12 in record mode, also when started from the reset state's solution, and
+ngspice's transient fallback stopped with both islands about 0.27 V below vmid and out
+railed low. At gmin 1e-13 or 1e-11 the same sample converges with the islands at vmid
+and gives 60.3 dB. The deck now tries gmin 1e-12, 1e-13 and 1e-11 in turn, keeps the
+first operating point that holds both islands within 50 mV of vmid, and stops with an
+error if none does.

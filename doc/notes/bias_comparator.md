@@ -1,6 +1,6 @@
 # Bias and comparator
 
-The bias cell is a beta multiplier that sets a reference current Iref of about 1 uA with a res_high_po resistor, plus a start-up latch that carries no current once the reference runs. The comparator is a StrongARM latch that compares `out` with `vmid` on the falling clock edge and holds its decision in a set-reset latch until the next falling edge. It draws current only while it decides.
+The bias cell is a beta multiplier that sets a reference current Iref of about 1 uA with a res_high_po resistor, plus a start-up latch that carries no current once the reference runs. The comparator is a StrongARM latch that compares `out` with `vmid` after every clock edge and holds its decision in a set-reset latch until the next one. It draws current only while it decides.
 
 ## Bias
 
@@ -31,10 +31,8 @@ From `signoff sim signoff/mekspikefront.toml startup --corner NAME` (the startup
 | Iref from the `vbp` unit (uA) | 0.977 | 0.797 | 1.277 |
 | Iref from the `vbn` unit (uA) | 1.024 | 0.833 | 1.339 |
 | Bias cell supply current (uA) | 1.95 | 1.59 | 2.55 |
-| Last entry into the 5% band (us, from t = 0) | 8.6 | 9.5 | 8.6 |
-| settle_us (after the end of the ramp at 11 us) | 0 | 0 | 0 |
 
-The `vbn` unit reads about 5% above the `vbp` unit because its drain sits at `vdd` rather than at its gate voltage. The current is within its final 5% before the ramp ends at every corner, so settle_us is 0. A reference that never starts (the start-up removed) reads settle_us = 189, the whole window after the ramp.
+The `vbn` unit reads about 5% above the `vbp` unit because its drain sits at `vdd` rather than at its gate voltage. The time from the end of the ramp until the current stays within 5% of its final value is in the results table, figure `startup.settle_us`. A reference that never starts (the start-up removed) reads settle_us = 189, the whole window after the ramp.
 
 ## Comparator
 
@@ -43,34 +41,35 @@ The `vbn` unit reads about 5% above the `vbp` unit because its drain sits at `vd
 | `vdd`, `vss` | Supply |
 | `out` | Positive input, the gain stage output |
 | `vmid` | Negative input, the mid-supply reference |
-| `clk` | 100 kHz clock, the decision is made on its falling edge |
+| `clk` | 100 kHz clock, a decision follows each of its edges |
 | `cmp_en` | Enable, the comparator is held in reset and `cmp` at 0 while low |
-| `cmp` | Decision, 1 when `out` > `vmid` |
+| `cmp` | Decision, 1 when `out` > `vmid`, held until the next decision |
 
-`clk` and `cmp_en` each enter through an inverter. The latch evaluates while `clk` is low and `cmp_en` is high, and is precharged otherwise, `lp`, `ln`, `xp`, `xn` and the tail node all to `vdd`. The input pair is nfet_01v8, four W=4 L=2 units a side. The tail is a single W=0.42 L=16 device, about 2 uA, so the pair stays close to weak inversion while it integrates.
+The comparator decides once after every clock edge, rising or falling, which lets cal_sar take one bit per half period. `clk` runs through a delay line of four slow inverters (L = 2, each loading a 5 x 5 um MIM capacitor) and two squaring inverters, and an XNOR of `clk` and its delayed copy is low for the line's delay after every edge. The latch precharges while that strobe is low or `cmp_en` is low, with `lp`, `ln`, `xp`, `xn` and the tail node all at `vdd`, and evaluates otherwise, so it precharges for 36 to 41 ns after each edge at tt (24 to 72 ns over the corners) and then decides. When `cmp_en` rises between edges, as it never does in the channel, the latch evaluates at once. The input pair is nfet_01v8, four W=4 L=2 units a side. The tail is a single W=0.42 L=16 device with its gate driven to `vdd`, so it works in triode as a current-limiting resistor, about 2 uA, and the pair stays close to weak inversion while it integrates.
 
 Each input reaches its gate through 500 kOhm of res_high_po and a 1 pF MIM capacitor to `vss`, the same on both sides. The pair draws its channel charge from the 1 pF, as a common-mode step on both gates, and `out` sees that charge only through 500 kOhm. This matters because `vmid` is stiff (100 Ohm in the channel fixture) while `out` is not. The gain stage drives `out` with about 50 kOhm from 0.4 to 6 MHz, so without the filters the charge lands on the 2 pF alone, and the decision was made with a kick of about 2 mV on `out` only. The filters add a 0.5 us pole (about 0.6 us at slow_cold). Together with the gain stage's 0.72 us at slow_cold, a 32-code step should leave roughly 1 mV at the decision 5 us later (an estimate from the two time constants, not a simulation).
 
 `lp` and `ln` each drive one inverter and nothing else. With the set-reset latch directly on them, the input capacitance of its gates changed with the stored state and the trip point followed the previous decision by more than 1 mV. The inverter outputs set and reset a NOR latch, whose reset input also takes the inverted `cmp_en`. Once `lp` and `ln` have parted, an XOR of the inverter outputs turns the tail off. Left on, the tail drains the input pair into full inversion, and with the gain stage driving `out` that charge came back at the next precharge as an 18 mV kick.
 
-`cmp` changes 55 to 115 ns after the falling edge and then holds through the rising edge, when the precharge leaves both latch inputs idle. When `cmp_en` falls, `cmp` clears a few gate delays later. cal_sar reads `cmp` on the same rising edge that lowers `cmp_en`, so that read relies on this delay. The logic runs at L = 0.3, because at L = 0.15 its leakage alone made the reset current 160 nA at fast_hot.
+`cmp` changes 78 to 177 ns after an edge over the corners at 1 mV overdrive and then holds through the next strobe, when the precharge leaves both latch inputs idle. cal_sar registers `cmp` on the edge that starts the next strobe, so that read has the strobe and the integration as hold margin. When `cmp_en` falls, `cmp` clears a few gate delays later. cal_sar reads bit 0 on the same edge that lowers `cmp_en`, so that read relies on this delay. The logic runs at L = 0.3, because at L = 0.15 its leakage alone made the reset current 160 nA at fast_hot.
 
 ### Results
 
-From the comparator_offset bench, run with plain ngspice in a copy that adds the model line (`.lib .../sky130.lib.spice tt`, `ss` or `ff`, with `.temp`, `vdd` and `vmid` as in the corners). Its `.include` has to point at `spice/comparator.spice`. Note that these sections keep the resistors and capacitors typical, unlike the signoff corners. The bench steps `out - vmid` by 0.2 mV per clock cycle from -12 mV to +12 mV and back, and takes the trip point as the mean of the up and down crossings. It then toggles `out` by +-1 mV about that point for the delay and the kick. `out` is driven through 50 kOhm with its 2 pF.
+From `signoff sim signoff/mekspikefront.toml comparator_offset --corner NAME` (schematic). The bench steps `out - vmid` by 0.2 mV every half period from -12 mV to +12 mV and back, one decision after each edge, and takes the trip point as the mean of the up and down crossings. It then toggles `out` by +-1 mV about that point every half period for the strobe, the delay after a rising and a falling edge, and the kick. `out` is driven through 50 kOhm with its 2 pF. The headroom figures are taken half way through the integration after a falling edge, Vds from node voltages and Vdsat from the devices' own figures.
 
-| Figure | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
+| Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Offset, nominal (mV) | 0.0 | 0.0 | 0.0 |
-| Hysteresis (mV, step 0.2 mV) | 0.0 | 0.0 | 0.0 |
-| Decision delay at 1 mV overdrive (ns) | 75 | 113 | 57 |
-| Kick on `out` at the decision (mV) | -0.88 | -1.09 | -0.76 |
-| Largest kick on `out` over the cycle (mV) | 2.37 | 2.13 | 2.63 |
-| Supply current held in reset, clock running (nA) | 0.91 | 0.59 | 2.49 |
+| Hysteresis (mV, step 0.2 mV) | 0.00 | 0.00 | 0.00 |
+| Strobe after an edge (ns) | 36.1 to 41.0 | 63.0 to 72.1 | 24.2 to 27.0 |
+| Decision delay from the edge, 1 mV overdrive (ns) | 106.9 to 111.1 | 169.1 to 177.0 | 77.8 to 80.2 |
+| Kick on `out` at the decision (mV) | 1.24 | 0.92 | 1.57 |
+| Largest kick on `out` over the half period (mV) | 1.52 | 1.42 | 1.73 |
+| Tail Vds - Vdsat (mV) | -732 | -633 | -843 |
+| Supply current held in reset, clock running (nA) | 52 | 51 | 56 |
 
-The nominal trip points fall between the two steps next to zero, so the offset reads 0.0 at 0.2 mV resolution. The largest kick on `out` comes at the precharge edge and has decayed long before the next decision. In a run at tt with the bias cell and the gain stage itself driving `out` (its own offset put `out` 0.35 mV above `vmid`), the kick peaked at 2.3 mV, `out` was back within 1 uV of its resting value before every decision, and every decision was 1.
+The nominal offset, the input pair's Vds - Vdsat and the tail node are in the results tables (figures `comparator_offset.offset_mv`, `comparator_offset.pair_margin_mv` and `comparator_offset.tail_vds_mv`). The offset is resolved only to the bench's 0.2 mV step. The tail's Vdsat is that of a device with its gate at `vdd`, so its negative margin says it is in triode, as intended, and the figure that matters is the tail node itself, which must stay well above zero for the pair to conduct. The pair's drains start each evaluation at `vdd`, pushed up to about 0.3 V above it as the strobe ends, so the pair is far into saturation while it integrates. The reset current is now mostly the delay line's switching with the clock running (about 94 nW at 1.8 V), against 0.9 nA with the previous level-clocked strobe.
 
-Offset sigma comes from eight mismatch runs at tt (library section `tt_mm`, `.option seed=1` to `8`, one draw per device instance).
+Offset sigma comes from eight mismatch runs at tt (library section `tt_mm`, `.option seed=1` to `8`, one draw per device instance). These runs were made with the earlier level-clocked strobe, which decided once per period on the falling edge; the input pair, its filters and the latch are unchanged, and the runs have not been repeated with the edge strobe.
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # cal_sar: offset calibration logic
 
-cal_sar trims the output offset of the channel once, at power-up. It searches the 6-bit code of the trim DAC by successive approximation, reading the StrongARM comparator that compares `out` with `vmid`, then releases the preamp's reset switches and holds the result while the channel records. The module is plain synthesisable SystemVerilog (`rtl/cal_sar.sv`) with 19 flip-flops and no latch. In the benches it runs inside ngspice as a Verilator model through the XSPICE `d_cosim` code model.
+cal_sar trims the output offset of the channel once, at power-up. It searches the 6-bit code of the trim DAC by successive approximation, reading the StrongARM comparator that compares `out` with `vmid`, then releases the preamp's reset switches and holds the result while the channel records. The comparator decides once every half period, just after each clock edge, so the search takes one bit per edge and six decisions take 30 us. The module is plain synthesisable SystemVerilog (`rtl/cal_sar.sv`) with 38 flip-flops and no latch. In the benches it runs inside ngspice as a Verilator model through the XSPICE `d_cosim` code model.
 
 ## Ports
 
@@ -8,56 +8,66 @@ cal_sar trims the output offset of the channel once, at power-up. It searches th
 | --- | --- | --- | --- |
 | `clk` | in | 1 | 100 kHz clock, shared with the comparator |
 | `en` | in | 1 | Asynchronous enable, high to calibrate and record, low for idle |
-| `cmp` | in | 1 | Comparator decision, 1 when `out` is above `vmid` |
-| `rstb` | out | 1 | Preamp reset release, rises with the last decision and starts the slow release |
+| `cmp` | in | 1 | Comparator decision, 1 when `out` is above `vmid`, held from one decision to the next and 0 while `cmp_en` is low |
+| `rstb` | out | 1 | Preamp reset release, rises with the end of the search and starts the release; the DAC's half-step sink is on while it is low |
 | `cmp_en` | out | 1 | Comparator enable, the comparator is held in reset while low |
-| `trim[5:0]` | out | 6 | Trim DAC code, the DAC injects (code - 31.5) x ILSB into `fb` |
+| `trim[5:0]` | out | 6 | Trim DAC code, the DAC injects (code - 31.5) x ILSB into `fb` once `rstb` is high |
 | `done` | out | 1 | Release complete, the output is valid from here on; the preamp snaps its switch gates off |
 
 ## Modes
 
 | Mode | When | `rstb` | `cmp_en` | `trim` | `done` |
 | --- | --- | --- | --- | --- | --- |
-| Idle | `en` low, and the two clock edges of synchronisation after it rises | 0 | 0 | 32 | 0 |
-| Calibrate | from the second edge after `en` to the sixth decision | 0 | 1 | trial code | 0 |
-| Release | 25 us from the sixth decision | 1 | 0 | result | 0 |
-| Record | from the falling edge that ends the release | 1 | 0 | result | 1 |
+| Idle | `en` low, and until the second clock edge after it rises | 0 | 0 | 32 | 0 |
+| Calibrate | from the second edge after `en` (edge 0) to edge 6 | 0 | 1 | trial code | 0 |
+| Release | from edge 6 to edge 16, 50 us | 1 | 0 | result | 0 |
+| Record | from edge 16 | 1 | 0 | result | 1 |
 
 ## Operation
 
-`en` comes from outside the clock domain. It passes two synchroniser chains of two flops, one clocked on the rising and one on the falling edge, each taking its second stage from the other's first. `en` is therefore taken on the first clock edge of either polarity and confirmed on the next one, half a period later, which is ample settling time at 100 kHz. The confirmed enable (`rst_n` inside the module) is the reset of the search logic. Lowering `en` clears every flop at once, without a clock, and the next enable calibrates again from the start.
+`en` comes from outside the clock domain. It passes two synchroniser chains of two flops, one clocked on the rising and one on the falling edge, each taking its second stage from the other's first. `en` is therefore taken on the first clock edge of either polarity and confirmed on the next one, half a period later. The confirmed enable starts the search on that edge, which we call edge 0, and every later edge is counted from it regardless of polarity. Lowering `en` clears every flop at once, without a clock, and the next enable calibrates again from the start.
 
-The search is MSB first. `cmp_en` rises with `rst_n`, so the comparator decides on code 32, the idle code, at the next falling edge, or at once if `rst_n` came on a falling edge. Each rising edge reads `cmp` and applies the next trial code, and the comparator decides on the falling edge that follows, which gives the gain stage and the comparator's input filter half a period (5 us) to settle. A bit is kept when `cmp` is 1, because more trim current lowers `out`, and is cleared otherwise.
+The comparator precharges for a short strobe after every clock edge (24 to 72 ns over the corners) and then decides, and its output latch holds the decision until the next one. The search is MSB first and keeps a bit while the comparator reports `out` above `vmid`, because more trim current lowers `out`. Each decision is made on the code that the gain stage has settled to over the half period before the edge. The decision made after edge k enters `trim` at once through logic, `trim = decided | (cmp ? bit : 0) | next`, so the code for the next decision is applied within tens of nanoseconds of the edge instead of a half period later. Edge k + 1 registers that same decision from `cmp`, which still holds it, and moves on to the next bit.
 
-The sixth read lowers `cmp_en` and raises `rstb`. The preamp's gate ramp then fades the reset switches out, and a two-bit counter and one falling-edge flop raise `done` 25 us later. The preamp takes `done` to snap the switch gates to `vdd`, so the output is settled and valid from that edge on.
-
-| Edge after `en` | Action |
+| Edge | Action |
 | --- | --- |
-| first edge, either polarity | first synchroniser stage set |
-| next edge | `rst_n` and `cmp_en` rise, trial 32 |
-| rising edges 1 to 5 after that | decide bits 5 to 1, apply the trial with the next lower bit set |
-| rising edge 6 | decide bit 0, `cmp_en` falls, `rstb` rises |
-| falling edge 2.5 periods later | `done` rises |
+| first edge after `en`, either polarity | first synchroniser stage set |
+| edge 0 | `cmp_en` rises, `trim` shows 16 until the comparator decides bit 5 on code 32 |
+| edges 1 to 5 | register the previous decision, `trim` takes the next trial bit, the comparator decides the next bit |
+| edge 6 | register bit 0, `cmp_en` falls, `rstb` rises, `trim` holds the result |
+| edge 16 | `done` rises |
 
-From `en` to `done` this takes between 85 and 95 us at 100 kHz, depending on the phase of `en`. The worst case is `en` just after a rising edge, where `rst_n` comes on the next rising edge 10 us later and the first read another period after that. In the calibrate deck `en` rises 1 us after a falling edge and `done` follows 89 us later.
+Edge 0 comes 5 to 10 us after `en`, depending on its phase, so `done` follows `en` by 85 to 90 us, within the specification's 100 us at every phase, and the release is always exactly 50 us. The preamp's gate ramp fades the reset switches out during the release, and `done` then snaps them off, so the output is settled and valid from edge 16 on.
 
-As an example, with `out` 17.3 mV above `vmid` at code 31.5 and 8 mV per step, the trials are 32, 48, 40, 36, 34 and 33, and the result is 33, which leaves `out` 5.3 mV above `vmid`.
+As an example, take `out` 17.3 mV above `vmid` at code 31.5 and 8 mV per step. During the search the DAC's half-step sink raises `out` by 4 mV, so the search sees 21.3 mV at code 31.5. The trials are 32, 48, 40, 36, 34 and 35, with decisions 1, 0, 0, 0, 1 and 0, and the result is 34. Once `rstb` turns the sink off, `out` sits 2.7 mV below `vmid`. Between edges 4 and 5 `trim` reads 33 until the comparator keeps bit 1 and then 35, the trial of bit 0.
 
 ## Residual offset
 
-The search ends on the highest code that still leaves `out` above `vmid`. The residual at `out` after trim is therefore between zero and one step (about 8 mV) above `vmid`, half a step on average, plus the comparator offset. It is not centred within half a step, because a one-bit decision at whole codes cannot tell which of the two codes around the crossing is nearer. Centring would need the comparison during calibration shifted by half a step, for example half an LSB of extra DAC current while `cmp_en` is high, and no such shift is in the design. Beyond the trim range (about 252 mV either way) the code ends at 0 or 63.
+The search keeps the highest code whose `out` during the search is still above the comparator's threshold. The trim DAC carries a half-LSB sink that is on while `rstb` is low, in idle and during the search, and off from edge 6. Each comparison is therefore made half a step above the level that the same code gives afterwards, and the result leaves `out` within half a step (about 4 mV) of the threshold, centred on it, plus the comparator offset. The sink is on in idle as well, so the first decision sees code 32 with the shift already settled. Beyond the trim range (about 252 mV either way) the code ends at 0 or 63.
 
-Noise at the decisions is partly simulated and partly calculated. The calibrate deck
-carries both sources' thermal noise through the search. In reset the preamp follows its
-OTA's input noise at a gain of one, and we calculate about 0.17 mVrms of it at `out` at
-tt: 14.8 nV/rtHz at the OTA's input (the OTA's share of the density that `preamp_noise`
-prints at 10 kHz, taken back through the input divider of 1.22) over the gain stage's
-closed-loop band of about 220 kHz (`stab_gain`), times the gain stage's 19.3. The gain
-stage's and the comparator's own noise are not calculated yet. They come with the
-model's block benches, which estimate the comparator's input-referred noise from
-`.noise`. Whatever their size, noise can only turn a decision taken while `out` lies
-near the threshold of that trial, so it moves the final code by one step (8 mV at
-`out`) at most.
+Noise at the decisions is partly simulated and partly calculated. The calibrate deck carries both sources' thermal noise, and in reset the preamp follows its OTA's input noise at a gain of one, which we calculate at about 0.17 mVrms at `out` at tt (14.8 nV/rtHz at the OTA's input over the gain stage's closed-loop band, times its gain of 19.95). The model bench estimates the comparator's own input noise (86, 78 and 99 uVrms at tt, slow_cold and fast_hot). Noise can only turn a decision taken while `out` lies near the threshold of that trial, so it moves the final code by one step at most.
+
+## Timing assumptions
+
+These hold the both-edge search together, and `flow/cal_sar.sdc` states the same numbers to the timing run.
+
+| Assumption | Value | Where it is shown |
+| --- | --- | --- |
+| `cmp` holds the previous decision through the strobe after an edge | strobe 24 to 72 ns, decision 78 to 177 ns after the edge at 1 mV overdrive | `comparator_offset` |
+| `cmp` settles after an edge | within 300 ns | `comparator_offset`, input delay of `cmp` |
+| `trim` follows `cmp` | within 500 ns of the edge (output delay 4500 ns on both edges) | `flow` (`cmp_trim_slack_ns`) |
+| `cmp` read by the register banks | hold slack at least 0 ns with `cmp` allowed to change at the edge itself | `flow` (`cmp_hold_slack_ns`) |
+| `cmp` after `cmp_en` falls | cleared a few gate delays after edge 6, which reads bit 0 | `model` (`cmp_clear_ns`) |
+
+The hold of the `cmp` read takes no credit for the strobe, so the real margin is the flow's figure plus at least the 24 ns strobe, the shortest (fast_hot), before `cmp` can change.
+
+Right after each edge `trim` shows the stale decision for the bit under decision, and the new trial bit is already applied. Until the comparator decides, `trim` therefore differs from the settled trial by half the weight of the bit under decision (16 steps at edge 0, down to 1 step at edge 5). The gain stage and the comparator's input filter form two poles (τ1 and τ2, both about 0.5 us at tt), so the gates move by about ΔV t² / (2 τ1 τ2) by the end of the integration, t about the decision delay after the edge. For the 16-step move at edge 0 (128 mV at `out`) that is about 2.6 mV at tt (t = 100 ns) and 4 mV at slow_cold (t = 170 ns, τ1 0.72 us, τ2 0.6 us), half of it at edge 1, and a quarter step or less from edge 2 on. These are estimates from the two time constants, not simulations. Such a shift can only turn a decision whose input lies within it of the threshold, and the search then ends one code away, with `out` at most half a step plus the shift from the threshold. The move lasts only until the decision, so its remainder at the next decision, 5 us later, is below 0.5 mV.
+
+## Clocking and reset
+
+The search state lives in one register loaded on both edges, built from a rising-edge bank and a falling-edge bank whose XOR is the state. Each bank loads the next state XOR the other bank, so the bank of the edge that has just passed holds the change. `rstb`, `cmp_en` and `done` each change on exactly one bank bit, so they switch without glitches. Only `trim` is combinational of `cmp`.
+
+The rising bank leaves its clear with the falling-edge synchroniser flop and the falling bank with the rising-edge one, so each bank's clear is released half a period away from its own clock edge. The bank released second reads zero on edge 1, its cleared value, which is also what the state holds at edge 0. The flow times these clears as recovery and removal at both corners, and `en` itself, which is asynchronous, keeps a 10 ns bound to the clear pins instead.
 
 ## Co-simulation model
 
@@ -89,7 +99,7 @@ abridge_cal_out [done_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d
 
 signoff replaces `$ROOT` with the project root before it runs a deck in its own folder, so the absolute library path above works there, and ngspice keeps the case of the path. A deck run by hand needs the root written in. The library keeps its port state in static variables, so a deck holds one `cal_sar` instance.
 
-`en` must start low. The library is built with Verilator's `--x-initial-edge`, so the low `en` at time zero counts as a falling edge and clears the logic within a few nanoseconds, as the asynchronous clear does on silicon. Without it the outputs would stay at zero (code 0) until the first rising clock edge.
+`en` must start low. The library is built with Verilator's `--x-initial-edge`, so the low `en` at time zero counts as a falling edge and clears the logic within a few nanoseconds, as the asynchronous clear does on silicon.
 
 ## Building
 
@@ -103,4 +113,6 @@ The RTL is also checked by Yosys (`yosys -p "read_slang rtl/cal_sar.sv; synth -t
 
 ## Verification
 
-`tests/test_cal_sar_cosim.py` builds the library with `make rtl` and runs `tests/cases/cal_sar_cosim.sp` in ngspice with the instance lines above. The deck closes the loop with ideal stand-ins, a B-source for `out = vmid + offset - (code - 31.5) x 8 mV` and a latch comparator that decides while `clk` is low and `cmp_en` is high, which belong to this test only. For offsets of both signs, including ones that end at codes 0 and 63 and ones beyond the range, and for enables at several clock phases, it checks every trial code against a reference search, `cmp_en` and `rstb` on the edges of the timing table above, `done` on its falling edge and within 95 us of `en`, the residual, the return to idle when `en` falls, and a second calibration to the same code.
+`tests/test_cal_sar_cosim.py` builds the library with `make rtl` and runs `tests/cases/cal_sar_cosim.sp` in ngspice with the instance lines above. The deck closes the loop with ideal stand-ins, a B-source for `out = vmid + offset - (code - 31.5) x 8 mV`, 4 mV higher while `rstb` is low, and a comparator that samples the sign of `out - vmid` 1 ns after every clock edge and hands it to `cmp` after a 20 ns strobe. These belong to this test only. For offsets of both signs, including ones that end at codes 0 and 63 and ones beyond the range, and for enables at several clock phases, it checks every trial code against a reference search, `cmp_en` for 30 us from edge 0, `rstb` on edge 6, `done` on edge 16 and within 90 us of `en`, a release of 50 us, the residual within half a step, the return to idle when `en` falls, and a second calibration to the same code.
+
+The cocotb bench and the Icarus reset test are described in the README of `tb`.

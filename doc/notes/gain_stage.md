@@ -24,20 +24,20 @@ The supply current is 5 x Iref, which is 4.8 uA at tt. Gain-stage offset is set 
 
 ### Results
 
-The stab_gain bench gives these figures (`signoff sim signoff/mekspikefront.toml stab_gain --corner NAME`, with the bias cell, the trim DAC at code 32 and 2 pF on `out`).
+The stab_gain bench (bias cell, the trim DAC at code 32, 2 pF on `out`) prints the phase margin, the closed-loop -3 dB corner and the headroom of the input pair and the tail at every corner, and the generated results tables of the README and the datasheet carry those. The headroom is Vds - Vdsat: Vds from node voltages (`c1`, `c2` and `tail` against ground) and Vdsat from the kit's BSIM4 model of `XM1A`, `XM2A` and `XMT1`, so the bench needs the gain stage as its schematic. The other figures it prints are below, from `signoff sim signoff/mekspikefront.toml stab_gain --corner tt,slow_cold,fast_hot` (schematic).
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Phase margin (deg) | 75.7 | 79.0 | 71.1 |
 | Loop-gain crossover (kHz) | 221 | 174 | 284 |
-| Closed-loop -3 dB corner (kHz) | 306 | 220 | 442 |
-| Closed-loop gain at 10 Hz (dB) | 26.00 | 26.00 | 26.00 |
+| Closed-loop gain at 10 Hz (dB) | 26.00 | 26.00 | 25.99 |
 | Open-loop gain at 10 Hz (dB) | 86.6 | 86.2 | 84.1 |
+| Input pair Vds, lower side (mV) | 152 | 130 | 179 |
+| Tail Vds (mV) | 279 | 185 | 377 |
 | Supply current (uA) | 4.84 | 3.91 | 6.37 |
 
-The supply current follows Iref, which the bias cell sets at about 0.78 uA at slow_cold and 1.27 uA at fast_hot.
+The supply current follows Iref, which the bias cell sets at about 0.78 uA at slow_cold and 1.27 uA at fast_hot. The closed-loop gain of 26.00 dB is a gain of 19.95 against the 20 of 1 + Rf/Rg.
 
-During calibration each code is held for half a clock period (5 us). A transient at slow_cold (ss, res and cap high, 1.62 V, 0 C, Iref 0.78 uA) shows a 32-code step (about 220 mV at `out` there) within 0.5 mV of its final value after 5 us, and a 16-code step within 0.1 mV. The closed-loop time constant there is 0.72 us.
+The search decides on both clock edges, so each code is held for half a clock period (5 us) before the comparator reads it. A code step must settle within that time. The closed-loop corner is lowest at slow_cold (see the results table, figure `stab_gain.f_closed_hz`). With a single-pole response a corner of 220 kHz, for example, is a time constant of 0.72 us, so 5 us is 6.9 time constants and leaves 0.1 % of the step. No size was changed for the both-edge search. A transient at slow_cold showed a 32-code step (about 220 mV at `out` there) within 0.5 mV of its final value after 5 us, and a 16-code step within 0.1 mV.
 
 ### Loop-gain measurement
 
@@ -53,7 +53,7 @@ The DAC is offset binary. With `code` = `trim5`..`trim0` it delivers
 
 I(into fb) = (code - 31.5) x ILSB
 
-so code 63 pushes 31.5 LSB into `fb` and lowers `out`, and code 0 pulls 31.5 LSB out of it.
+so code 63 pushes 31.5 LSB into `fb` and lowers `out`, and code 0 pulls 31.5 LSB out of it. While `rstb` is low (idle and calibration) a half unit takes another half LSB out of `fb`. Every comparison of the search then sees `out` half a step higher, and the code that the search keeps leaves `out` within half a step of the comparator's threshold once `rstb` rises and the half unit turns off. The half unit is one unit sink at twice the unit's length, with the unit's cascode and switches (`trim_dac_half`).
 
 Each LSB is an nfet sink (W=1 L=10) with an nfet cascode (W=1 L=2) and two nfet switches. The unit sinks out of `fb` while its bit is low and dumps its current to `vdd` while the bit is high. Bit k has 2^k separate unit instances, 63 in all. A fixed mid-scale source adds 31.5 LSB into `fb`. It is made of seven replica units whose current passes through a 2:9 pfet_01v8_lvt mirror (W=2 L=10). Every input has two transistor inverters, the first driving the `fb` switches and the second the dump switches.
 
@@ -63,6 +63,7 @@ The reference is a stack of eight pfet W=4 L=4 devices on `vbp`, which carries 0
 | --- | --- |
 | `vdd`, `vss` | Supply |
 | `trim5` ... `trim0` | Code, MSB first, 0 / vdd logic levels |
+| `rstb` | Preamp reset release, low turns the half-LSB sink on |
 | `vbn` | Not used, kept for the common bias interface |
 | `vbp` | Bias, the reference stack hangs from it |
 | `fb` | Output current, into the gain stage summing node |

@@ -53,12 +53,10 @@ release may couple to them. In the drawn core the ramp line `swg` keeps 0.28 fF 
 Each switch is a short pfet_01v8 (L = 0.15) with its n-well on the low-impedance side,
 two fingers around one shared island diffusion, so that the island's sidewall leakage
 stays small at fast_hot. The feedback switch (`xn` to `prefb`) is W = 5 in all, about
-5.4 kOhm at tt. The electrode switch (`xp` to `vmid`) is half as wide. While the gate
-ramps, each switch couples charge into its island. The feedback island sheds part of it
-through its switch into `pre`, while the electrode island keeps all of it, so equal
-widths left about +72 mV at out at fast_hot on the schematic. At half width the
-nominal noiseless offset of the extracted core is within 25 mV at every corner (see the
-figures below).
+5.4 kOhm at tt. The electrode switch (`xp` to `vmid`) is narrower than the feedback
+switch. While the gate ramps, each switch couples charge into its island. The feedback
+island sheds part of it through its switch into `pre`, while the electrode island keeps
+all of it, so equal widths left about +72 mV at out at fast_hot on the schematic.
 
 When `rstb` rises, `run` and `runb` follow through two inverters. `run` opens both
 bias-filter bypasses and turns on the replica, and one inverter later `runb` turns on
@@ -68,25 +66,25 @@ of the switch, a stack of two W = 4.5, L = 0.15 pfets from `vmid` with its gate 
 L = 2) return three times that current into the 1.65 pF timing capacitor on `swg`. The
 switch's resistance therefore rises by a nearly fixed share of one e-fold per R times
 C2, so the ramp is fast while R is small and slows down as R grows. In a noiseless
-calibrate run at tt (extracted core, the `swg` waveform written out and mapped through
-`sweeps/switch_resistance.py --table`) the share is 0.21 to 0.29 over the whole release.
-The switch passes 0.5 to 10 MOhm, where the release sweep of `stab_preamp` finds its
-worst margins, between 0.5 and 8.7 us after `rstb`, and reaches 30 MOhm at 23.4 us.
-`done` rises 25 us after `rstb` and
-snaps the gate to `vdd` through a W = 1, L = 0.5 pfet, which freezes both islands at
-once. A strong pull-down on `rst` closes the switches within nanoseconds whenever
-`rstb` falls, so lowering `en` in the middle of a release always returns the preamp to
-reset.
+calibrate run at tt with the earlier 25 us release (extracted core, the `swg` waveform
+written out and mapped through `sweeps/switch_resistance.py --table`) the share was 0.21
+to 0.29 over the whole release. The switch passed 0.5 to 10 MOhm, where the release
+sweep of `stab_preamp` finds its worst margins, between 0.5 and 8.7 us after `rstb`, and
+reached 30 MOhm at 23.4 us. The ramp has not changed since. `done` now rises 50 us after
+`rstb` and snaps the gate to `vdd` through a W = 1, L = 0.5 pfet, which freezes both
+islands at once. A strong pull-down on `rst` closes the switches within nanoseconds
+whenever `rstb` falls, so lowering `en` in the middle of a release always returns the
+preamp to reset.
 
-The gate voltage just before `done` and the feedback switch's resistance there, from
-the calibrate runs of the sign-off (eight samples each, extracted core) and
-`sweeps/switch_resistance.py`:
-
-| Corner | Gate at done | Switch resistance at done | R times C2 |
-| --- | --- | --- | --- |
-| tt | 0.682 V | 32 MOhm | 6.6 us |
-| slow_cold | 0.417 V | 146 MOhm | 30 us |
-| fast_hot | 1.02 V | 24 MOhm | 5.0 us |
+The calibrate bench prints the feedback switch's resistance just before `done` (see the
+results table, figure `calibrate.switch_mohm`). The aim there is 100 MOhm. It is met at
+fast_hot and missed at tt and slow_cold, and `switch_at_snap` in `signoff/pending` keeps
+it open. A faster ramp clears 100 MOhm at every corner but moves the error after trim
+much further (see the design failures, "Ramp rate and the switch at the snap"). An
+earlier trial on a 70 us transient of the preamp with its bias, gain stage and trim DAC,
+noiseless and without the logic, pointed the same way. Three units of timing capacitor
+in place of eight (2.7 times the rate) took the switch above 100 MOhm at every corner on
+the schematic, but left `pre` 7.3 mV lower at fast_hot, about 150 mV at `out`.
 
 The electrode island (about 25 pF) stops following its switch long before the snap, at
 a time when the feedback switch still conducts, so its frozen charge, the sources'
@@ -96,58 +94,113 @@ noise included, reaches `pre` at a gain near 1.
 
 The calibrate deck carries both sources' thermal noise, so the frozen source noise is in
 the simulated figures. The kit's devices are silent in transient, and what they would
-add is calculated here. Both terms are random and are combined by root sum of squares.
+add is calculated. Both terms are random and are combined by root sum of squares.
 
 - The feedback switch leaves kT/C2 across C2 at the snap, which reaches `pre` at a gain
   of one: 142 uVrms at tt.
 - The OTA's own noise is frozen on the feedback island. The loop makes the island follow
   the OTA's input noise up to the crossover f_c = sqrt(GBW / (2 pi R C_isl)), with
-  C_isl = 25.2 pF, the island's whole capacitance, and GBW = 121 times the recording
-  loop's crossover from `stab_preamp`. What the 190 us window does not average away is
-  the band from 1/(2 pi 190 us) to (pi/2) f_c. Its density is the OTA's share of the
-  input density that `preamp_noise` prints at 10 kHz (the sources' 4kT x 40 kOhm taken
-  out), and it reaches `pre` at C1/C2.
+  R the switch at the snap, C_isl = 25.2 pF, the island's whole capacitance, and
+  GBW = 121 times the recording loop's crossover from `stab_preamp`. What the 190 us
+  window does not average away is the band from 1/(2 pi 190 us) to (pi/2) f_c. Its
+  density is the OTA's share of the input density that `preamp_noise` prints at 10 kHz
+  (the sources' 4kT x 40 kOhm taken out), and it reaches `pre` at C1/C2.
 
 Both terms reach `out` through the gain stage (the channel's `.ac` gain over 100). The
-figures below are calculated from the extracted core's `stab_preamp`, `preamp_noise`
-and `ac` runs and the resistances above.
-
-| Corner | OTA density | f_c | Switch kT/C2 at out | OTA noise at out | Both, rms |
-| --- | --- | --- | --- | --- | --- |
-| tt | 18.1 nV/rtHz | 18.4 kHz | 2.74 mV | 5.85 mV | 6.46 mV |
-| slow_cold | 17.8 nV/rtHz | 7.9 kHz | 2.61 mV | 3.69 mV | 4.52 mV |
-| fast_hot | 18.7 nV/rtHz | 23.4 kHz | 2.92 mV | 6.81 mV | 7.41 mV |
+model bench works them out at each corner from its own decks, the switch at the snap
+included, and adds them to the trimmed error's sigma (see the results table, figures
+`model.trimmed_mean_mv` and `model.trimmed_sigma_mv`).
 
 The simulated spread over the mismatch samples, which holds the sources' noise, adds to
-these in squares. At fast_hot the 32-sample run of `make mismatch` gives a mean of
-+15.3 mV and a sigma of 15.6 mV, with none of the 32 over 50 mV. With the calculated
-7.4 mVrms the sigma is 17.3 mV, and a normal fit puts about 2 % of power-ups at fast_hot
-above the specification's 50 mV. The OTA's sampled noise is the larger calculated term.
-A longer release would freeze at a higher resistance, but f_c falls only as the fourth
-root of R, and the calibration time leaves no room for it.
+these in squares. `make mismatch` runs 48 fresh draws at fast_hot and 16 at tt and
+slow_cold and gives mean + 3 sigma at each corner with the calculated device noise
+added, and the README's Recorded runs table holds its results. The OTA's sampled noise
+has been the larger calculated term. A longer release would freeze at a higher
+resistance, but f_c falls only as the fourth root of R, and the 100 us calibration time
+leaves little room beyond the 50 us release.
 
 ## Pseudo-resistors
 
-Two W = 0.42, L = 1 pfets in series on each side, joined at their sources and their own
-n-well, with their gates on `vpr`. The floating well is drawn at 3.44 x 1.46 um
-(5.0 um2, 9.8 um of perimeter). No extraction sees its junction to the substrate. The
-kit's ps2nw diode model gives 5.0 fA at 0.9 V of reverse bias for that size, and the
-same at 0, 27 and 70 C, since the model carries no temperature dependence, so the
-figure at 70 C is an underestimate. The current is drawn through the two halves from
-the island and its reference, and both sides carry the same well, so only their
-mismatch reaches `out`.
+Two W = 0.42, L = 1 pfets in series on each side, joined at their sources (`midp` on the
+electrode side, `midn` on the feedback side), with their gates on `vpr`. Each device has
+its own n-well, drawn at 2.76 x 0.90 um. XPR1's well, on the island's side, is tapped
+to `vmid`, where both islands sit. XPR2's is tapped to the side's reference,
+`vmid` on the electrode side and `prefb` on the feedback side. Every well sits on a
+driven node, which supplies the well's leakage to the substrate, and no island junction
+sits in a well that follows `pre`.
+
+The two devices of a side first shared one floating well on their middle node. No
+extraction sees a well's junction to the substrate, so `benches/leakage.sp` places the
+kit's diode at each drawn well, 20 % larger on the feedback side, and takes the
+channel's operating point at gmin 1e-20 and 1e-22. The kit's junction model carries a
+saturation current near 1e-30 A per um2, and what reads as 5 fA at the default gmin is
+gmin itself, so the deck scales the diode so that the single well drawn before
+(3.44 x 1.46 um) leaks 5.0 fA at 27 C and 0.9 V of reverse bias, 3.75 fA for each well
+drawn now. The model's own eg and xti then raise it 581 times at 70 C. `drift_mv` is
+the move of `out` between the point with the leakage and with it scaled down a million
+times, and the `leakage` row holds it within 10 mV. The figures below come from
+`signoff sim` of the leakage bench at each corner with `--samples 0`, on the extracted
+core and with `--schematic`, with the shared floating well. The drift with the present
+wells is in the results table, figure `leakage.drift_mv`.
+
+| Corner | View | Drift, shared floating well |
+| --- | --- | --- |
+| tt | extracted | 0.889 mV |
+| | schematic | 0.859 mV |
+| slow_cold | extracted | 0.005 mV |
+| | schematic | 0.016 mV |
+| fast_hot | extracted | 93.3 mV |
+| | schematic | 93.2 mV |
+
+Note that the floating well was low even without the added diode. The devices' own
+junction and gate currents held `midp` 221 mV and the island 83 mV below `vmid` at tt
+(extracted), equal on both sides without mismatch, so only their difference reached
+`out`. At fast_hot the leakage of the old well was 2.9 pA, and its 20 % imbalance moved
+`out` by 93 mV. The gmin of 1e-20 and 1e-22 gave the same drift to the printed digit at
+every corner.
+
+## Recovery after a large input
+
+`benches/recovery.sp` records with the trim code fixed at 32 and drives one period of
+a 5 mVpp differential 1 kHz burst, which swings `pre` by about 480 mV and rails `out`.
+It runs one second with the burst and one without, both from an operating point at
+gmin 1e-18, and prints `out` - `vmid` 30 ms and 1 s after the burst (`out_30ms_mv`,
+`out_1s_mv`) and the difference from the quiet run (`shift_30ms_mv`, `shift_1s_mv`).
+The quiet run drifts by up to 2.4 mV over the second at slow_cold, which is the
+solver's own residue on the islands. The figures with the present wells are in the
+results table (figures `recovery.out_30ms_mv`, `recovery.out_1s_mv`,
+`recovery.shift_30ms_mv` and `recovery.shift_1s_mv`). With the shared floating well,
+`signoff sim` of the recovery bench with `--samples 0` on the extracted core gave:
+
+| Corner | `out` before | `out_30ms_mv` | `out_1s_mv` | Shift at 30 ms | Shift at 1 s |
+| --- | --- | --- | --- | --- | --- |
+| tt | -13.4 mV | -13.4 mV | -13.6 mV | +0.06 mV | +0.19 mV |
+| slow_cold | -9.0 mV | -9.6 mV | -11.3 mV | -0.25 mV | +0.15 mV |
+| fast_hot | -20.1 mV | +0.8 mV | -19.6 mV | +20.7 mV | -0.27 mV |
+
+The floating middle node of the feedback side stored the swing's charge, and it leaks
+away with the pseudo-resistor's own time constant, which is 58 ms at fast_hot (a
+2.75 Hz low corner). A first fix put both wells of the feedback side on `prefb`, which
+left XPR1's island junction in a well that follows `pre`, so a large swing forward
+biased it and the shift at 30 ms stayed at 18.6 mV at fast_hot (see the design
+failures, "Feedback well on pre"). XPR1's well is on `vmid` for that reason.
 
 ## Layout
 
-`layout/preamp.py` draws the core in 114,570 um2 (`preamp.area_um2`). The two C1 arrays
-sit side by side above the OTA, mirrored about the vertical axis, each with its C2 unit
-inside and a ring of dummy units. The input pair is four rows of fingers in a common
-centroid (ABBA, BAAB) with a cs shield between the top row and the reset buses. The
-mirror load is interdigitated. Cc, the two filter capacitors and the timing capacitor
-share a second field below. The timing column is the field's left edge, behind a met4
-vss line, and its lead leaves on the far left, and cs and vdd metal lie under `swg`
-where it crosses the tail and the `vbpf` bar. The islands see 1.218 fF (`xn`) and
-1.150 fF (`xp`) of `swg`.
+`layout/preamp.py` draws the core (its area is in the results table, figure
+`preamp.area_um2`). The two C1 arrays sit side by side above the OTA, mirrored about the
+vertical axis, each with its C2 unit inside and a ring of dummy units. The input pair is
+four rows of fingers in a common centroid (ABBA, BAAB) with a cs shield between the top
+row and the reset buses. The mirror load is interdigitated. Cc, the two filter
+capacitors and the timing capacitor share a second field below. The timing column is the
+field's left edge, behind a met4 vss line, and its lead leaves on the far left, and cs
+and vdd metal lie under `swg` where it crosses the tail and the `vbpf` bar. The islands
+see 1.218 fF (`xn`) and 1.150 fF (`xp`) of `swg`.
+
+Each pseudo-resistor sits in its own well. The inner device's well is tapped at its
+inner end and dropped to a met2 `vmid` bus, and the outer device's at its outer end and
+joined in met1 to the reference. li labels name the middle nodes `midp` and `midn`, so
+that benches reach them by the same names on the schematic and the extraction.
 
 `make layout` writes `build/gds/preamp.gds`, and `layout/plot_layout.py` draws
 `doc/plots/preamp_layout.png` from it. DRC (KLayout and Magic) and LVS run in
@@ -155,24 +208,32 @@ where it crosses the tail and the `vbpf` bar. The islands see 1.218 fF (`xn`) an
 
 ## Figures
 
-The extracted core's figures come from `signoff run signoff/mekspikefront.toml`, the
-schematic's from `signoff sim signoff/mekspikefront.toml ac noise calibrate stab_preamp
-cmrr --schematic`, both on the same commit. Calibration rows are over the eight
-mismatch samples of each corner.
+The results tables of the README and the datasheet carry the preamp's phase margins in
+recording and reset and over the release (`stab_preamp.pm_deg`,
+`stab_preamp.release_pm_20k_deg`, `stab_preamp.release_pm_5k_deg`), the ringing in the
+release (`release_step.settle_us`), the input noise of the core and of the channel
+(`preamp_noise.noise_uvrms`, `noise.noise_uvrms`), the leakage drift and the recovery.
+The rows below are not in those tables. The tail's source-drain voltage and the
+schematic's channel noise were taken before the wells were tied, from `signoff run
+signoff/mekspikefront.toml` and `signoff sim signoff/mekspikefront.toml ac noise
+calibrate stab_preamp cmrr --schematic` on the same commit. The crossover comes from
+`signoff sim` of `stab_preamp` with `--samples 0` after the first tie of the wells.
 
 | Figure | View | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
 | Tail source-drain voltage | extracted | 609 mV | | |
 | Recording loop crossover | extracted | 14.3 kHz | 12.0 kHz | 17.4 kHz |
-| Preamp phase margin, worst mode | extracted | 79.2 deg | 76.5 deg | 75.2 deg |
-| Release sweep, worst margin, 20 kOhm | extracted | 25.4 deg | 26.9 deg | 23.3 deg |
-| Release sweep, worst margin, 5 kOhm | extracted | 18.1 deg | 20.2 deg | 15.1 deg |
-| Input noise of the core, `preamp_noise` | extracted | 3.39 uVrms | 3.28 uVrms | 3.57 uVrms |
-| Channel input noise | extracted | 3.40 uVrms | 3.29 uVrms | 3.57 uVrms |
 | Channel input noise | schematic | 3.38 uVrms | 3.27 uVrms | 3.55 uVrms |
-| Nominal error after trim, noiseless (`sweeps/calibrate_runs.py --noiseless`, seed 1) | extracted | +1.2 mV | +4.8 mV | +24.4 mV |
 
 The release sweep's worst margins lie where the switch is between about 0.5 and 10 MOhm
-(0.9, 2.4 and 9.7 MOhm at fast_hot, tt and slow_cold with 20 kOhm sources). By design the preamp draws 26 uA (16 in the tail, 8 in
-the second stage and two 1 uA diodes), the largest share of the 58.3 uW that the record
-run measures at tt.
+(0.9, 2.4 and 9.7 MOhm at fast_hot, tt and slow_cold with 20 kOhm sources, in the same
+run as the crossover). `benches/release_step.sp` holds the gate there (0.80, 0.525 and
+0.30 V), steps the input by 20 uV differentially, and prints the time from the step
+until `pre` last leaves a band of 1 % of its largest excursion around its final value.
+The loop rings at about 70 kHz (tt) and loses about half its amplitude a half period, so
+it takes tens of microseconds to settle, far beyond the 5 us aim. Neither the margin nor
+the settling meets its aim yet, and `release_ringing` in `signoff/pending` keeps the
+ringing open. Ramping faster through this region cost far more in the error after trim
+(see the design failures, "Ramp rate and the switch at the snap"). By design the preamp
+draws 26 uA (16 in the tail, 8 in the second stage and two 1 uA diodes), the largest
+share of the supply power that the record bench measures (figure `record.power_uw`).
