@@ -490,15 +490,19 @@ Cases found by the model and the logic benches
        transistors and the 4 uVrms limit. At tt and slow_cold the term is negligible.
      - ``model`` bench (``noise_model_uvrms``, ``noise_model_no_islands_uvrms``).
    * - L1
-     - cal_sar reads ``cmp`` on the rising edge that also lowers ``cmp_en``, and the
+     - cal_sar reads ``cmp`` for bit 0 on the edge that also lowers ``cmp_en``, and the
        comparator then clears ``cmp``. The read holds only if ``cmp`` stays put for the
-       flop's hold time after the edge.
+       flop's hold time after the edge. With the both-edge search that is edge 6, of
+       either polarity. At the other edges the comparator's output latch holds ``cmp``
+       through the precharge strobe, so only this read depends on the clear's delay.
      - moderate
-     - No change. The comparator clears ``cmp`` 1.34 to 2.47 ns after ``cmp_en`` falls
-       (``cmp_clear_ns``, fast_hot and slow_cold). The flow times the read with no credit
-       for that delay, as if ``cmp`` could change at the edge itself, and still finds a
-       hold slack of 0.296 ns at its fast corner after repair. The margin is therefore at
-       least 1.6 ns at fast_hot.
+     - No change. In the channel configuration's clean-clone run of commit e9d26e2 the
+       comparator clears ``cmp`` 1.34 to 2.69 ns after ``cmp_en`` falls
+       (``cmp_clear_ns``, fast_hot and slow_cold, schematic). The flow times the read on
+       both banks with no credit for that delay, as if ``cmp`` could change at the edge
+       itself, and still finds a hold slack of 0.320 ns at its fast corner after repair
+       (``cmp_hold_slack_ns``, routed logic). The margin is therefore at least 1.6 ns at
+       fast_hot.
      - ``flow`` bench (``cmp_hold_slack_ns``); ``model`` bench (``cmp_clear_ns``).
    * - L2
      - The reset test, the en pulses shorter than a clock period and en lowered during the
