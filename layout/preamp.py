@@ -398,8 +398,9 @@ def side_cells(side, exits):
     rect("nwell", at(8.82), Y_ROWS - 5.18, at(tap_u + 0.41 + 0.18), Y_ROWS + 0.18)
 
     # pseudo-resistors, each in its own well
-    # The inner device's well is tapped at its inner end and dropped to the vmid bus,
-    # the outer device's is tapped at its outer end and joined to the reference.
+    # Both wells go to the side's reference, the inner one from a tap at its inner end
+    # and the outer one from a tap at its outer end. On the electrode side the reference
+    # is vmid, reached by its own bus below the rows.
     length = 2 * SD + 1.0
     rows = []
     for u, nets in ((U_PR1, ["x", "mid"]), (U_PR2, ["mid", "ref"])):
@@ -414,7 +415,7 @@ def side_cells(side, exits):
     label("li", "midp" if side < 0 else "midn", inner["mid"], Y_ROWS - 0.21)
 
     tap(at(U_PR1 - 0.68), Y_ROWS - 0.42, at(U_PR1 - 0.27), Y_ROWS, True)
-    drop(at(U_PR1 - 0.475), Y_ROWS - 0.21, Y_VMID)
+    drop(at(U_PR1 - 0.475), Y_ROWS - 0.21, Y_VMID if side < 0 else Y_REF)
     rect("nwell", at(U_PR1 - 0.86), Y_ROWS - 0.6, at(U_PR1 + length + 0.18), Y_ROWS + 0.3)
 
     tap(at(U_PR2 + length + 0.27), Y_ROWS - 0.42, at(U_PR2 + length + 0.68), Y_ROWS, True)
@@ -430,8 +431,8 @@ def reset_buses():
         via23(side * X_VDD, Y_VDD)
     label("met2", "vpr", -U_PR2 - 1.1, Y_VPR)
 
-    # vmid for the inner pseudo-resistor wells of both sides
-    hline("met2", Y_VMID, X_VMID - 0.25, U_PR1 - 0.475 + 0.25, 0.5)
+    # vmid for the electrode side's inner pseudo-resistor well
+    hline("met2", Y_VMID, X_VMID - 0.25, -U_PR1 + 0.475 + 0.25, 0.5)
     via23(X_VMID, Y_VMID)
 
 

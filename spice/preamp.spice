@@ -2,7 +2,7 @@
 
 * one input side: C1 in, C2 and pseudo-resistors from x to ref
 * Both sides use this cell, so their capacitors and leakage match.
-.subckt preamp_side in x ref vpr mid vmid
+.subckt preamp_side in x ref vpr mid
 
 * input capacitor, top plate on the OTA side
 XC1 x in sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100    $ 100 units, 20.6 pF
@@ -12,10 +12,12 @@ XC2 x ref sky130_fd_pr__cap_mim_m3_1 W=10 L=10          $ one unit, 206 fF
 
 * pseudo-resistor
 * The two devices meet at their sources, with their gates on vpr in deep subthreshold.
-* Each has its own n-well, XPR1's on vmid, where the loop holds the island, and XPR2's
-* on ref. No well floats, so no substrate leakage pulls the island, and no island
-* junction sits in a well that follows pre, where a large swing would forward bias it.
-XPR1 x vpr mid vmid sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
+* Each has its own n-well, and both wells sit on ref, so every junction of the island
+* returns to its own reference. A junction from the feedback island to vmid would give
+* the OTA's offset a DC gain near two once the island settles, away from the trimmed point.
+* On the feedback side ref is prefb, which follows pre, so a large negative swing of pre
+* forward biases XPR1's island junction, as it does the switch's island diffusion.
+XPR1 x vpr mid ref sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow and long for the most Ohm per area
 XPR2 ref vpr mid ref sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends preamp_side
@@ -139,8 +141,8 @@ XCG7 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCG8 swg vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * electrode side to vmid, reference side across the feedback path
-XSIDEP inp xp vmid vpr midp vmid preamp_side
-XSIDEN inn xn prefb vpr midn vmid preamp_side
+XSIDEP inp xp vmid vpr midp preamp_side
+XSIDEN inn xn prefb vpr midn preamp_side
 
 * reset switches
 * Short channel with the n-well on the low-impedance side keeps Ron low at slow_cold,
