@@ -1,7 +1,8 @@
-leakage: settled output drift from junction leakage on the preamp's islands
+leakage: settled drift of out from the trimmed reset point to recording, code 32
 .include ../spice/channel.spice
 .include fixture.inc
 .include recording.inc
+.include dac_half_step.inc
 
 vdd vdd 0 {vdd}
 vvmid vmid_src 0 {vmid}
@@ -24,17 +25,12 @@ vsign sign 0 dc 0
 * diffusion-current law, which is pessimistic beside the roughly 20 times of
 * generation current, and falls 143 times at 0 C.
 *
-* The feedback side's wells leak 20 % more than the electrode side's, so that the
-* sides' difference, which is what reaches out, shows in the figure.
-*
-* The figure before the tie came from this deck on a copy of the project with both
-* pseudo-resistors of each side in one well on their middle node, in spice/preamp.spice
-* and layout/preamp.py, and with one diode of 5.0224e-12 and 9.8e-6 on each of
-* xch.xpre.midp and xch.xpre.midn in place of the four below.
-.param leak = 1
+* Every well now sits on a driven node, so these diodes only load vmid and pre. The
+* feedback side's wells still leak 20 % more than the electrode side's, so that a well
+* moved back onto a floating or island node shows in the figure.
 .param junction_scale = 1.709e8
-.param side_p = {leak}
-.param side_n = {1.2 * leak}
+.param side_p = 1
+.param side_n = 1.2
 .param well_area = 2.484e-12
 .param well_perimeter = 7.32e-6
 
@@ -42,69 +38,89 @@ vsign sign 0 dc 0
 xwellp1 0 vmid sky130_fd_pr__model__parasitic__diode_pd2nw area={well_area * junction_scale * side_p} perim={well_perimeter * junction_scale * side_p}
 xwellp2 0 vmid sky130_fd_pr__model__parasitic__diode_pd2nw area={well_area * junction_scale * side_p} perim={well_perimeter * junction_scale * side_p}
 
-* feedback side, inner well on vmid, outer well on prefb, which the channel joins to pre
-xwelln1 0 vmid sky130_fd_pr__model__parasitic__diode_pd2nw area={well_area * junction_scale * side_n} perim={well_perimeter * junction_scale * side_n}
+* feedback side, both wells on prefb, which the channel joins to pre
+xwelln1 0 xch.pre sky130_fd_pr__model__parasitic__diode_pd2nw area={well_area * junction_scale * side_n} perim={well_perimeter * junction_scale * side_n}
 xwelln2 0 xch.pre sky130_fd_pr__model__parasitic__diode_pd2nw area={well_area * junction_scale * side_n} perim={well_perimeter * junction_scale * side_n}
 
 .control
 set num_threads=1
 
-* settled operating point
+* operating points
+* The search trims out in reset, where the switches tie each island to its reference.
+* Once the switches are off, the islands settle wherever their own DC paths put them,
+* after C2/G (tens of ms at fast_hot, seconds at tt), which no transient of the channel
+* reaches. drift_signed is the settled recording out less the reset out at the same
+* code, both as out - vmid.
+*
 * The islands' own conductance falls to about 1e-16 S at slow_cold, so gmin must lie far
-* below it. We take the point at gmin 1e-22 and again at 1e-20, and the two drifts must
-* agree within 0.2 mV. At each gmin the point is run with the leakage and with it
-* scaled down a million times, and drift_mv is the move of out between the two.
-compose case_gmin values 1e-20 1e-20 1e-22 1e-22
-compose case_leak values 1 1e-6 1 1e-6
-compose case_out values 0 0 0 0
+* below it. Recording is taken at gmin 1e-22 and again at 1e-20, and the two must agree
+* within 0.2 mV. Reset converges at once and is taken at 1e-22.
+compose case_gmin values 1e-22 1e-20 1e-22
+compose case_recording values 1 1 0
+compose case_out values 0 0 0
+compose case_pre values 0 0 0
 let index = 0
-while index < 4
+while index < 3
   let gmin_now = case_gmin[index]
-  let leak_now = case_leak[index]
   set gmin_text = "$&gmin_now"
-  set leak_text = "$&leak_now"
   option gmin=$gmin_text noopiter
-  alterparam leak = $leak_text
   reset
+  if case_recording[index] = 1
+    set mode = recording
+  else
+    set mode = reset
+    alter vrstb dc = 0
+    alter vdone dc = 0
+  end
   op
   strcmp stale $curplot const
   if $stale = 0
-    echo "leakage: no operating point at gmin $gmin_text, leakage scale $leak_text"
+    echo "leakage: no $mode operating point at gmin $gmin_text"
     quit 1
   end
   let out_mv = 1000 * (v(out) - v(vmid))
+  let pre_mv = 1000 * (v(xch.pre) - v(vmid))
   let xp_mv = 1000 * (v(xch.xpre.xp) - v(vmid))
   let midp_mv = 1000 * (v(xch.xpre.midp) - v(vmid))
   let xn_mv = 1000 * (v(xch.xpre.xn) - v(xch.pre))
   let midn_mv = 1000 * (v(xch.xpre.midn) - v(xch.pre))
   * When the point fails, ngspice falls back to a short transient that leaves the
-  * islands wherever the supply step put them, so an island far from its reference
-  * fails the run.
+  * islands wherever the supply step put them, so an island more than 10 mV from its
+  * reference fails the run. Good points hold every island within about 1 mV, and
+  * failed ones have left one 27 to 390 mV away.
   let island_worst_mv = abs(xp_mv)
   let island_worst_mv = island_worst_mv + (abs(xn_mv) - island_worst_mv) * (abs(xn_mv) gt island_worst_mv)
   let island_worst_mv = island_worst_mv + (abs(midp_mv) - island_worst_mv) * (abs(midp_mv) gt island_worst_mv)
   let island_worst_mv = island_worst_mv + (abs(midn_mv) - island_worst_mv) * (abs(midn_mv) gt island_worst_mv)
-  if island_worst_mv > 400
-    echo "leakage: an island sits $&island_worst_mv mV from its reference at gmin $gmin_text, so the operating point was not found"
+  if island_worst_mv > 10
+    echo "leakage: an island sits $&island_worst_mv mV from its reference in $mode at gmin $gmin_text, so the operating point was not found"
     quit 1
   end
-  echo "point: gmin $gmin_text, leakage $leak_text: out $&out_mv mV; xp $&xp_mv, midp $&midp_mv mV from vmid; xn $&xn_mv, midn $&midn_mv mV from pre"
+  echo "point: $mode, gmin $gmin_text: out $&out_mv mV, pre $&pre_mv mV from vmid; xp $&xp_mv, midp $&midp_mv mV from vmid; xn $&xn_mv, midn $&midn_mv mV from pre"
   set out_text = "$&out_mv"
+  set pre_text = "$&pre_mv"
   setplot const
   let case_out[index] = $out_text
+  let case_pre[index] = $pre_text
   destroy all
   let index = index + 1
 end
 
 * figures
-let drift_signed = case_out[2] - case_out[3]
-let drift_coarse = case_out[0] - case_out[1]
+* The DAC's half-step sink is on while rstb is low, so reset out carries half a step
+* that the release takes away on purpose. It is added back, as calibrate does for its
+* search residue, so that only the islands' move counts.
+let recording_out_mv = case_out[0]
+let reset_out_mv = case_out[2]
+let recording_pre_mv = case_pre[0]
+let reset_pre_mv = case_pre[2]
+let drift_signed = recording_out_mv - reset_out_mv + half_step_mv
 let drift_mv = abs(drift_signed)
-let out_offset_mv = case_out[2]
-let gmin_move_mv = abs(drift_signed - drift_coarse)
-print out_offset_mv drift_signed drift_mv gmin_move_mv
+let gmin_move_mv = abs(case_out[0] - case_out[1])
+print reset_out_mv recording_out_mv reset_pre_mv recording_pre_mv half_step_mv
+print drift_signed drift_mv gmin_move_mv
 if gmin_move_mv > 0.2
-  echo "leakage: the drift moves by $&gmin_move_mv mV between gmin 1e-20 and 1e-22"
+  echo "leakage: recording out moves by $&gmin_move_mv mV between gmin 1e-20 and 1e-22"
   quit 1
 end
 .endc

@@ -134,7 +134,7 @@ FIGURES = [
            "at most 90 uW", None, 90, row="power", corners=("tt",)),
     Figure("record.gain_db", "Gain at 1 kHz, calibrated transient", "dB", "{:.2f}", "min", BOTH,
            "64.5 to 67.5 dB", 64.5, 67.5, row="record_gain"),
-    Figure("leakage.drift_mv", "Output drift from the islands' junction leakage, sides 20 % apart", "mV",
+    Figure("leakage.drift_mv", "Settled drift of out from the reset point at code 32, worst of {samples}", "mV",
            "{:.2f}", "abs", BOTH, "at most 10 mV", None, 10, row="leakage"),
     Figure("recovery.out_30ms_mv", "out - vmid 30 ms after a 5 mVpp burst", "mV", "{:.1f}", "abs", BOTH),
     Figure("recovery.out_1s_mv", "out - vmid 1 s after a 5 mVpp burst", "mV", "{:.1f}", "abs", BOTH),
