@@ -259,6 +259,7 @@ def measure_release(deck, step_v):
 
 
 def measure_leakage(deck):
+    """Settled recording out less reset out at code 32, the DAC's half step added back."""
     return {"drift_v": deck.values["drift_signed"] * 1e-3}
 
 
@@ -401,6 +402,7 @@ def main():
         "trimmed_transient_sigma_v": error.sigma(transient_only=True),
         "trimmed_mean_v": error.mean(),
         "trimmed_sigma_v": error.sigma(),
+        "trimmed_settled_mean_v": error.mean(settled=True),
         "trimmed_settled_sigma_v": error.sigma(settled=True),
     })
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
@@ -483,6 +485,7 @@ def main():
     show("trimmed_mean_mv", 1e3 * error.mean())
     show("trimmed_sigma_mv", 1e3 * error.sigma())
     show("trimmed_3sigma_mv", 1e3 * error.worst())
+    show("trimmed_settled_mean_mv", 1e3 * error.mean(settled=True))
     show("trimmed_settled_sigma_mv", 1e3 * error.sigma(settled=True))
     show("trimmed_settled_3sigma_mv", 1e3 * error.worst(settled=True))
 
@@ -509,7 +512,7 @@ def main():
           "release deck, the sources' and the OTA's noise frozen at the release and averaged over "
           "the 190 us window, the switch's kT/C2 (all calculated from the fitted model and the "
           "switch resistance at done), the comparator's offset and, for trimmed_settled_*, the "
-          "leakage drift; trimmed_transient_* leaves out the device noise, which a calibrate "
+          "nominal channel's settled drift from its reset point (leakage deck); trimmed_transient_* leaves out the device noise, which a calibrate "
           "transient cannot show; mismatch of the switches and of the comparator is in no term, "
           "because every deck here is nominal (python3 -m model.trimmed prints the terms)")
     print("note: cmrr_50_db is the nominal channel's, without mismatch")

@@ -17,12 +17,6 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 # calibrate averages out - vmid over this window after done
 WINDOW_S = 190e-6
 
-# The leakage bench sets the feedback side's junctions 20 % above the electrode side's.
-# No bench measures how far the two wells' leakage differs in silicon, so we take that
-# 20 % as one sigma.
-LEAKAGE_BENCH_DIFFERENCE = 0.2
-LEAKAGE_MISMATCH_SIGMA = 0.2
-
 RELEASE_KEYS = ("release_residue_v", "release_switch_ohm", "leakage_drift_v")
 
 # where each parameter of the prediction comes from, all decks of the model bench
@@ -37,7 +31,7 @@ SOURCES = {
     "ota_white_v2_hz": "preamp deck .noise",
     "ota_flicker_v2": "preamp deck .noise",
     "comparator_offset_v": "comparator_stair deck (nominal)",
-    "leakage_drift_v": "leakage deck (benches/leakage.sp, sides 20 % apart)",
+    "leakage_drift_v": "leakage deck (benches/leakage.sp, recording less reset at code 32)",
 }
 
 
@@ -91,7 +85,6 @@ class TrimmedError:
     drift_v: float
 
     def terms(self):
-        drift = abs(self.drift_v) * LEAKAGE_MISMATCH_SIGMA / LEAKAGE_BENCH_DIFFERENCE
         return {
             # uniform within half a step of the threshold
             "search": Term(0.0, self.step_v / math.sqrt(12), True),
@@ -100,7 +93,11 @@ class TrimmedError:
             "comparator": Term(self.comparator_offset_v, 0.0, True),
             "switch_ktc": Term(0.0, self.switch_ktc_v, False),
             "ota_noise": Term(0.0, self.ota_noise_v, False),
-            "drift": Term(0.0, drift, False, settled_only=True),
+            # Settled recording out less reset out at the same code, the DAC's half step
+            # added back, of the nominal channel: where out walks once the islands have
+            # settled on their own DC paths. The spread of that walk over mismatch is in
+            # the leakage rows of a mismatch run, not here.
+            "drift": Term(self.drift_v, 0.0, False, settled_only=True),
         }
 
     def chosen(self, transient_only=False, settled=False):
@@ -150,7 +147,7 @@ LABELS = {
     "comparator": "comparator offset",
     "switch_ktc": "feedback switch kT/C2 (calculated)",
     "ota_noise": "OTA noise, frozen and in the window (calculated)",
-    "drift": "leakage drift once settled",
+    "drift": "settled drift from the trimmed point",
 }
 
 
@@ -170,6 +167,7 @@ def report(corner, params, error, source=None):
         f"mean_mv = {1e3 * error.mean():.3f}",
         f"sigma_mv = {1e3 * error.sigma():.3f}",
         f"mean_plus_3sigma_mv = {1e3 * error.worst():.3f}",
+        f"settled_mean_mv = {1e3 * error.mean(settled=True):.3f}",
         f"settled_sigma_mv = {1e3 * error.sigma(settled=True):.3f}",
         f"settled_mean_plus_3sigma_mv = {1e3 * error.worst(settled=True):.3f}",
         f"switch_at_done_mohm = {1e-6 * params['release_switch_ohm']:.4g}",
@@ -184,8 +182,8 @@ def report(corner, params, error, source=None):
         "sigma_mv add the device noise, which the kit's devices do not make in transient",
         "note: every deck is nominal, so the mismatch of the switches' charge and of the comparator's "
         "pair is in no term; a mismatch run's spread beyond this sigma is that mismatch",
-        f"note: the leakage drift counts only once settled (seconds to minutes), taking the bench's "
-        f"{100 * LEAKAGE_BENCH_DIFFERENCE:g} % between the sides as one sigma",
+        "note: the settled drift counts only once the islands have settled (tens of ms at fast_hot, "
+        "seconds at tt), and only as the nominal channel's mean; its spread is in the leakage mismatch run",
     ]
     return "\n".join(lines)
 

@@ -452,11 +452,29 @@ def test_trimmed_error_signs():
 
 
 @pytest.mark.parametrize("drift", [6e-3, -6e-3])
-def test_leakage_drift_counts_once_settled(drift):
+def test_settled_drift_is_a_signed_mean_once_settled(drift):
     model = error(drift_v=drift)
-    assert model.terms()["drift"].sigma_v == pytest.approx(6e-3)
-    assert model.sigma(settled=True) == pytest.approx(math.sqrt(model.sigma() ** 2 + 36e-6))
-    assert model.mean(settled=True) == pytest.approx(model.mean())
+    assert model.terms()["drift"].mean_v == pytest.approx(drift)
+    assert model.terms()["drift"].sigma_v == 0.0
+    assert model.mean(settled=True) == pytest.approx(model.mean() + drift)
+    assert model.sigma(settled=True) == pytest.approx(model.sigma())
+    assert model.mean() == pytest.approx(3e-3)
+    assert model.worst(settled=True) == pytest.approx(abs(3e-3 + drift) + 3 * model.sigma())
+
+
+def test_leakage_deck_gives_the_signed_drift():
+    deck = bench.Deck("unused", "leakage", "")
+    deck.values = {"drift_signed": -7.9, "drift_mv": 7.9, "reset_out_mv": -15.3, "recording_out_mv": -28.0}
+    assert bench.measure_leakage(deck)["drift_v"] == pytest.approx(-7.9e-3)
+    del deck.values["drift_signed"]
+    with pytest.raises(KeyError):
+        bench.measure_leakage(deck)
+
+
+def test_leakage_deck_prints_what_the_model_reads():
+    text = (ROOT / "benches" / "leakage.sp").read_text()
+    assert "let drift_signed = " in text
+    assert "print drift_signed" in text
 
 
 def corner_params():

@@ -29,10 +29,10 @@ where A_ol is a single-pole OTA (DC gain and GBW) and Cin is the OTA's input cap
 | `cmrr_50_db` | differential over common-mode gain at 50 Hz, nominal channel | channel deck |
 | `release_residue_v` | move of `out` from just before `rstb` to the mean over 190 us after `done`, the DAC's half step added back | release deck |
 | `release_switch_ohm` | feedback switch resistance just before `done` | release deck |
-| `leakage_drift_v` | settled move of `out` from the islands' junction leakage, sides 20 % apart | leakage deck |
+| `leakage_drift_v` | settled recording `out` less reset `out` at code 32, the DAC's half step added back, nominal channel | leakage deck |
 | `trimmed_transient_mean_v`, `trimmed_transient_sigma_v` | predicted trimmed error over the 190 us window, terms that a calibrate transient carries | all of the above |
 | `trimmed_mean_v`, `trimmed_sigma_v` | the same with the device noise added | all of the above |
-| `trimmed_settled_sigma_v` | the same once the leakage drift has settled | all of the above |
+| `trimmed_settled_mean_v`, `trimmed_settled_sigma_v` | the same once the islands have settled, the drift added to the mean | all of the above |
 
 ## Bench
 
@@ -68,7 +68,7 @@ The bench predicts the trimmed error's mean and sigma at its corner from these t
 | Comparator offset | `comparator_offset_v` | not modelled | yes | comparator stair deck, nominal |
 | Switch kT/C2 | 0 | sqrt(kT / C2) x gain stage gain | no | calculated |
 | OTA noise, frozen and in the window | 0 | see below, with the OTA's input noise | no | calculated |
-| Leakage drift, once settled | 0 | `leakage_drift_v` | no | leakage deck; its 20 % difference between the sides is taken as one sigma, since no bench measures the wells' mismatch |
+| Settled drift from the trimmed point | `leakage_drift_v` | not modelled | no, only once settled | leakage deck, nominal; its spread over mismatch comes from the `leakage` row's samples |
 
 While the switch fades, the loop makes the feedback island follow the input-referred noise up to f_c = sqrt(GBW / (2 pi R C)), with GBW the fitted `ota_gbw_hz`, R the switch resistance at `done` and C the island as the loop sees it (`island_loop_f`). At `done` the island keeps that noise, and calibrate then averages `out` over 190 us of the noise that follows. The error is the difference of the two, so the model integrates the input-referred density S(f) times |W(f) - F(f)|^2, with F = 1 / (1 + j f / f_c) for the sample and W the 190 us mean, and multiplies by the channel's gain at 1 kHz. The sample holds only noise from before `done` and the mean only noise from after it, so for white noise the two add: S ((pi/2) f_c + 1/(2 x 190 us)). Noise much slower than the window is common to both and cancels, which keeps the OTA's 1/f finite.
 
