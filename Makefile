@@ -99,11 +99,16 @@ en-toggle: rtl layout
 # population of the trimmed error on fresh draws
 # MISMATCH_SEED is a draw that CI never uses (CI takes signoff's default). The summary
 # adds the calculated device noise in squares and prints mean + 3 sigma per corner.
+# The leakage runs take the same seed, corners and samples, so sample k has the same
+# draw in both, and the summary adds each sample's settled drift to its trimmed error.
 MISMATCH_SEED ?= 7
 mismatch: rtl layout
 	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 48 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_fast_hot
 	signoff sim $(MAIN_CONFIG) calibrate --corner tt,slow_cold --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_tt_slow_cold
-	python3 sweeps/mismatch_summary.py build/sweeps/mismatch_fast_hot build/sweeps/mismatch_tt_slow_cold
+	signoff sim $(MAIN_CONFIG) leakage --corner fast_hot --samples 48 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/leakage_fast_hot
+	signoff sim $(MAIN_CONFIG) leakage --corner tt,slow_cold --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/leakage_tt_slow_cold
+	python3 sweeps/mismatch_summary.py build/sweeps/mismatch_fast_hot build/sweeps/mismatch_tt_slow_cold \
+		--leakage build/sweeps/leakage_fast_hot build/sweeps/leakage_tt_slow_cold
 
 # CMRR at 50 Hz over 32 samples at tt
 mismatch-cmrr: rtl layout
