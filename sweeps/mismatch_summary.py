@@ -31,9 +31,14 @@ def device_noise_mv(corner, switch_mohm):
 
 
 FIGURES = {
-    "calibrate": ("mean_after_mv", "search_residue_mv", "cal_time_us", "switch_mohm"),
-    "leakage": ("drift_signed",),
+    "calibrate": ("before_mv", "mean_after_mv", "search_residue_mv", "cal_time_us", "switch_mohm"),
+    "leakage": ("reset_out_mv", "drift_signed"),
 }
+
+# The leakage bench's reset point is the state in which calibrate reads its error before
+# trim. With the same draw the two agreed within 0.13 to 0.14 mV at every corner, and the
+# samples' own spread is near 12 mV, so a wider gap means another draw.
+DRAW_TOLERANCE_MV = 0.5
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 SEED = re.compile(r"(?mi)^\.option\s+seed\s*=\s*(\d+)\s*$")
 
@@ -108,6 +113,10 @@ def settle(calibrate, leakage):
             if ours[number]["seed"] != theirs[number]["seed"]:
                 raise ValueError(f"{corner} sample {number}: calibrate ran with seed {ours[number]['seed']} "
                                  f"and leakage with {theirs[number]['seed']}")
+            gap = ours[number]["before_mv"] - theirs[number]["reset_out_mv"]
+            if abs(gap) > DRAW_TOLERANCE_MV:
+                raise ValueError(f"{corner} sample {number}: calibrate's before_mv and leakage's reset_out_mv "
+                                 f"differ by {gap:+.2f} mV, so the two runs did not draw the same devices")
             drift = theirs[number]["drift_signed"]
             settled[corner][number] = {**ours[number], "drift_mv": drift,
                                        "settled_mv": ours[number]["mean_after_mv"] + drift}

@@ -18,10 +18,15 @@ def seed_of(number, seed=7):
     return (seed % 100000) * 10000 + number + 1
 
 
+def before_of(number):
+    return -10.0 - number
+
+
 def write_run(folder, corner, number, after, residue, cal_time=95.0, switch=150.0, text=None, seed=None):
     run = folder / "spec" / "calibrate" / f"{corner}_sample_{number}"
     run.mkdir(parents=True)
     body = text if text is not None else (
+        f"before_mv           =  {before_of(number):e}\n"
         f"mean_after_mv       =  {after} from= 1e-4 to= 3e-4\n"
         f"mean_after_mv = {after:.10e}\n"
         f"search_residue_mv = {residue:.10e}\n"
@@ -31,11 +36,13 @@ def write_run(folder, corner, number, after, residue, cal_time=95.0, switch=150.
     (run / "run.sp").write_text(f"* run at tt\n.option seed={seed or seed_of(number)} \n.temp 27\n")
 
 
-def write_drift(folder, corner, number, drift, text=None, seed=None):
+def write_drift(folder, corner, number, drift, text=None, seed=None, reset=None):
     run = folder / "spec" / "leakage" / f"{corner}_sample_{number}"
     run.mkdir(parents=True)
+    reset = before_of(number) + 0.14 if reset is None else reset
     body = text if text is not None else (
         "point: recording, gmin 1E-22: out -14.6 mV\n"
+        f"reset_out_mv = {reset:.10e}\n"
         f"drift_signed = {drift:.10e}\n"
         f"drift_mv = {abs(drift):.10e}\n")
     (run / "run.log").write_text(body)
@@ -117,7 +124,8 @@ def test_drift_goes_to_its_own_sample(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     write_run(tmp_path, "tt", 1, 1.0, 0.5)
-    write_run(tmp_path, "tt", 2, 1.0, 0.5, text="mean_after_mv = 1.0\ncal_time_us = 95\nswitch_mohm = 120\n")
+    write_run(tmp_path, "tt", 2, 1.0, 0.5, text="before_mv = -12.0\nmean_after_mv = 1.0\ncal_time_us = 95\n"
+                                                 "switch_mohm = 120\n")
     for number in (1, 2):
         write_drift(tmp_path, "tt", number, 0.1)
     done = run_script(tmp_path, tmp_path)
@@ -127,7 +135,7 @@ def test_missing_figure_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     write_run(tmp_path, "tt", 1, 1.0, 0.5)
-    write_run(tmp_path, "tt", 2, 1.0, 0.5, text="mean_after_mv = 1.0\nsearch_residue_mv = nan\n"
+    write_run(tmp_path, "tt", 2, 1.0, 0.5, text="before_mv = -12.0\nmean_after_mv = 1.0\nsearch_residue_mv = nan\n"
                                                  "cal_time_us = 95\nswitch_mohm = 120\n")
     for number in (1, 2):
         write_drift(tmp_path, "tt", number, 0.1)
@@ -180,6 +188,26 @@ def test_other_seed_fails(tmp_path):
     done = run_script(calibrate, leakage)
     assert done.returncode != 0
     assert "seed" in done.stderr
+
+
+@pytest.mark.parametrize("gap", [0.6, -0.6])
+def test_other_draw_fails(tmp_path, gap):
+    calibrate, leakage = tmp_path / "calibrate", tmp_path / "leakage"
+    for number in (1, 2):
+        write_run(calibrate, "tt", number, 1.0, 0.5)
+    write_drift(leakage, "tt", 1, 0.1)
+    write_drift(leakage, "tt", 2, 0.1, reset=before_of(2) - gap)
+    done = run_script(calibrate, leakage)
+    assert done.returncode != 0
+    assert "tt sample 2" in done.stderr and "same devices" in done.stderr
+
+
+def test_draw_within_tolerance_passes(tmp_path):
+    calibrate, leakage = tmp_path / "calibrate", tmp_path / "leakage"
+    for number in (1, 2):
+        write_run(calibrate, "tt", number, 1.0, 0.5)
+        write_drift(leakage, "tt", number, 0.1, reset=before_of(number) + 0.45)
+    assert run_script(calibrate, leakage).returncode == 0
 
 
 def test_deck_without_seed_fails(tmp_path):
