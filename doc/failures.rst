@@ -257,10 +257,11 @@ few fA, while the pseudo-resistor carries about 1 fA in its linear range, so the
 and with it the island settled below their reference. The sides' difference in leakage
 reaches out 20 times larger. With the feedback side's leakage 20 % above the electrode
 side's, the leakage bench on that netlist gave a drift of 0.89, 0.0047 and 93.3 mV at
-tt, slow_cold and fast_hot (extracted core). Each pseudo-resistor now has its own well,
-XPR1's on vmid and XPR2's on its side's reference (vmid on the electrode side, prefb on
-the feedback side), so no well floats (design review, case X1). The drift with these
-wells is in the results table, figure ``leakage.drift_mv``.
+tt, slow_cold and fast_hot (extracted core). Each pseudo-resistor now has its own well
+on its side's reference (vmid on the electrode side, prefb on the feedback side), so no
+well floats (design review, case X1). XPR1's well spent a while on vmid on both sides
+(next two entries). The drift with the present wells is in the results table, figure
+``leakage.drift_mv``.
 
 Feedback well on pre
 --------------------
@@ -272,7 +273,40 @@ vmid, where the loop holds the island. Neither arrangement changed the recovery 
 shift of out 30 ms after the burst at fast_hot much: 20.65 mV with the floating wells,
 18.6 mV with both wells on the reference (extracted core), and the present figure is in
 the results table (``recovery.shift_30ms_mv``). At fast_hot that shift is gone 1 s after
-the burst (``recovery.shift_1s_mv``).
+the burst (``recovery.shift_1s_mv``). The move to vmid gave the feedback island a
+junction path to vmid and was taken back (next entry).
+
+Feedback island's junction on vmid
+----------------------------------
+
+With XPR1's well on vmid on both sides, the feedback island had two DC paths of about
+the same conductance, its pseudo-resistors and switch diffusion to pre and XPR1's
+junctions to vmid. The loop holds the island at vmid plus the OTA's offset, so once the
+switches were off pre settled near twice the offset that the search had trimmed in
+reset. The walk takes C2/G, 82 ms at fast_hot and seconds at tt, so no calibrate run
+showed it, and the leakage bench of that time could not see it either, because it
+compared two recording points with its well diodes on driven nodes. It read 0.00 mV
+(design review, Review of the fourth landing, Y1). The leakage bench now compares the
+settled recording point with the reset point at the same code over 8 mismatch samples at
+each corner. On the extracted core with that wiring the drift reached -9.7, -8.6 and
+-18.2 mV at tt, slow_cold and fast_hot, over the 10 mV of the leakage row at fast_hot.
+XPR1's well is now on its side's reference, prefb on the feedback side, in the schematic
+and the layout, and the drift is at most 0.26, 0.32 and 0.27 mV on the same samples. The
+feedback island's junctions now sit in wells that follow pre, which a large negative
+swing of pre can forward bias. The recovery bench's shift of out 30 ms after its burst
+rose from 18.5 to 135.5 mV at fast_hot (extracted core, both from the same command), and
+it is still gone 1 s after the burst. That row is reported only. The 18.6 mV that the
+entry above gives for both wells on the reference is not reproduced by the present core.
+
+False recording points of the leakage bench
+-------------------------------------------
+
+With the feedback island's junction on vmid, two of the eight mismatch samples at tt
+found no recording point. Gmin and source stepping failed, and ngspice's transient
+fallback left the electrode island 14 and 387 mV below vmid, which passed the bench's
+400 mV bound on the islands and gave drifts of -157 and -862 mV. Every good point held
+every island within 0.9 mV of its reference, so the bound is now 10 mV, and such a
+sample fails the run.
 
 Ramp rate and the switch at the snap
 ------------------------------------

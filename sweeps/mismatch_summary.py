@@ -174,10 +174,11 @@ def main():
     rows = []
     try:
         settled = settle(collect(args.folders, "calibrate"), collect(args.leakage, "leakage"))
-        for corner, samples in settled.items():
+        for corner in settled:
             if corner not in DEVICE_NOISE:
                 raise ValueError(f"no calculated device noise for corner {corner}")
-            samples = list(samples.values())
+        for corner in (corner for corner in DEVICE_NOISE if corner in settled):
+            samples = list(settled[corner].values())
             switch = statistics.median(sample["switch_mohm"] for sample in samples)
             rows.append(summarize(corner, samples, device_noise_mv(corner, switch)))
     except ValueError as error:

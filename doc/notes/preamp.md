@@ -114,34 +114,112 @@ included, and adds them to the trimmed error's sigma (see the results table, fig
 The simulated spread over the mismatch samples, which holds the sources' noise, adds to
 these in squares. `make mismatch` runs 48 fresh draws at fast_hot and 16 at tt and
 slow_cold and gives mean + 3 sigma at each corner with the calculated device noise
-added, and the README's Recorded runs table holds its results. The OTA's sampled noise
-has been the larger calculated term. A longer release would freeze at a higher
-resistance, but f_c falls only as the fourth root of R, and the 100 us calibration time
-leaves little room beyond the 50 us release.
+added, and the README's Recorded runs table holds its results. It also runs the leakage
+bench on the same seed, corners and samples, and prints a settled population beside the
+transient one, in which each sample's drift (see "Leakage bench") is added to its
+trimmed error. The summary stops if a sample is in one run and not the other, if their
+seeds differ, or if calibrate's `before_mv` and the leakage bench's `reset_out_mv`
+differ by more than 0.5 mV. The OTA's sampled noise has been the larger calculated term.
+A longer release would freeze at a higher resistance, but f_c falls only as the fourth
+root of R, and the 100 us calibration time leaves little room beyond the 50 us release.
 
 ## Pseudo-resistors
 
 Two W = 0.42, L = 1 pfets in series on each side, joined at their sources (`midp` on the
 electrode side, `midn` on the feedback side), with their gates on `vpr`. Each device has
-its own n-well, drawn at 2.76 x 0.90 um. XPR1's well, on the island's side, is tapped
-to `vmid`, where both islands sit. XPR2's is tapped to the side's reference,
-`vmid` on the electrode side and `prefb` on the feedback side. Every well sits on a
-driven node, which supplies the well's leakage to the substrate, and no island junction
-sits in a well that follows `pre`.
+its own n-well, drawn at 2.76 x 0.90 um, and both wells of a side are tapped to that
+side's reference, `vmid` on the electrode side and `prefb` on the feedback side. Every
+well sits on a driven node, which supplies the well's leakage to the substrate, and every
+junction of an island returns to the island's own reference, as the reset switch's
+island diffusion already did.
 
-The two devices of a side first shared one floating well on their middle node. No
-extraction sees a well's junction to the substrate, so `benches/leakage.sp` places the
-kit's diode at each drawn well, 20 % larger on the feedback side, and takes the
-channel's operating point at gmin 1e-20 and 1e-22. The kit's junction model carries a
-saturation current near 1e-30 A per um2, and what reads as 5 fA at the default gmin is
-gmin itself, so the deck scales the diode so that the single well drawn before
-(3.44 x 1.46 um) leaks 5.0 fA at 27 C and 0.9 V of reverse bias, 3.75 fA for each well
-drawn now. The model's own eg and xti then raise it 581 times at 70 C. `drift_mv` is
-the move of `out` between the point with the leakage and with it scaled down a million
-times, and the `leakage` row holds it within 10 mV. The figures below come from
-`signoff sim` of the leakage bench at each corner with `--samples 0`, on the extracted
-core and with `--schematic`, with the shared floating well. The drift with the present
-wells is in the results table, figure `leakage.drift_mv`.
+The search trims `out` in reset, with each island tied to its reference, and the
+settled recording point must be the same one. Once the switches are off, the loop holds
+`xn` at `xp` plus the OTA's offset Vos, and `pre` settles where no current flows in the
+feedback island's DC paths. When all of them lead to `pre`, that is `pre` = `vmid` + Vos,
+as in reset. For a while XPR1's well was on `vmid` on both sides. The feedback island
+then had junction paths to `vmid` about as strong as its paths to `pre`, so `pre`
+settled at `vmid` + (1 + G_vmid / G_pre) x Vos, nearly twice the offset that the search
+had trimmed (the design review, Review of the fourth landing, Y1). The walk takes C2/G,
+about 82 ms at fast_hot and 13 s at tt, so no transient of the channel shows it.
+
+The feedback island's whole conductance now leads to `pre`, about twice what it was
+(4.86 against 2.47 pS at fast_hot, the model bench's side deck on the extracted core),
+so the low corner rises with it. `signoff sim` of the `ac` bench on the extracted core
+gives 3.90 Hz at fast_hot, within the 10 Hz of the `f_low` row.
+
+The cost is that the feedback island's junctions now sit in wells on `pre`. A large
+negative swing of `pre` can forward bias them, as it already could the feedback
+switch's island diffusion (see "Recovery after a large input").
+
+### Leakage bench
+
+`benches/leakage.sp` compares the two points directly. It takes the channel's operating
+point at code 32 (the code of `benches/recording.inc`) in reset, with `rstb` and `done`
+low and the switches on, and settled in recording. The trim DAC's half-step sink is on
+while `rstb` is low, so `out` in reset sits half a step high on purpose, and the release
+removes that step. The bench adds the same half step back (`benches/dac_half_step.inc`,
+the value that calibrate uses for its search residue), so that only the islands' move
+counts.
+
+| Figure | Meaning |
+| --- | --- |
+| `reset_out_mv`, `recording_out_mv` | `out` - `vmid` in reset and settled in recording |
+| `reset_pre_mv`, `recording_pre_mv` | `pre` - `vmid` in reset and settled in recording |
+| `half_step_mv` | half step added back: 4.10, 3.65 and 4.80 mV at tt, slow_cold and fast_hot |
+| `drift_signed` | `recording_out_mv` - `reset_out_mv` + `half_step_mv` |
+| `drift_mv` | magnitude of `drift_signed`, held within 10 mV by the `leakage` row |
+| `gmin_move_mv` | move of `recording_out_mv` between gmin 1e-22 and 1e-20, at most 0.2 mV |
+
+The drift follows each sample's offset, so the row runs 8 mismatch samples at every
+corner. The reset point is the state in which calibrate reads its error before trim,
+and signoff gives sample k the same draw in every bench, so a sample's `reset_out_mv`
+matches calibrate's `before_mv`. In two samples at each corner (`signoff sim` of
+calibrate with `--samples 2`, extracted core) the two agreed within 0.13 to 0.14 mV,
+while the samples' own spread is near 12 mV. The islands' own conductance falls to about 1e-16 S at slow_cold, so the recording point is
+taken at gmin 1e-22 and again at 1e-20. ngspice can land on a false recording point,
+and then its fallback transient leaves an island far from its reference, so an island
+more than 10 mV from its reference fails the run. Good points hold every island within
+about 1 mV.
+
+No extraction sees a well's junction to the substrate, so the bench also places the
+kit's diode at each drawn well, on the node the well is tapped to, 20 % larger on the
+feedback side. The kit's junction model carries a saturation current near 1e-30 A per
+um2, and what reads as 5 fA at the default gmin is gmin itself, so the deck scales the
+diode so that the single well drawn before (3.44 x 1.46 um) leaks 5.0 fA at 27 C and
+0.9 V of reverse bias, 3.75 fA for each well drawn now. The model's own eg and xti then
+raise it 581 times at 70 C. With every well on a driven node these diodes only load
+`vmid` and `pre`.
+
+The figures below come from `signoff sim signoff/mekspikefront.toml leakage --corner
+tt,slow_cold,fast_hot --samples 8` on the extracted core with signoff's default seed,
+once with the present wells and once with XPR1's well on `vmid` on both sides (schematic
+and layout as they were before, with the same bench). Each row gives `drift_signed` of samples 1 to 8 in mV, and
+"no point" marks a sample whose recording point was not found, which fails the run.
+
+| Corner | Wells | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | Worst `drift_mv` |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | both on the reference | +0.26 | +0.06 | +0.23 | -0.09 | +0.24 | -0.11 | -0.21 | -0.25 | 0.26 mV |
+| tt | XPR1 on vmid | -2.53 | no point | -0.19 | no point | -1.75 | -7.63 | -6.89 | -9.73 | 9.73 mV and 2 failed |
+| slow_cold | both on the reference | +0.21 | +0.01 | +0.19 | -0.12 | +0.19 | -0.17 | -0.23 | -0.32 | 0.32 mV |
+| slow_cold | XPR1 on vmid | -1.41 | +1.45 | +0.91 | -2.98 | -0.69 | -6.43 | -5.69 | -8.64 | 8.64 mV |
+| fast_hot | both on the reference | +0.27 | +0.06 | +0.26 | -0.10 | +0.25 | -0.11 | -0.19 | -0.26 | 0.27 mV |
+| fast_hot | XPR1 on vmid | -6.44 | -2.46 | -3.44 | -9.28 | -6.06 | -14.88 | -13.98 | -18.18 | 18.18 mV |
+
+With the present wells `pre` moves by less than 2 uV between the two points. The
+residue at `out` is the half-step sink's own mismatch, which the fixed half step of each
+corner does not follow, so it repeats from corner to corner sample by sample. The
+feedback island's junction to `vmid` sent the drift to -18.2 mV at fast_hot, and at tt
+two of its recording points were not found (see the design failures, "False recording
+points of the leakage bench").
+
+### Before the tie
+
+The two devices of a side first shared one floating well on their middle node. The
+figures below come from an earlier form of the leakage bench, which compared the
+recording point with the well leakage against the same point with the leakage scaled
+down a million times, from `signoff sim` at each corner with `--samples 0`, on the
+extracted core and with `--schematic`.
 
 | Corner | View | Drift, shared floating well |
 | --- | --- | --- |
@@ -167,10 +245,10 @@ It runs one second with the burst and one without, both from an operating point 
 gmin 1e-18, and prints `out` - `vmid` 30 ms and 1 s after the burst (`out_30ms_mv`,
 `out_1s_mv`) and the difference from the quiet run (`shift_30ms_mv`, `shift_1s_mv`).
 The quiet run drifts by up to 2.4 mV over the second at slow_cold, which is the
-solver's own residue on the islands. The figures with the present wells are in the
-results table (figures `recovery.out_30ms_mv`, `recovery.out_1s_mv`,
-`recovery.shift_30ms_mv` and `recovery.shift_1s_mv`). With the shared floating well,
-`signoff sim` of the recovery bench with `--samples 0` on the extracted core gave:
+solver's own residue on the islands. The results table carries these figures
+(`recovery.out_30ms_mv`, `recovery.out_1s_mv`, `recovery.shift_30ms_mv` and
+`recovery.shift_1s_mv`). With the shared floating well, `signoff sim` of the recovery
+bench with `--samples 0` on the extracted core gave:
 
 | Corner | `out` before | `out_30ms_mv` | `out_1s_mv` | Shift at 30 ms | Shift at 1 s |
 | --- | --- | --- | --- | --- | --- |
@@ -180,10 +258,27 @@ results table (figures `recovery.out_30ms_mv`, `recovery.out_1s_mv`,
 
 The floating middle node of the feedback side stored the swing's charge, and it leaks
 away with the pseudo-resistor's own time constant, which is 58 ms at fast_hot (a
-2.75 Hz low corner). A first fix put both wells of the feedback side on `prefb`, which
-left XPR1's island junction in a well that follows `pre`, so a large swing forward
-biased it and the shift at 30 ms stayed at 18.6 mV at fast_hot (see the design
-failures, "Feedback well on pre"). XPR1's well is on `vmid` for that reason.
+2.75 Hz low corner).
+
+With both wells of the feedback side on `prefb`, as now, the feedback island's junctions
+sit in wells that follow `pre`, and the burst's negative half forward biases them. The
+same `signoff sim` on the extracted core gave:
+
+| Corner | Wells | `out` before | `out_30ms_mv` | `out_1s_mv` | Shift at 30 ms | Shift at 1 s |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | both on the reference | -13.4 mV | -5.3 mV | -13.8 mV | +8.2 mV | -0.33 mV |
+| slow_cold | both on the reference | -9.0 mV | -9.0 mV | -9.6 mV | +0.11 mV | +0.08 mV |
+| fast_hot | both on the reference | -20.1 mV | +115.4 mV | -19.8 mV | +135.5 mV | +0.18 mV |
+| fast_hot | XPR1 on `vmid` | -28.0 mV | -9.7 mV | -27.9 mV | +18.5 mV | -0.27 mV |
+
+The shift is gone a second after the burst at every corner, but 30 ms after it the
+output at fast_hot sits 135 mV away, seven times as far as with XPR1's well on `vmid`.
+On the schematic at fast_hot the shift was 130 mV, and 62 mV with XPR1's junction areas
+set to zero, so about half comes from XPR1's forward-biased junctions and the rest from
+its channel with the body on `pre`. An earlier trial with both wells on `prefb` had
+given 18.6 mV (see the design failures, "Feedback well on pre"), which these runs do not
+reproduce. The recovery rows are reported only, while the `leakage` row holds the
+settled point, so the wells stay on the references.
 
 ## Layout
 
@@ -197,10 +292,12 @@ field's left edge, behind a met4 vss line, and its lead leaves on the far left, 
 and vdd metal lie under `swg` where it crosses the tail and the `vbpf` bar. The islands
 see 1.218 fF (`xn`) and 1.150 fF (`xp`) of `swg`.
 
-Each pseudo-resistor sits in its own well. The inner device's well is tapped at its
-inner end and dropped to a met2 `vmid` bus, and the outer device's at its outer end and
-joined in met1 to the reference. li labels name the middle nodes `midp` and `midn`, so
-that benches reach them by the same names on the schematic and the extraction.
+Each pseudo-resistor sits in its own well, and both wells of a side go to its reference.
+The inner device's well is tapped at its inner end, and the outer device's at its outer
+end and joined in met1 to the reference. On the electrode side the inner tap drops to a
+met2 `vmid` bus below the rows, and on the feedback side it rises to the `prefb` bus.
+li labels name the middle nodes `midp` and `midn`, so that benches reach them by the same
+names on the schematic and the extraction.
 
 `make layout` writes `build/gds/preamp.gds`, and `layout/plot_layout.py` draws
 `doc/plots/preamp_layout.png` from it. DRC (KLayout and Magic) and LVS run in
