@@ -512,7 +512,8 @@ def main():
           "release deck, the sources' and the OTA's noise frozen at the release and averaged over "
           "the 190 us window, the switch's kT/C2 (all calculated from the fitted model and the "
           "switch resistance at done), the comparator's offset and, for trimmed_settled_*, the "
-          "nominal channel's settled drift from its reset point (leakage deck); trimmed_transient_* leaves out the device noise, which a calibrate "
+          "nominal channel's settled drift from its reset point (leakage deck); "
+          "trimmed_transient_* leaves out the device noise, which a calibrate "
           "transient cannot show; mismatch of the switches and of the comparator is in no term, "
           "because every deck here is nominal (python3 -m model.trimmed prints the terms)")
     print("note: cmrr_50_db is the nominal channel's, without mismatch")

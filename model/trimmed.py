@@ -96,7 +96,7 @@ class TrimmedError:
             # Settled recording out less reset out at the same code, the DAC's half step
             # added back, of the nominal channel: where out walks once the islands have
             # settled on their own DC paths. The spread of that walk over mismatch is in
-            # the leakage rows of a mismatch run, not here.
+            # the leakage row's samples, not here.
             "drift": Term(self.drift_v, 0.0, False, settled_only=True),
         }
 
