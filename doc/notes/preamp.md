@@ -146,7 +146,10 @@ about 82 ms at fast_hot and 13 s at tt, so no transient of the channel shows it.
 The feedback island's whole conductance now leads to `pre`, about twice what it was
 (4.86 against 2.47 pS at fast_hot, the model bench's side deck on the extracted core),
 so the low corner rises with it. `signoff sim` of the `ac` bench on the extracted core
-gives 3.90 Hz at fast_hot, within the 10 Hz of the `f_low` row.
+gives 3.90 Hz at fast_hot, within the 10 Hz of the `f_low` row. The calibrate transient
+hardly moves: samples 1 and 2 at fast_hot end at +15.47 and -19.43 mV after trim,
+against +15.55 and -19.56 mV with XPR1's well on `vmid` (`signoff sim` of calibrate with
+`--samples 2`, extracted core).
 
 The cost is that the feedback island's junctions now sit in wells on `pre`. A large
 negative swing of `pre` can forward bias them, as it already could the feedback
