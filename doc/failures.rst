@@ -298,3 +298,21 @@ railed low. At gmin 1e-13 or 1e-11 the same sample converges with the islands at
 and gives 60.3 dB. The deck now tries gmin 1e-12, 1e-13 and 1e-11 in turn, keeps the
 first operating point that holds both islands within 50 mV of vmid, and stops with an
 error if none does.
+
+Forced steps of the sources' noise after done
+---------------------------------------------
+
+The calibrate deck ran the sources' noise to the end of its 360 us transient, so the
+two trrandom sources forced a time point every 50 ns through the 190 us after done,
+where the islands are already frozen. Gating the noise by multiplying each unit source
+by a pulse that falls to zero does not remove those points: in a small deck of one
+trrandom source with a 50 ns step over 200 us, the run had 16959 time points with the
+source ungated, 16985 with its output multiplied by a gate that fell to zero at 50 us,
+16959 with the gate at zero throughout, and 208 without the source. ngspice schedules the next breakpoint of a trrandom source at every step
+for as long as the source exists, whatever its output drives. The deck now halts the
+transient at ``noise_end``, turns both unit sources into a PWL at zero with
+``alter @vunitp[pwl]``, and resumes. The same small deck then had 3752 time points, with
+the values before the halt equal to the ungated run's. The first try resumed without
+``delete all``, and the halt condition (time above ``noise_end``) stopped the run again
+at the next point. The nominal calibrate run at tt on the extracted core fell from 28654
+to 9724 time points (signoff sim, before and after).

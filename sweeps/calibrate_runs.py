@@ -52,9 +52,15 @@ def variant(run, args, seed):
                               r"\nvhalfn halfn 0 dc 0 trrandom(2 {noise_step} {noise_at} 1 0)", deck)
         if count != 1:
             sys.exit("the deck has no noise sources")
+        deck, count = re.subn(r"(?m)^([ \t]*alter @vunitn\[pwl\] = \[ 0 0 1 0 \])$",
+                              r"\1\nalter @vhalfp[pwl] = [ 0 0 1 0 ]\nalter @vhalfn[pwl] = [ 0 0 1 0 ]", deck)
+        if count != 1:
+            sys.exit("the deck does not stop its noise sources")
         if args.halve:
             deck = deck.replace("\nvhalfn ", "\nvsign_half sign_half 0 pulse(-1 1 {noise_at} 10p 10p "
                                 "{noise_step/2 - 10p} {noise_step})\nvhalfn ", 1)
+            deck = deck.replace("\nalter @vhalfn[pwl] = [ 0 0 1 0 ]", "\nalter @vhalfn[pwl] = [ 0 0 1 0 ]"
+                                "\nalter @vsign_half[pwl] = [ 0 0 1 0 ]", 1)
             for side in "pn":
                 deck, count = re.subn(rf"(?m)^(bsig{side} sig{side} 0 v = .*) \* v\(unit{side}\)$",
                                       rf"\1 * (v(unit{side}) + v(half{side}) * v(sign_half))", deck)
@@ -72,9 +78,12 @@ def variant(run, args, seed):
                               f"{{en_at+{off}+5n}} 0 {{en_at+{again}}} 0 {{en_at+{again}+5n}} {{vdd}})", deck)
         if count != 1:
             sys.exit("the deck has no en source")
-        deck, count = re.subn(r"(?m)^tran 1u 360u$", "tran 1u 460u", deck)
-        if count != 1:
-            sys.exit("the deck has no tran line")
+        # The second search starts when en rises again, so done, the noise's end and the
+        # window move with it.
+        for name, value in (("done_by", f"{{en_at + {again} + 90u}}"), ("noise_end", f"{{en_at + {again} + 92u}}")):
+            deck, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", deck)
+            if count != 1:
+                sys.exit(f"the deck has no {name}")
         deck, count = re.subn(r"(?m)^\.endc$", "meas tran t_off when v(en)=$&half fall=1\n"
                               "meas tran t_reset when v(rstb)=$&half fall=1\n"
                               "meas tran t_closed when v(xch.xpre.swg)=0.1 fall=1\n"
@@ -84,10 +93,11 @@ def variant(run, args, seed):
         if count != 1:
             sys.exit("the deck has no control block")
     if args.waves:
-        deck, count = re.subn(r"(?m)^(tran 1u \d+u)$", r"\1\nwrdata calibrate.dat v(out) v(vmid) v(en) v(rstb) v(done) "
+        deck, count = re.subn(r"(?m)^(let run_end = time\[length\(time\) - 1\])$",
+                              r"\1\nwrdata calibrate.dat v(out) v(vmid) v(en) v(rstb) v(done) "
                               r"v(xch.xpre.swg) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)", deck)
         if count != 1:
-            sys.exit("the deck has no tran line")
+            sys.exit("the deck has no run_end line")
     if args.tight:
         deck, count = re.subn(r"(?m)^option gmin=1e-15 vntol=1e-5$",
                               "option gmin=1e-15 vntol=1e-5 reltol=1e-4 abstol=1e-15 chgtol=1e-17", deck)

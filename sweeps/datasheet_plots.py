@@ -96,7 +96,7 @@ def plot_calibrate(path, out):
     logic_axis.set_xlabel("time, us")
     for axis in (error_axis, code_axis, logic_axis):
         axis.grid(True, linewidth=0.3)
-        axis.set_xlim(40, 360)
+        axis.set_xlim(40, time_us[-1])
     error_axis.set_title("Calibration at tt, extracted preamp core, sources' noise, seed 1")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
