@@ -506,8 +506,8 @@ def main():
           "small-signal operating point")
     print("note: trimmed_* figures are the model's prediction of out - vmid after trim: the "
           "search residue (uniform within half a step), the release residue of the noiseless "
-          "release deck, the sources' and the OTA's noise frozen at the release and averaged over "
-          "the 190 us window, the switch's kT/C2 (all calculated from the fitted model and the "
+          "release deck, the sources' noise frozen at the release, the OTA's noise frozen there and "
+          "set against a 190 us mean after done, the switch's kT/C2 (all calculated from the fitted model and the "
           "switch resistance at done), the comparator's offset and, for trimmed_settled_*, the "
           "leakage drift; trimmed_transient_* leaves out the device noise, which a calibrate "
           "transient cannot show; mismatch of the switches and of the comparator is in no term, "

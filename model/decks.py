@@ -440,7 +440,9 @@ echo {DONE_MARK}
 # release: the channel in reset at code 32, rstb and done from sources, no noise
 RELEASE_START_S = 20e-6
 RELEASE_LENGTH_S = 50e-6
-RELEASE_WINDOW_S = 190e-6
+# the trimmed error's window after done, as benches/calibrate.sp takes it
+RELEASE_WINDOW_DELAY_S = 80e-6
+RELEASE_WINDOW_S = 10e-6
 
 
 def switch_replica(preamp=ROOT / "spice" / "preamp.spice"):
@@ -474,7 +476,7 @@ def release(header, netlist):
     """
     start = RELEASE_START_S
     done_at = start + RELEASE_LENGTH_S
-    stop = done_at + RELEASE_WINDOW_S
+    stop = done_at + RELEASE_WINDOW_DELAY_S + RELEASE_WINDOW_S
     return _head("model release: out before rstb and after done, noiseless", header, netlist) + f"""
 .include {CHANNEL}
 
@@ -510,7 +512,7 @@ save v(out) v(vmid) v(xch.xpre.swg) v(xch.pre) i(vprobe_d)
 tran 0.2u {stop:.6g} 0 0.2u
 let error = 1000 * (v(out) - v(vmid))
 meas tran before_mv avg error from={start - 5e-6:.6g} to={start:.6g}
-meas tran after_mv avg error from={done_at + 1e-6:.6g} to={stop:.6g}
+meas tran after_mv avg error from={done_at + RELEASE_WINDOW_DELAY_S:.6g} to={stop:.6g}
 meas tran release_gate_v find v(xch.xpre.swg) at={done_at - 20e-9:.6g}
 meas tran release_pre_v find v(xch.pre) at={done_at - 20e-9:.6g}
 let release_before_mv = before_mv

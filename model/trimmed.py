@@ -14,8 +14,12 @@ from .channel import BOLTZMANN, Channel
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# calibrate averages out - vmid over this window after done
-WINDOW_S = 190e-6
+# The calibrate deck stops the sources' noise 3 us after done and averages out - vmid
+# once out has settled, so the sources' term is the frozen sample alone. The OTA's noise
+# runs on in silicon, and its 1/f would make a sample alone grow without bound at low
+# frequency, so its term takes the mean over the 190 us after done, over which the slow
+# noise is common to the sample and the mean.
+DEVICE_WINDOW_S = 190e-6
 
 # The leakage bench sets the feedback side's junctions 20 % above the electrode side's.
 # No bench measures how far the two wells' leakage differs in silicon, so we take that
@@ -51,20 +55,24 @@ def freeze_corner_hz(gbw_hz, switch_ohm, island_f):
     return math.sqrt(gbw_hz / (2 * math.pi * switch_ohm * island_f))
 
 
-def sampled_noise_v(density, f_c, input_to_out, window_s=WINDOW_S):
-    """Input-referred noise in the mean of out over the window after the freeze, at out.
+def sampled_noise_v(density, f_c, input_to_out, window_s=None):
+    """Input-referred noise that the freeze leaves in the mean of out, at out.
 
-    The island holds the noise that a single pole at f_c let through up to the freeze,
-    and the window then averages the noise that follows. The error is the difference of
-    the two, integrated over frequency. For a white density the sample and the window
-    see disjoint stretches of noise, and the result is S ((pi/2) f_c + 1/(2 window)).
+    The island holds the noise that a single pole at f_c let through up to the freeze.
+    Without a window the noise stops there and the error is that sample. With one, the
+    mean of out over window_s after the freeze also carries the noise that follows, and
+    the error is the difference of the two, integrated over frequency. For a white
+    density the sample and the window see disjoint stretches of noise, and the result is
+    S ((pi/2) f_c + 1/(2 window)), or S (pi/2) f_c without a window.
     density is a function of frequency in V^2/Hz.
     """
     if not f_c > 0:
         raise ValueError("the freeze corner must be positive")
     frequency = np.logspace(-4, math.log10(f_c) + 5, 6001)
     sample = 1 / (1 + 1j * frequency / f_c)
-    window = np.exp(1j * math.pi * frequency * window_s) * np.sinc(frequency * window_s)
+    window = 0.0
+    if window_s is not None:
+        window = np.exp(1j * math.pi * frequency * window_s) * np.sinc(frequency * window_s)
     power = np.asarray(density(frequency), dtype=float) * np.abs(window - sample) ** 2
     variance = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
     return math.sqrt(variance) * input_to_out
@@ -131,7 +139,7 @@ def predict(params):
         step_v=params["trim_step_v"],
         release_residue_v=params["release_residue_v"],
         switch_ktc_v=switch_ktc_v(model.temp_c, model.c2_f, model.gain_stage_gain),
-        ota_noise_v=sampled_noise_v(share("ota"), f_c, input_to_out),
+        ota_noise_v=sampled_noise_v(share("ota"), f_c, input_to_out, DEVICE_WINDOW_S),
         sources_noise_v=sampled_noise_v(share("sources"), f_c, input_to_out),
         comparator_offset_v=params["comparator_offset_v"],
         drift_v=params["leakage_drift_v"],
@@ -146,10 +154,10 @@ def load(corner, folder=PARAMS):
 LABELS = {
     "search": "search residue, uniform within half a step",
     "release": "release residue",
-    "sources_noise": "sources' noise, frozen and in the window",
+    "sources_noise": "sources' noise, frozen",
     "comparator": "comparator offset",
     "switch_ktc": "feedback switch kT/C2 (calculated)",
-    "ota_noise": "OTA noise, frozen and in the window (calculated)",
+    "ota_noise": "OTA noise, frozen and in a 190 us mean (calculated)",
     "drift": "leakage drift once settled",
 }
 

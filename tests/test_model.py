@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -406,14 +407,39 @@ def test_sampled_white_noise_adds_sample_and_window(f_c, window):
     assert found == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("f_c", [18.4e3, 4.6e3])
+def test_sampled_white_noise_without_a_window_is_the_sample(f_c):
+    # noise that stops at the freeze leaves only what the island holds
+    density = (18.1e-9) ** 2
+    found = trimmed.sampled_noise_v(white(density), f_c, 1930)
+    assert found == pytest.approx(math.sqrt(density * math.pi / 2 * f_c) * 1930, rel=0.01)
+
+
 def test_sampled_noise_cancels_what_is_slower_than_the_window():
     # a density far below 1/window is common to the sample and the window's mean
-    slow = trimmed.sampled_noise_v(lambda f: np.where(f < 10, 1e-12, 0.0), 18.4e3, 1.0)
+    slow = trimmed.sampled_noise_v(lambda f: np.where(f < 10, 1e-12, 0.0), 18.4e3, 1.0, 190e-6)
     assert slow < 0.02 * math.sqrt(1e-12 * 10)
 
+    # and is held whole once the noise stops at the freeze
+    held = trimmed.sampled_noise_v(lambda f: np.where(f < 10, 1e-12, 0.0), 18.4e3, 1.0)
+    assert held == pytest.approx(math.sqrt(1e-12 * 10), rel=0.02)
+
     # and a band well above 1/window and well below f_c is held whole by the sample
-    band = trimmed.sampled_noise_v(lambda f: np.where((f > 50e3) & (f < 60e3), 1e-12, 0.0), 1e6, 1.0)
+    band = trimmed.sampled_noise_v(lambda f: np.where((f > 50e3) & (f < 60e3), 1e-12, 0.0), 1e6, 1.0, 190e-6)
     assert band == pytest.approx(math.sqrt(1e-12 * 10e3), rel=0.02)
+
+
+def deck_seconds(name):
+    """A .param of the calibrate deck given as a number with a micro suffix."""
+    text = (ROOT / "benches" / "calibrate.sp").read_text()
+    found = re.findall(rf"(?m)^\.param {name} = ([0-9.]+)u$", text)
+    assert len(found) == 1, f"benches/calibrate.sp has no plain .param {name} in us"
+    return float(found[0]) * 1e-6
+
+
+def test_release_deck_takes_the_calibrate_window():
+    assert decks.RELEASE_WINDOW_DELAY_S == pytest.approx(deck_seconds("window_delay"))
+    assert decks.RELEASE_WINDOW_S == pytest.approx(deck_seconds("window_length"))
 
 
 def test_sampled_noise_refuses_a_corner_of_zero():
@@ -476,8 +502,12 @@ def test_prediction_from_parameters(tmp_path):
     f_c = trimmed.freeze_corner_hz(1.8e6, 80e6, model.island_loop_f)
     sources = 4 * BOLTZMANN * 300.15 * 40e3
     gain = abs(complex(model.gain(1e3)))
-    expected = math.sqrt(sources * (math.pi / 2 * f_c + 1 / (2 * trimmed.WINDOW_S))) * gain
+    # the calibrate deck stops the sources' noise at the freeze, so the window adds none
+    expected = math.sqrt(sources * math.pi / 2 * f_c) * gain
     assert found.sources_noise_v == pytest.approx(expected, rel=0.02)
+    ota = lambda frequency: model.noise_terms(frequency)["ota"]
+    assert found.ota_noise_v == pytest.approx(
+        trimmed.sampled_noise_v(ota, f_c, gain, trimmed.DEVICE_WINDOW_S), rel=1e-9)
     text = trimmed.report("tt", params, found)
     assert "mean_mv = -3.200" in text
     assert "release_residue_v = -0.003, release deck" in text

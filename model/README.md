@@ -27,10 +27,10 @@ where A_ol is a single-pole OTA (DC gain and GBW) and Cin is the OTA's input cap
 | `cmp_clear_ns` | `cmp_en` falling to `cmp` clearing, after a decision of 1 | comparator bench |
 | `offset_before_trim_v` | `out - vmid` of the nominal channel in reset at code 32, with the DAC's half-step sink on | channel deck |
 | `cmrr_50_db` | differential over common-mode gain at 50 Hz, nominal channel | channel deck |
-| `release_residue_v` | move of `out` from just before `rstb` to the mean over 190 us after `done`, the DAC's half step added back | release deck |
+| `release_residue_v` | move of `out` from just before `rstb` to its mean over the calibrate deck's window (10 us from 80 us after `done`), the DAC's half step added back | release deck |
 | `release_switch_ohm` | feedback switch resistance just before `done` | release deck |
 | `leakage_drift_v` | settled move of `out` from the islands' junction leakage, sides 20 % apart | leakage deck |
-| `trimmed_transient_mean_v`, `trimmed_transient_sigma_v` | predicted trimmed error over the 190 us window, terms that a calibrate transient carries | all of the above |
+| `trimmed_transient_mean_v`, `trimmed_transient_sigma_v` | predicted trimmed error, terms that a calibrate transient carries | all of the above |
 | `trimmed_mean_v`, `trimmed_sigma_v` | the same with the device noise added | all of the above |
 | `trimmed_settled_sigma_v` | the same once the leakage drift has settled | all of the above |
 
@@ -64,13 +64,15 @@ The bench predicts the trimmed error's mean and sigma at its corner from these t
 | --- | --- | --- | --- | --- |
 | Search residue | 0 | step / sqrt(12) | yes | the half-LSB sink during the search leaves `out` uniform within half a step of the threshold |
 | Release residue | `release_residue_v` | not modelled | yes | release deck, nominal |
-| Sources' noise, frozen and in the window | 0 | see below, with the sources' 4kT x 2 rsrc | yes | calculated |
+| Sources' noise, frozen | 0 | see below, with the sources' 4kT x 2 rsrc | yes | calculated |
 | Comparator offset | `comparator_offset_v` | not modelled | yes | comparator stair deck, nominal |
 | Switch kT/C2 | 0 | sqrt(kT / C2) x gain stage gain | no | calculated |
-| OTA noise, frozen and in the window | 0 | see below, with the OTA's input noise | no | calculated |
+| OTA noise, frozen and in a 190 us mean | 0 | see below, with the OTA's input noise | no | calculated |
 | Leakage drift, once settled | 0 | `leakage_drift_v` | no | leakage deck; its 20 % difference between the sides is taken as one sigma, since no bench measures the wells' mismatch |
 
-While the switch fades, the loop makes the feedback island follow the input-referred noise up to f_c = sqrt(GBW / (2 pi R C)), with GBW the fitted `ota_gbw_hz`, R the switch resistance at `done` and C the island as the loop sees it (`island_loop_f`). At `done` the island keeps that noise, and calibrate then averages `out` over 190 us of the noise that follows. The error is the difference of the two, so the model integrates the input-referred density S(f) times |W(f) - F(f)|^2, with F = 1 / (1 + j f / f_c) for the sample and W the 190 us mean, and multiplies by the channel's gain at 1 kHz. The sample holds only noise from before `done` and the mean only noise from after it, so for white noise the two add: S ((pi/2) f_c + 1/(2 x 190 us)). Noise much slower than the window is common to both and cancels, which keeps the OTA's 1/f finite.
+While the switch fades, the loop makes the feedback island follow the input-referred noise up to f_c = sqrt(GBW / (2 pi R C)), with GBW the fitted `ota_gbw_hz`, R the switch resistance at `done` and C the island as the loop sees it (`island_loop_f`). At `done` the island keeps that noise. The calibrate deck stops the sources' noise 3 us after `done` and takes the mean of `out` once it has settled, so the sources' term is the sample alone: the input-referred density S(f) integrated times |F(f)|^2, with F = 1 / (1 + j f / f_c), and multiplied by the channel's gain at 1 kHz. For white noise that is S (pi/2) f_c.
+
+The OTA's noise runs on after `done` in silicon, and its 1/f would make a sample alone grow without bound toward low frequency. Its term is therefore the difference between the sample and the mean of the noise over the 190 us after `done`, |W(f) - F(f)|^2 with W that mean. The sample holds only noise from before `done` and the mean only noise from after it, so for white noise the two add: S ((pi/2) f_c + 1/(2 x 190 us)). Noise much slower than the mean is common to both and cancels, which keeps the 1/f finite.
 
 The device noise (switch kT/C2 and the OTA) is left out of `trimmed_transient_*`, because the kit's devices are silent in transient, so those figures compare directly with a calibrate run's spread. Every deck is nominal, so the mismatch of the switches' charge and of the comparator's pair is in no term. The prediction is therefore a lower bound on the spread of a mismatch run, and the difference between the two is that mismatch.
 
