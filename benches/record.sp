@@ -16,7 +16,11 @@ set num_threads=1
 * nodes near zero during the supply ramp, which otherwise takes ten times as long.
 option gmin=1e-15 vntol=1e-5
 save v(vdd) v(vmid) v(inp) v(inn) v(out) v(done) i(vdd)
-tran 1u 2.4m
+
+* recording window
+* done rises near 0.16 ms and the fitted gain has settled 60 us later, so the power
+* and the fit (--start in the configuration) take the two periods from 0.25 ms.
+tran 1u 2.25m
 let supply = vecmax(v(vdd))
 let half = supply / 2
 
@@ -25,7 +29,7 @@ meas tran t_done when v(done)=$&half rise=1
 print t_done
 
 * supply power over two whole periods of recording
-meas tran supply_a avg i(vdd) from=0.4m to=2.4m
+meas tran supply_a avg i(vdd) from=0.25m to=2.25m
 let power_uw = 1e6 * supply * abs(supply_a)
 print power_uw
 
