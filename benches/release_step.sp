@@ -9,6 +9,17 @@ release_step: input step response of the preamp with its switch gate held mid-re
 .param step_at = 20u
 .param step_size = 20u
 
+* end of the step's transient and its largest step
+* pre leaves the 1 % band for the last time by 68, 76 and 93 us at fast_hot, tt and
+* slow_cold, so 160 us leaves the 40 us of quiet that the ringing check needs. Against
+* 200 us at a 20 ns step, settle_us moved by 0.07 % at most and excursion_mv not at all
+* at tt and fast_hot, in both cases.
+.param step_end = 160u
+.param step_max = 50n
+.csparam step_end = {step_end}
+.csparam step_max = {step_max}
+.csparam ring_limit = {step_end - 40u}
+
 vdd vdd 0 {vdd}
 vvmid vmid_src 0 {vmid}
 rvmid vmid_src vmid 100
@@ -66,7 +77,9 @@ while index < 2
   * worst margin of the release
   * The gate is swept as in stab_preamp, 100 mV steps from 0 V to vmid + 0.3 V and
   * two passes of 50 and 25 mV around the worst point, so the hold lands on the
-  * same gate voltage as that bench's pm_release_swg_v at every corner.
+  * same gate voltage as that bench's pm_release_swg_v at every corner. The sweeps
+  * start at 1 kHz and stop at 100 MHz, on the same points as that bench's sweep from
+  * 1 Hz to 1 GHz, because every unity crossing lies between 12 kHz and 1.4 MHz.
   set case_pm = 1e9
   set case_swg = 0
   let pass = 0
@@ -83,12 +96,12 @@ while index < 2
       set swg_text = "$&swg_now"
       alter iinject acmag = 0
       alter vinject acmag = 1
-      ac dec 20 1 1e9
+      ac dec 20 1k 1e8
       set tv_plot = $curplot
       let tv = -v(pre)/v(prefb)
       alter vinject acmag = 0
       alter iinject acmag = 1
-      ac dec 20 1 1e9
+      ac dec 20 1k 1e8
       strcmp voltage_run $tv_plot const
       strcmp current_run $curplot $tv_plot
       if $voltage_run = 0 or $current_run = 0
@@ -137,7 +150,7 @@ while index < 2
 
   * step with the gate held there
   alter vswg dc = $case_swg
-  tran 2n 200u 0 20n
+  tran 2n $&step_end 0 $&step_max
 
   * ringing after the step
   * The step leaves pre on a decay toward its old level, so the band is 1 % of the
@@ -147,9 +160,9 @@ while index < 2
   let pre_end = 1e9
   let pre_high = 1e9
   let pre_low = -1e9
-  meas tran pre_end find v(pre) at=200u
-  meas tran pre_high max v(pre) from=20u to=200u
-  meas tran pre_low min v(pre) from=20u to=200u
+  meas tran pre_end find v(pre) at=$&step_end
+  meas tran pre_high max v(pre) from=20u to=$&step_end
+  meas tran pre_low min v(pre) from=20u to=$&step_end
   let missing = (pre_end gt 1e8) + (pre_high gt 1e8) + (pre_low lt -1e8)
   if missing > 0
     echo "release_step: a measurement of pre was not taken with $source_text Ohm"
@@ -163,13 +176,13 @@ while index < 2
   let band = 0.01 * excursion
   let deviation = abs(v(pre) - pre_end)
   let settle_at = -1
-  meas tran settle_at when deviation=$&band cross=last from=20u to=200u
+  meas tran settle_at when deviation=$&band cross=last from=20u to=$&step_end
   if settle_at < 20e-6
     echo "release_step: pre never left the 1 % band after the step with $source_text Ohm"
     quit 1
   end
-  if settle_at > 160e-6
-    echo "release_step: pre still rings 140 us after the step with $source_text Ohm"
+  if settle_at > ring_limit
+    echo "release_step: pre still rings 40 us before the end with $source_text Ohm"
     quit 1
   end
   let settle_value = 1e6 * (settle_at - 20e-6)
