@@ -29,9 +29,10 @@ bsign sign 0 v = sqrt(2 * 1.380649e-23 * (temper + 273.15) * {rsrc} / {noise_ste
 * The logic raises done 89 us after en, and the snap takes the switch gate to within
 * 10 mV of vdd in 0.2 us at every corner, so the noise stops 3 us after done. Once the
 * noise has stopped, out settles with the channel's upper corner (a time constant of
-* 11 to 14 us). In nominal runs of the extracted core it was within 0.05 mV of its
-* value at done + 190 us from done + 80 us on, and moved by less than 0.02 mV in the
-* next 10 us, one clock period, which is the window. The run ends with the window.
+* 11 to 14 us). In nominal runs of the extracted core at the three corners it stayed
+* within 0.051 mV of its value at done + 190 us from done + 80 us on, and moved by at
+* most 0.025 mV in the next 10 us, one clock period, which is the window. The run ends
+* with the window.
 * --at noise_end=1 --at window_delay=0 --at window_length=190u gives the earlier
 * figure: noise to the end and the mean over the 190 us after done.
 .param done_by = {en_at + 90u}
