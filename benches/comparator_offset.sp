@@ -1,4 +1,5 @@
-comparator_offset: offset, strobe, decision delay, kickback, headroom and reset current of the comparator
+comparator_offset: offset, strobe, decision delays, kickback, headroom, excursions beyond the rails and reset current of the comparator
+.include ../spice/bias.spice
 .include ../spice/comparator.spice
 
 .param tper={1/fclk}
@@ -10,6 +11,10 @@ comparator_offset: offset, strobe, decision delay, kickback, headroom and reset 
 * 2 pF decays in about 100 ns.
 .param rdrive=50k
 
+* In the channel cmp_en starts to rise 4.5 ns after a clock edge starts: 2.5 ns to
+* the threshold and 2 ns through the bridges and the logic.
+.param en_delay=4.5n
+
 * Decisions hinge on tens of microvolts, so the default tolerances are too coarse.
 * Trapezoidal integration also rings on the switched nodes and shifted the offset
 * with the time step.
@@ -18,31 +23,52 @@ comparator_offset: offset, strobe, decision delay, kickback, headroom and reset 
 vsup vdd 0 {vdd}
 vref vmid 0 {vmid}
 
+* bias on its own supply, so that vsup meters the comparator alone
+vbias_sup vdd_bias 0 {vdd}
+xbias vdd_bias 0 vbn vbp bias
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
+
 * clock, high first, an edge every half period
 vclk clk 0 pulse(0 {vdd} 0 5n 5n {half-5n} {tper})
 
-* four periods in reset, then enabled half way between two edges
-ven cmp_en 0 pwl(0 0 {4*tper+half/2} 0 {4*tper+half/2+5n} {vdd})
+* enable
+* Modes 0 and 1 hold four periods in reset and enable half way between two edges.
+* Mode 2 enables as cal_sar does, just after a rising edge and later just after a
+* falling one, and disables just after an edge of each polarity.
+.param en_up1={mode > 1.5 ? 4*tper + en_delay : 4*tper + half/2}
+.param en_down1={mode > 1.5 ? 5*tper + en_delay : 1}
+.param en_up2={mode > 1.5 ? 5*tper + half + en_delay : 2}
+.param en_down2={mode > 1.5 ? 6*tper + half + en_delay : 3}
+ven cmp_en 0 pwl(0 0 {en_up1} 0 {en_up1+5n} {vdd} {en_down1} {vdd} {en_down1+5n} 0
++ {en_up2} 0 {en_up2+5n} {vdd} {en_down2} {vdd} {en_down2+5n} 0)
 
 * Mode 0 walks out - vmid from -vspan up to +vspan and back in steps of vstep, one
 * step each half period, offset by half a step so that no step lands on zero. Mode 1
 * toggles it between vos + vod and vos - vod every half period, +vod at the first
 * enabled decision. Every change falls half way between two edges, so out has
-* settled at the edge that follows.
+* settled at the edge that follows. Mode 2 holds vos + vod.
 .param nsteps={2*vspan/vstep}
 bstair stair 0 v = {vstep}*({nsteps} - abs({nsteps} - max(0, floor((time - {4*tper+half/2})/{half})))) - {vspan - vstep/2}
 vtoggle toggle 0 pulse({vod} {-vod} {4*tper+1.5*half} 100n 100n {half-100n} {tper})
-bsrc src 0 v = v(vmid) + ({mode} > 0.5 ? {vos} + v(toggle) : v(stair))
+bsrc src 0 v = v(vmid) + ({mode} > 1.5 ? {vos} + {vod} : ({mode} > 0.5 ? {vos} + v(toggle) : v(stair)))
 
 * gain stage output as seen by the comparator
 rdrive src out {rdrive}
 cout out 0 {cload}
 
-xcmp vdd 0 out vmid clk cmp_en cmp comparator
+xcmp vdd 0 out vmid clk cmp_en vbn vbp cmp comparator
 cfan cmp 0 5f
 
 .control
 set num_threads=1
+
+* every node inside the comparator, for the excursions beyond the rails
+set cmp_nodes = ( enb en cd1 cd2 cd3 cd4 cd5 clkd eg_nand eg_n1 eg_p1 eg_nor eg_or steady eg_s1
++ evalb nev_n eval g1_r1 g1_r2 g1_r3 g1_r4 g1 g2_r1 g2_r2 g2_r3 g2_r4 g2 xp xn tail sink lp ln
++ lpb lnb x1 xa_n xo_p x2 y2 doneb xb_n tailb ta_n tailon rs_p1 rs_p2 q ss_p qb
++ clkgb cg_n clkg en_slowb el_n en_late nev_n2 )
+
 save v(vdd) v(clk) v(cmp) v(out) v(vmid) v(src) v(cmp_en) v(xcmp.eval) i(vsup)
 tran 10n 1.28m 0 100n
 
@@ -99,9 +125,20 @@ let vos_found = offset_mv * 1e-3
 alterparam vos = $&vos_found
 alterparam mode = 1
 reset
-save v(vdd) v(clk) v(cmp) v(out) v(src) v(xcmp.eval) v(xcmp.tail) v(xcmp.xp) v(xcmp.xn) v(xcmp.g1)
-+ @m.xcmp.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vdd) v(clk) v(cmp) v(out) v(src)
++ @m.xcmp.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp.xmt.msky130_fd_pr__nfet_01v8[id]
++ @m.xcmp.xmt2.msky130_fd_pr__nfet_01v8[id]
++ @m.xcmp.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmp.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xcmp.enb) v(xcmp.en) v(xcmp.cd1) v(xcmp.cd2) v(xcmp.cd3) v(xcmp.cd4) v(xcmp.cd5)
++ v(xcmp.clkd) v(xcmp.eg_nand) v(xcmp.eg_n1) v(xcmp.eg_p1) v(xcmp.eg_nor) v(xcmp.eg_or)
++ v(xcmp.steady) v(xcmp.eg_s1) v(xcmp.evalb) v(xcmp.nev_n) v(xcmp.eval)
++ v(xcmp.g1_r1) v(xcmp.g1_r2) v(xcmp.g1_r3) v(xcmp.g1_r4) v(xcmp.g1)
++ v(xcmp.g2_r1) v(xcmp.g2_r2) v(xcmp.g2_r3) v(xcmp.g2_r4) v(xcmp.g2)
++ v(xcmp.xp) v(xcmp.xn) v(xcmp.tail) v(xcmp.sink) v(xcmp.lp) v(xcmp.ln) v(xcmp.lpb) v(xcmp.lnb)
++ v(xcmp.x1) v(xcmp.xa_n) v(xcmp.xo_p) v(xcmp.x2) v(xcmp.y2) v(xcmp.doneb) v(xcmp.xb_n)
++ v(xcmp.tailb) v(xcmp.ta_n) v(xcmp.tailon) v(xcmp.rs_p1) v(xcmp.rs_p2) v(xcmp.q)
++ v(xcmp.ss_p) v(xcmp.qb) v(xcmp.clkgb) v(xcmp.cg_n) v(xcmp.clkg) v(xcmp.en_slowb)
++ v(xcmp.el_n) v(xcmp.en_late) v(xcmp.nev_n2)
 tran 1n 70u 0 20n
 let half = mean(v(vdd)) / 2
 
@@ -109,7 +146,7 @@ meas tran edge2 when v(clk)=$&half fall=2
 meas tran edge1 when v(clk)=$&half fall=1
 let period = edge2 - edge1
 
-* cmp_en rises half way between two edges and the comparator decides at once on
+* cmp_en rises half way between two edges and the comparator decides soon after on
 * +vod. The edges that follow decide -vod after rising edge 6 and +vod after falling
 * edge 6, the pair measured here.
 
@@ -137,12 +174,14 @@ if delay_fall < delay_rise
   let delay_min_ns = delay_fall * 1e9
 end
 
-* kickback at out, at the decision and over the half period that follows
+* kickback at out, at the decision and over the 2 us that follow
+* The window ends before the stimulus steps again half way to the next edge, where
+* out lags src by 1.3 mV through rdrive and cout.
 let kick = v(out) - v(src)
 meas tran edge6 when v(clk)=$&half fall=6
 let kick_at = edge6 + delay_rise
 let kick_from = edge6 - 0.1 * period
-let kick_to = edge6 + 0.45 * period
+let kick_to = edge6 + 0.2 * period
 meas tran kick_decision find kick at=$&kick_at
 meas tran kick_high max kick from=$&kick_from to=$&kick_to
 meas tran kick_low min kick from=$&kick_from to=$&kick_to
@@ -155,26 +194,95 @@ print strobe_ns strobe_max_ns delay_ns delay_min_ns kick_decision_mv kick_mv
 
 * headroom half way through the integration after falling edge 6
 * Vds comes from node voltages. Vdsat comes from the devices' own figures, which
-* exist because the comparator is simulated as its schematic.
+* exist because the comparator is simulated as its schematic. The tail is the pair's
+* common source, above the switch and the current source.
 meas tran eval_at when v(xcmp.eval)=$&half rise=4
 let mid_at = (eval_at + edge6 + delay_rise) / 2
-let tail_vds = v(xcmp.tail)
 let pair_vds = v(xcmp.xp) - v(xcmp.tail)
 let pair_vds_n = v(xcmp.xn) - v(xcmp.tail)
-meas tran tail_vds_v find tail_vds at=$&mid_at
+let tail_current = @m.xcmp.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xcmp.xmt2.msky130_fd_pr__nfet_01v8[id]
+meas tran tail_v find v(xcmp.tail) at=$&mid_at
+meas tran sink_v find v(xcmp.sink) at=$&mid_at
+meas tran tail_a find tail_current at=$&mid_at
 meas tran pair_vds_p find pair_vds at=$&mid_at
 meas tran pair_vds_n_v find pair_vds_n at=$&mid_at
 meas tran tail_vdsat find @m.xcmp.xmt.msky130_fd_pr__nfet_01v8[vdsat] at=$&mid_at
 meas tran pair_vdsat_p find @m.xcmp.xm1a.msky130_fd_pr__nfet_01v8[vdsat] at=$&mid_at
 meas tran pair_vdsat_n find @m.xcmp.xm2a.msky130_fd_pr__nfet_01v8[vdsat] at=$&mid_at
-let tail_margin_mv = (tail_vds_v - tail_vdsat) * 1e3
+let tail_margin_mv = (sink_v - tail_vdsat) * 1e3
 let pair_margin_mv = (pair_vds_p - pair_vdsat_p) * 1e3
 if pair_vds_n_v - pair_vdsat_n < pair_vds_p - pair_vdsat_p
   let pair_margin_mv = (pair_vds_n_v - pair_vdsat_n) * 1e3
 end
-let tail_vds_mv = tail_vds_v * 1e3
+let tail_vds_mv = tail_v * 1e3
+let tail_ua = tail_a * 1e6
 let pair_vds_mv = pair_vds_p * 1e3
-print tail_vds_mv tail_margin_mv pair_vds_mv pair_margin_mv
+print tail_vds_mv tail_margin_mv tail_ua pair_vds_mv pair_margin_mv
+
+* excursions beyond the rails over the whole run, carried into the next one
+let overshoot = -vdd
+let undershoot = -vdd
+foreach node $cmp_nodes
+  let above = vecmax(v(xcmp.$node) - v(vdd))
+  let below = -vecmin(v(xcmp.$node))
+  if above > overshoot
+    let overshoot = above
+  end
+  if below > undershoot
+    let undershoot = below
+  end
+end
+set overshoot_delay = "$&overshoot"
+set undershoot_delay = "$&undershoot"
+
+* first decisions as in the channel, cmp_en rising just after an edge of each polarity
+alterparam mode = 2
+reset
+tran 1n 66u 0 20n
+let half = mean(v(vdd)) / 2
+
+* rising edge 5 enables, rising edge 6 disables, falling edge 6 enables again and
+* falling edge 7 disables, and every decision is +vod
+meas tran first_rise trig v(clk) val=$&half rise=5 targ v(cmp) val=$&half rise=1
+meas tran first_fall trig v(clk) val=$&half fall=6 targ v(cmp) val=$&half rise=2
+meas tran clear_rise trig v(cmp_en) val=$&half fall=1 targ v(cmp) val=$&half fall=1
+meas tran clear_fall trig v(cmp_en) val=$&half fall=2 targ v(cmp) val=$&half fall=2
+meas tran edge_rise when v(clk)=$&half rise=5
+meas tran edge_fall when v(clk)=$&half fall=6
+meas tran up_rise when v(cmp)=$&half rise=1
+meas tran up_fall when v(cmp)=$&half rise=2
+let halfper = (edge_fall - edge_rise) / 3
+if up_rise < edge_rise or up_rise > edge_rise + halfper / 2
+  echo Error: no decision within a quarter period of rising edge 5
+  quit 1
+end
+if up_fall < edge_fall or up_fall > edge_fall + halfper / 2
+  echo Error: no decision within a quarter period of falling edge 6
+  quit 1
+end
+let first_rise_ns = first_rise * 1e9
+let first_fall_ns = first_fall * 1e9
+let clear_ns = clear_rise * 1e9
+if clear_fall > clear_rise
+  let clear_ns = clear_fall * 1e9
+end
+print first_rise_ns first_fall_ns clear_ns
+
+let overshoot = $overshoot_delay
+let undershoot = $undershoot_delay
+foreach node $cmp_nodes
+  let above = vecmax(v(xcmp.$node) - v(vdd))
+  let below = -vecmin(v(xcmp.$node))
+  if above > overshoot
+    let overshoot = above
+  end
+  if below > undershoot
+    let undershoot = below
+  end
+end
+let overshoot_mv = overshoot * 1e3
+let undershoot_mv = undershoot * 1e3
+print overshoot_mv undershoot_mv
 .endc
 
 .end

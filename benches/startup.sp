@@ -21,7 +21,7 @@ vpr vpr 0 0.85
 xpre vdd 0 0 0 vmid vpr 0 0 vbn vbp pre pre preamp
 xgain vdd 0 pre vmid fb vbn vbp out gain_stage
 xdac vdd 0 vdd 0 0 0 0 0 vdd vbn vbp fb trim_dac
-xcmp vdd 0 out vmid 0 0 cmp comparator
+xcmp vdd 0 out vmid 0 0 vbn vbp cmp comparator
 cload out 0 2p
 
 * one mirror unit on each output

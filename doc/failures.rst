@@ -298,3 +298,61 @@ railed low. At gmin 1e-13 or 1e-11 the same sample converges with the islands at
 and gives 60.3 dB. The deck now tries gmin 1e-12, 1e-13 and 1e-11 in turn, keeps the
 first operating point that holds both islands within 50 mV of vmid, and stops with an
 error if none does.
+
+Comparator tail pumped above the supply
+---------------------------------------
+
+The comparator precharged its tail node to vdd and then switched the gate of its
+W = 0.42, L = 16 tail device from 0 to vdd while the tail floated. The channel charge of
+that long gate lifted the tail to 0.72, 0.60 and 0.74 V above vdd at tt, slow_cold and
+fast_hot, and with it xp and xn, so the precharge devices' drains forward biased into
+their well at every decision (design review, Review of the fourth landing, Y2). The tail
+is now a current source of two small devices on vbn behind a short switch, and nothing
+precharges it.
+
+Pair drains lifted by the pair's own channel
+--------------------------------------------
+
+With the tail precharge gone but the switch still closing at the end of the precharge,
+xp and xn still rose to 0.57 V above vdd at tt. Between decisions the pair's sources
+float up to about vmid - Vt. When the switch closed, the tail fell by about 0.4 V while
+xp and xn floated, and the pair's channel took part of its charge from its drains (the
+kit's models give the drain 40 % of the channel charge in saturation). The tail now runs
+from the start of the precharge until the latch has decided, so the channel forms while
+the precharge devices hold the drains. At cmp_en the tail needs some tens of ns to
+settle, so the latch waits for a late copy of cmp_en as well.
+
+Logic nodes beyond the rails
+----------------------------
+
+Once the analog nodes stayed within the supply, the comparator's logic did not. On
+minimum gates at L = 0.3 with fan-out one, the fast edges coupled through gate-drain
+capacitance onto the next net (doneb, steady, tailon and q by 110 to 190 mV), and the
+nodes inside series stacks took the channel charge of the device that turned off last
+(up to 340 mV above vdd between the set-reset latch's pfets, 240 mV below vss in the edge
+detector's nand). The landed comparator showed the same excursions below its tail's. A
+longer L for every logic device made it worse, up to 510 mV, because the channel part of
+the gate-drain capacitance grows with L. Every logic net and series node now carries a
+2 x 2 um MIM load (3 x 3 on q and qb, larger on clkg, eval and tailon), the latch's
+series pfets went from W = 2.52 and 1.68 to 0.84, a keeper holds the node between XRSP2
+and XRSP3 while qb is high, an equalizer ties lp to ln during the precharge, and eval
+rises over about a nanosecond. These figures come from plain ngspice runs of the
+comparator alone with 1 mV across its inputs.
+
+Tail mirror kicking the shared bias
+-----------------------------------
+
+The first current-source tail used two W = 2, L = 4 units on vbn, the gain stage's size.
+Their drain falls to vss whenever the switch opens, so the gate charge changes at every
+strobe, and in a plain ngspice run of the schematic channel in reset at tt vbn moved by
+3.4 mV and out by 2.2 mV at every decision, close to the decision itself. The tail now
+uses two W = 1, L = 1 devices, which carry about the unit's current with an eighth of its
+gate area, and the same run gives 0.4 mV on vbn and 0.3 mV on out.
+
+Kick window of the comparator bench
+-----------------------------------
+
+The comparator bench took its largest kick over the 0.45 period after falling edge 6,
+and that window held the next step of its own stimulus, where out lags src by 1.3 mV
+through 50 kOhm and 2 pF. The figure could therefore never read below 1.3 mV. The window
+now ends 2 us after the edge.

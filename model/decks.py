@@ -262,7 +262,10 @@ bsrc src 0 v = v(vmid) + ({{mode}} > 0.5 ? {{vos}} + v(toggle) : v(stair))
 
 rdrive src out {{rdrive}}
 cout out 0 {{cload}}
-xcmp vdd 0 out vmid clk cmp_en cmp comparator
+xbias vdd 0 vbn vbp bias
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
+xcmp vdd 0 out vmid clk cmp_en vbn vbp cmp comparator
 cfan cmp 0 5f
 
 .control
@@ -288,7 +291,10 @@ ven cmp_en 0 {{vdd}}
 vsrc src 0 dc {{vmid}} ac 1
 rdrive src out 50k
 cout out 0 {{cload}}
-xcmp vdd 0 out vmid clk cmp_en cmp comparator
+xbias vdd 0 vbn vbp bias
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
+xcmp vdd 0 out vmid clk cmp_en vbn vbp cmp comparator
 
 .control
 {PRINT_SETTINGS}

@@ -7,7 +7,7 @@ xbias vdd vss vbn vbp bias
 xpre vdd vss inp inn vmid vpr rstb done vbn vbp pre pre preamp
 xgain vdd vss pre vmid fb vbn vbp out gain_stage
 xdac vdd vss trim5 trim4 trim3 trim2 trim1 trim0 rstb vbn vbp fb trim_dac
-xcmp vdd vss out vmid clk cmp_en cmp comparator
+xcmp vdd vss out vmid clk cmp_en vbn vbp cmp comparator
 
 * estimated wire loads
 cw_pre pre vss 20f
