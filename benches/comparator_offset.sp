@@ -220,11 +220,19 @@ let pair_vds_mv = pair_vds_p * 1e3
 print tail_vds_mv tail_margin_mv tail_ua pair_vds_mv pair_margin_mv
 
 * excursions beyond the rails over the whole run, carried into the next one
+* A node missing from the saved vectors leaves above and below at their marks and
+* stops the run, rather than keeping the previous node's figures.
 let overshoot = -vdd
 let undershoot = -vdd
 foreach node $cmp_nodes
+  let above = -1e9
+  let below = -1e9
   let above = vecmax(v(xcmp.$node) - v(vdd))
   let below = -vecmin(v(xcmp.$node))
+  if above < -1e8 or below < -1e8
+    echo Error: node $node of the comparator not saved
+    quit 1
+  end
   if above > overshoot
     let overshoot = above
   end
@@ -271,8 +279,14 @@ print first_rise_ns first_fall_ns clear_ns
 let overshoot = $overshoot_delay
 let undershoot = $undershoot_delay
 foreach node $cmp_nodes
+  let above = -1e9
+  let below = -1e9
   let above = vecmax(v(xcmp.$node) - v(vdd))
   let below = -vecmin(v(xcmp.$node))
+  if above < -1e8 or below < -1e8
+    echo Error: node $node of the comparator not saved
+    quit 1
+  end
   if above > overshoot
     let overshoot = above
   end

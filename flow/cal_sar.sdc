@@ -20,8 +20,8 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # Comparator decision
-# The comparator precharges for 24 to 72 ns after every clock edge and then
-# decides, so cmp settles within 180 ns of each edge at 1 mV overdrive (300 ns
+# The comparator precharges for 29 to 84 ns after every clock edge and then
+# decides, so cmp settles within 140 ns of each edge at 1 mV overdrive (300 ns
 # allowed here) and holds until the next decision. Both banks of the search
 # register read it, and trim follows it through logic alone. We take no credit
 # for the precharge, so -min is 0 and the hold slack of cmp is a lower bound.

@@ -91,13 +91,11 @@ XM2B xn g2 tail vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XM2C xn g2 tail vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2D xn g2 tail vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail current source, 2 x Iref from vbn
-* Two devices of about the bias diode's current give about 2 uA and keep the input
-* pair near weak inversion. They have an eighth of the diode's area, because the
-* switch moves their gate charge at every strobe and vbn is shared with the gain
-* stage. Full W=2 L=4 units kicked vbn by 3.4 mV and out by 2.2 mV at each decision
-* (tt, schematic channel in reset). At W=1 L=1 a device carries 1.03 uA where the
-* W=2 L=4 unit carries 0.95 uA (tt, 0.25 V across it). XMT2 sits at the end of the cell.
+* tail current source, 2 x Iref from vbn, about 2 uA
+* Each device carries about the bias diode's current (1.03 against 0.95 uA at tt) at
+* an eighth of its area. The switch moves their gate charge at every strobe, and
+* W=2 L=4 units kicked the shared vbn by 3.4 mV and out by 2.2 mV at each decision.
+* XMT2 sits at the end of the cell.
 XMT sink vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair
@@ -114,10 +112,8 @@ XP2 ln eval vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=
 XP3 xp eval vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 xn eval vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail switch
-* It takes the place of the former tail precharge, so the devices below keep their
-* mismatch draws. The tail node is never driven toward vdd. Between evaluations the
-* pair holds it near vmid - Vt.
+* tail switch, in the place of the former tail precharge so that the devices below
+* keep their mismatch draws
 XTS tail tailon sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters, the only load on lp and ln
@@ -195,14 +191,12 @@ XCGIN clkg clkgb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 
 XLCLKG clkg vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * late enable, en delayed by about 50 fF x 0.9 V / Iref
-* The tail turns on with en, and the pair needs some tens of ns to form its channel
-* from the 2 uA. The latch therefore waits for en_late, which gives the first
-* decision after cmp_en a precharge of about a strobe whatever the clock's level. A
-* device on vbn sets the delay, so it follows the tail current over the corners. It
-* is as small as the tail's, to keep its kick off vbn at the first decision.
-* When cmp_en rises while clk is high, clkg rises with it and steady falls only a
-* few gate delays later, and en_late also keeps the latch from evaluating in that gap.
-* en alone still starts the precharge when cmp_en falls.
+* The tail turns on with en and needs some tens of ns to settle, so the latch also
+* waits for en_late. That gives the first decision a full precharge whichever edge
+* enabled it, and covers the few gate delays after cmp_en rises with clk high, when
+* clkg has risen but steady has not yet fallen. The vbn device makes the delay track
+* the tail current and is as small as the tail's. en alone starts the precharge when
+* cmp_en falls.
 XELP en_slowb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XELN en_slowb en el_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XELS el_n vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

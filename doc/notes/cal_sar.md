@@ -27,7 +27,7 @@ cal_sar trims the output offset of the channel once, at power-up. It searches th
 
 `en` comes from outside the clock domain. It passes two synchroniser chains of two flops, one clocked on the rising and one on the falling edge, each taking its second stage from the other's first. `en` is therefore taken on the first clock edge of either polarity and confirmed on the next one, half a period later. The confirmed enable starts the search on that edge, which we call edge 0, and every later edge is counted from it regardless of polarity. Lowering `en` clears every flop at once, without a clock, and the next enable calibrates again from the start.
 
-The comparator precharges for a short strobe after every clock edge (24 to 72 ns over the corners) and then decides, and its output latch holds the decision until the next one. The search is MSB first and keeps a bit while the comparator reports `out` above `vmid`, because more trim current lowers `out`. Each decision is made on the code that the gain stage has settled to over the half period before the edge. The decision made after edge k enters `trim` at once through logic, `trim = decided | (cmp ? bit : 0) | next`, so the code for the next decision is applied within tens of nanoseconds of the edge instead of a half period later. Edge k + 1 registers that same decision from `cmp`, which still holds it, and moves on to the next bit.
+The comparator precharges for a short strobe after every clock edge (29 to 84 ns over the corners) and then decides, and its output latch holds the decision until the next one. The search is MSB first and keeps a bit while the comparator reports `out` above `vmid`, because more trim current lowers `out`. Each decision is made on the code that the gain stage has settled to over the half period before the edge. The decision made after edge k enters `trim` at once through logic, `trim = decided | (cmp ? bit : 0) | next`, so the code for the next decision is applied within tens of nanoseconds of the edge instead of a half period later. Edge k + 1 registers that same decision from `cmp`, which still holds it, and moves on to the next bit.
 
 | Edge | Action |
 | --- | --- |
@@ -53,13 +53,13 @@ These hold the both-edge search together, and `flow/cal_sar.sdc` states the same
 
 | Assumption | Value | Where it is shown |
 | --- | --- | --- |
-| `cmp` holds the previous decision through the strobe after an edge | strobe 24 to 72 ns, decision 78 to 177 ns after the edge at 1 mV overdrive | `comparator_offset` |
+| `cmp` holds the previous decision through the strobe after an edge | strobe 29 to 84 ns, decision 45 to 138 ns after the edge at 1 mV overdrive | `comparator_offset` |
 | `cmp` settles after an edge | within 300 ns | `comparator_offset`, input delay of `cmp` |
 | `trim` follows `cmp` | within 500 ns of the edge (output delay 4500 ns on both edges) | `flow` (`cmp_trim_slack_ns`) |
 | `cmp` read by the register banks | hold slack at least 0 ns with `cmp` allowed to change at the edge itself | `flow` (`cmp_hold_slack_ns`) |
 | `cmp` after `cmp_en` falls | cleared a few gate delays after edge 6, which reads bit 0 | `model` (`cmp_clear_ns`) |
 
-The hold of the `cmp` read takes no credit for the strobe, so the real margin is the flow's figure plus at least the 24 ns strobe, the shortest (fast_hot), before `cmp` can change.
+The hold of the `cmp` read takes no credit for the strobe, so the real margin is the flow's figure plus at least the 29 ns strobe, the shortest (fast_hot), before `cmp` can change.
 
 Right after each edge `trim` shows the stale decision for the bit under decision, and the new trial bit is already applied. Until the comparator decides, `trim` therefore differs from the settled trial by half the weight of the bit under decision (16 steps at edge 0, down to 1 step at edge 5). The gain stage and the comparator's input filter form two poles (τ1 and τ2, both about 0.5 us at tt), so the gates move by about ΔV t² / (2 τ1 τ2) by the end of the integration, t about the decision delay after the edge. For the 16-step move at edge 0 (128 mV at `out`) that is about 2.6 mV at tt (t = 100 ns) and 4 mV at slow_cold (t = 170 ns, τ1 0.72 us, τ2 0.6 us), half of it at edge 1, and a quarter step or less from edge 2 on. These are estimates from the two time constants, not simulations. Such a shift can only turn a decision whose input lies within it of the threshold, and the search then ends one code away, with `out` at most half a step plus the shift from the threshold. The move lasts only until the decision, so its remainder at the next decision, 5 us later, is below 0.5 mV.
 
