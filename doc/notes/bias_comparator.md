@@ -1,6 +1,6 @@
 # Bias and comparator
 
-The bias cell is a beta multiplier that sets a reference current Iref of about 1 uA with a res_high_po resistor, plus a start-up latch that carries no current once the reference runs. The comparator is a StrongARM latch that compares `out` with `vmid` after every clock edge and holds its decision in a set-reset latch until the next one. It draws current only while it decides.
+The bias cell is a beta multiplier that sets a reference current Iref of about 1 uA with a res_high_po resistor, plus a start-up latch that carries no current once the reference runs. The comparator is a StrongARM latch that compares `out` with `vmid` after every clock edge and holds its decision in a set-reset latch until the next one. It draws current only in the short time from a clock edge to its decision, and nothing switches inside it while `cmp_en` is low.
 
 ## Bias
 
