@@ -305,7 +305,8 @@ Comparator tail pumped above the supply
 The comparator precharged its tail node to vdd and then switched the gate of its
 W = 0.42, L = 16 tail device from 0 to vdd while the tail floated. The channel charge of
 that long gate lifted the tail to 0.72, 0.60 and 0.74 V above vdd at tt, slow_cold and
-fast_hot, and with it xp and xn, so the precharge devices' drains forward biased into
+fast_hot (``comparator_offset``, ``overshoot_mv``, on the previous netlist), and with it
+xp and xn, so the precharge devices' drains forward biased into
 their well at every decision (design review, Review of the fourth landing, Y2). The tail
 is now a current source of two small devices on vbn behind a short switch, and nothing
 precharges it.
