@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/mekspikefront.toml
 CROSSINGS_CONFIG := sweeps/crossings.toml
 
-.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch mismatch-cmrr model-params spike-record plots logic flow pending unit test clean
+.PHONY: rtl sizing sizing-check layout main signoff crossings release-seeds noise-convergence early-enable en-toggle mismatch window-compare mismatch-cmrr model-params spike-record plots logic flow pending unit test clean
 
 rtl: $(RTL_BUILD)/cal_sar_cosim.so
 
@@ -101,7 +101,7 @@ en-toggle: rtl layout
 # adds the calculated device noise in squares and prints mean + 3 sigma per corner.
 # The leakage runs take the same seed, corners and samples, so sample k has the same
 # draw in both, and the summary adds each sample's settled drift to its trimmed error.
-MISMATCH_SEED ?= 7
+MISMATCH_SEED ?= 13
 mismatch: rtl layout
 	signoff sim $(MAIN_CONFIG) calibrate --corner fast_hot --samples 48 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_fast_hot
 	signoff sim $(MAIN_CONFIG) calibrate --corner tt,slow_cold --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/mismatch_tt_slow_cold
@@ -109,6 +109,14 @@ mismatch: rtl layout
 	signoff sim $(MAIN_CONFIG) leakage --corner tt,slow_cold --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) $(VIEW) --out build/sweeps/leakage_tt_slow_cold
 	python3 sweeps/mismatch_summary.py build/sweeps/mismatch_fast_hot build/sweeps/mismatch_tt_slow_cold \
 		--leakage build/sweeps/leakage_fast_hot build/sweeps/leakage_tt_slow_cold
+
+# calibrate's window against the earlier one, on CI's own 8 samples at every corner
+# The second arm runs the noise to the end and takes the mean over the 190 us after done.
+window-compare: rtl layout
+	signoff sim $(MAIN_CONFIG) calibrate --corner tt,slow_cold,fast_hot --samples 8 -j $(JOBS) $(VIEW) --out build/sweeps/window_deck
+	signoff sim $(MAIN_CONFIG) calibrate --corner tt,slow_cold,fast_hot --samples 8 -j $(JOBS) $(VIEW) \
+		--at noise_end=1 --at window_delay=0 --at window_length=190u --out build/sweeps/window_190us
+	python3 sweeps/window_compare.py build/sweeps/window_deck build/sweeps/window_190us
 
 # CMRR at 50 Hz over 32 samples at tt
 mismatch-cmrr: rtl layout
