@@ -184,7 +184,7 @@ def main():
     except ValueError as error:
         sys.exit(f"mismatch_summary: {error}")
 
-    print("Transient: the mean of out - vmid over the 190 us after done (calibrate)")
+    print("Transient: the mean of out - vmid over calibrate's window after done")
     print()
     print("| Corner | Samples | Mean | Sigma | Worst | Over 50 mV | Search part, mean / sigma "
           "| Release part, mean / sigma | Device noise (calculated) | abs(mean) + 3 sigma | Longest cal_time "

@@ -127,7 +127,14 @@ FIGURES = [
            view="model"),
     Figure("comparator_offset.offset_mv", "Comparator offset, nominal", "mV", "{:.2f}", "abs", BOTH),
     Figure("comparator_offset.pair_margin_mv", "Comparator pair, Vds - Vdsat", "mV", "{:.0f}", "min", BOTH),
-    Figure("comparator_offset.tail_vds_mv", "Comparator tail node (triode tail)", "mV", "{:.0f}", "min", BOTH),
+    Figure("comparator_offset.tail_vds_mv", "Comparator tail node, the pair's common source", "mV", "{:.0f}", "min",
+           BOTH),
+    Figure("comparator_offset.tail_margin_mv", "Comparator tail current source, Vds - Vdsat", "mV", "{:.0f}", "min",
+           (ELECTRICAL,)),
+    Figure("comparator_offset.overshoot_mv", "Comparator nodes above vdd over a strobe, highest", "mV", "{:.0f}",
+           "max", BOTH, "at most 100 mV", None, 100, row="comparator_overshoot"),
+    Figure("comparator_offset.undershoot_mv", "Comparator nodes below vss over a strobe, lowest", "mV", "{:.0f}",
+           "max", BOTH, "at most 100 mV", None, 100, row="comparator_undershoot"),
 
     # recording
     Figure("record.power_uw", "Supply power while recording", "uW", "{:.1f}", "max", BOTH,
