@@ -466,13 +466,16 @@ Notes on the table:
   it but moves the error after trim much further (see the failure notes).
 - Headroom figures are Vds - Vdsat of the named device at the operating point. Vds comes
   from node voltages and Vdsat from the kit's device model, so those benches run the
-  block as its schematic. The comparator's tail has its gate at vdd and works in triode
-  as a current-limiting resistor, so the table gives the tail node, which must stay
-  well above zero for the pair to conduct, rather than a saturation margin.
-- The leakage row's bench places the kit's well diode at the drawn area on each
-  pseudo-resistor well, which no extraction of the gdstk layout carries, and leaks 20 %
-  more on the feedback side than on the electrode side, so that the sides' difference
-  reaches out. The recovery rows follow a 5 mVpp differential burst of 1 ms while
+  block as its schematic. The comparator's tail is a current source on ``vbn`` behind a
+  switch, and the table gives its node (the pair's common source) with the source's
+  own margin.
+- The comparator's excursion rows take every node of the comparator over the strobes
+  of its bench, the highest above ``vdd`` and the lowest below ``vss``.
+- The leakage row compares the settled recording point with the reset point at code 32
+  in each mismatch sample, with the DAC's half step added back, so it follows each
+  sample's offset as well as the islands' junction leakage. Its bench places the kit's
+  well diode at the drawn area on each pseudo-resistor well, which no extraction of the
+  gdstk layout carries. The recovery rows follow a 5 mVpp differential burst of 1 ms while
   recording, and give out - vmid 30 ms and 1 s after it, alone and against the same
   run without the burst.
 
@@ -484,9 +487,10 @@ while out is above the threshold, so a plain search ends 0 to 1 step above it. D
 the search the trim DAC takes half an LSB more out of fb, which raises out by half a
 step for every comparison, and rstb removes that current when the release starts. The
 code that the search leaves therefore puts out within half a step of the threshold. The
-release and its frozen noise then add their share, and the leakage of the islands'
-junctions moves out slowly afterwards (the drift row of the results table, with the
-two sides' leakage 20 % apart).
+release and its frozen noise then add their share. Once the switches are off, the
+islands settle on their own DC paths over tens of milliseconds at fast_hot and seconds
+at tt, and out moves from the trimmed point by the drift row of the results table. Every
+junction of an island returns to its own side's reference, so that move is small.
 
 The behavioural model predicts the trimmed error's mean and sigma at each corner from
 these terms, each taken at out. ``python3 -m model.trimmed --corner fast_hot`` prints
@@ -506,30 +510,33 @@ every sign-off run.
    * - Release residue
      - as simulated, no sigma
      - noiseless release of the nominal channel, ``rstb`` and ``done`` 50 us apart
-   * - Sources' noise, frozen and in the window
+   * - Sources' noise, frozen
      - 0, calculated
-     - the feedback island's sample at ``done`` and the 190 us mean after it
+     - the feedback island's sample at ``done``
    * - Comparator offset
      - as simulated, no sigma
      - the nominal comparator's trip point
    * - Feedback switch kT/C2
      - 0, calculated
      - C2 and the gain stage's gain
-   * - OTA noise, frozen and in the window
+   * - OTA noise, frozen and in a 190 us mean
      - 0, calculated
      - the OTA's input noise from the preamp's ``.noise``
-   * - Leakage drift, once settled
-     - 0, the drift
-     - the leakage bench, whose 20 % between the sides is taken as one sigma
+   * - Settled drift from the trimmed point
+     - the drift, no sigma, once settled only
+     - the leakage bench on the nominal channel; its spread over mismatch is the
+       leakage row's
 
 The noise is frozen when ``done`` snaps the feedback switch off. Up to then the loop
 makes the feedback island follow the input-referred noise up to
 f_c = sqrt(GBW / (2 pi R C)), with R the switch at ``done`` and C the island as the
-loop sees it. After it, the 190 us mean of out carries the noise that follows. The two
-see separate stretches of time, so for white noise of density S their variances add:
-S ((pi/2) f_c + 1/(2 x 190 us)) at the input, times the channel's gain. The model
-integrates its own noise density in the same way, so slow noise common to the sample
-and the mean cancels. The first four terms are what a calibrate transient shows, and
+loop sees it. The calibrate bench stops the sources' noise 3 us after ``done`` and
+averages out once it has settled, so the sources' term is that sample alone, S (pi/2) f_c
+at the input for white noise of density S, times the channel's gain. The OTA's noise
+goes on after ``done`` in silicon, and its 1/f would make a sample alone grow without
+bound, so its term is the sample against the 190 us mean that follows. The two see
+separate stretches of time, so for white noise their variances add,
+S ((pi/2) f_c + 1/(2 x 190 us)), and slow noise common to both cancels. The first four terms are what a calibrate transient shows, and
 the model prints them apart (``trimmed_transient_*``) for a comparison with a mismatch
 run. Every deck of the model is nominal, so the mismatch of the switches' charge and of
 the comparator's pair is in no term, and a mismatch run spreads wider by that much.

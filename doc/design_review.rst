@@ -54,8 +54,8 @@ Findings on the plan
      - Sides built from one sub-cell. The switches now fade out under a gate ramp, so the
        channel charge leaves while the islands are still joined to their references (W1,
        V1), and the dummies are gone.
-     - ``trim_error`` row in the mismatch run at every corner, the mean of out - vmid over
-       the 190 us after done.
+     - ``trim_error`` row in the mismatch run at every corner, the mean of out - vmid in
+       calibrate's window after done.
    * - R5
      - With en raised at the supply ramp the first decision comes while the bias is still
        starting, and the search ends near code 0 or 63.
@@ -148,8 +148,9 @@ the calibrate deck, with a 48-sample mismatch run at fast_hot, and at the crossi
      - serious
      - The reset switches fade out under a gate ramp from a replica of the switch and are
        snapped off by done. The calibrate deck carries both sources' noise, band-limited by
-       5 pF of pad and wiring capacitance on each input, and takes the error as the mean
-       of out - vmid over the 190 us after done. On the extracted core at tt, 16 seeds
+       5 pF of pad and wiring capacitance on each input, and took the error as the mean
+       of out - vmid over the 190 us after done (now a shorter window once out has
+       settled, Y5). On the extracted core at tt, 16 seeds
        gave a mean of -1.2 mV, a sigma of 8.9 mV, a worst of 16.0 mV and none over 50 mV
        with the slow release. With the switch gates snapped off at rstb they gave -135.5
        mV, 33.5 mV, 195.8 mV and 16 of 16, since the electrode switch, narrower than the
@@ -275,17 +276,18 @@ clone, and run on fresh mismatch draws that CI does not use.
        leakage mismatch gave about 6.7 mV there. No bench simulated it, and no
        extraction carries the well diode.
      - serious
-     - Each pseudo-resistor has its own n-well, XPR1's on vmid and XPR2's on its side's
-       reference (vmid on the electrode side, prefb on the feedback side), in the
-       schematic and the layout, so no well floats. ``leakage`` places the kit's well
-       diode at the drawn area of every pseudo-resistor well, with the feedback side's
-       leakage 20 % above the electrode side's, and prints the settled move of out
-       (``leakage.drift_mv``). The island diffusions leak through the devices' own
-       junctions at their drawn areas. The same deck on the netlist with the shared
-       floating well gave 0.89, 0.0047 and 93.3 mV at tt, slow_cold and fast_hot
-       (extracted core). The figure for the present wells is in the results table.
-     - ``leakage`` at every corner, held within 10 mV by the channel configuration's own
-       ``leakage`` row; the model's drift term.
+     - Each pseudo-resistor has its own n-well on its side's reference (vmid on the
+       electrode side, prefb on the feedback side), in the schematic and the layout, so
+       no well floats. The first form of this fix put XPR1's well on vmid on both sides,
+       which gave the feedback island a path to vmid (Y1). The leakage deck of that time
+       placed the kit's well diode at the drawn area of every pseudo-resistor well, with
+       the feedback side's leakage 20 % above the electrode side's, and on the netlist
+       with the shared floating well it gave 0.89, 0.0047 and 93.3 mV at tt, slow_cold
+       and fast_hot (extracted core). ``leakage`` now compares the settled recording
+       point with the reset point over mismatch samples (Y1), and its figure is in the
+       results table.
+     - ``leakage`` at every corner over 8 mismatch samples, held within 10 mV by the
+       channel configuration's own ``leakage`` row; the model's drift term.
    * - X2
      - cal_sar made one decision per clock period, so the search took 60 us, the release
        had 25 us, and done snapped the switches off at 24 to 32 MOhm (tt, fast_hot). On
@@ -383,14 +385,18 @@ clone, and run on fresh mismatch draws that CI does not use.
        drifted for seconds (-18 mV at 30 ms against -1.5 mV without the burst), because
        the feedback side's middle node, the floating well of X1, kept the swing's charge.
      - moderate
-     - With XPR2's well on its side's reference and XPR1's on vmid, the middle node no
+     - With both pseudo-resistor wells on the side's reference, the middle node no
        longer stores the swing's charge in a floating well. ``recovery`` drives a 5 mVpp
        differential burst while recording and prints out - vmid 30 ms and 1 s after it,
        and the shift against the same run without the burst (``recovery.*``). Before the
        fix the shift at 30 ms was 0.06, -0.25 and 20.65 mV at tt, slow_cold and fast_hot
-       (extracted core). The figures for the present wells are in the results table. At
-       fast_hot the shift 30 ms after the burst is about as large as before the fix and is
-       gone 1 s after it (design failures, "Feedback well on pre").
+       (extracted core). With XPR1's well on prefb (Y1) the feedback island's junctions
+       follow pre, and at fast_hot the shift 30 ms after the burst grew to about 135 mV
+       in a nominal run. It is gone 1 s after the burst at every corner. The figures for
+       the present wells are in the results table, and the design failures give the
+       history ("Feedback well on pre", "Feedback island's junction on vmid"). These
+       rows are reported only. The fast-settle control that holds the preamp in reset
+       through a large input is later work (Y3).
      - ``recovery`` at every corner.
    * - X10
      - When en returned, the search flops left reset on the same rising edge that clocked
@@ -401,6 +407,100 @@ clone, and run on fresh mismatch draws that CI does not use.
        recovery and removal slack of the asynchronous clear at both corners
        (``flow.recovery_slack_ns``, ``flow.removal_slack_ns``).
      - ``flow`` bench; the datasheet's logic table.
+
+Review of the fourth landing
+----------------------------
+
+The landed channel was read again as netlists, waveforms and documents, tried from a
+clean clone and run on cases that CI does not use. Y3, Y4 and Y6 lie outside the
+specification's rows and are listed in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - X1's fix put XPR1's well on vmid on both sides, so the feedback island had
+       junctions to vmid about as strong as its paths to pre. The loop holds that
+       island at vmid plus the OTA's offset, so once the switches were off, pre settled
+       near twice the offset that the search had trimmed in reset. With 1 mV in series
+       with the OTA's input at fast_hot, out moved by 25 mV, over C2/G (82 ms at
+       fast_hot, seconds at tt), which no calibrate run reaches. The leakage bench
+       compared two recording points with its diodes on driven nodes and read 0.00 mV.
+     - serious
+     - XPR1's well is on its side's reference, prefb on the feedback side, in the
+       schematic and the layout (DRC and LVS clean). ``leakage`` now compares the
+       settled recording point with the reset point at code 32, with the DAC's half step
+       added back, over 8 mismatch samples at every corner. On the wiring with the well
+       on vmid it gave at most 9.7, 8.6 and 18.2 mV at tt, slow_cold and fast_hot (two
+       tt samples found no recording point), and 0.26, 0.32 and 0.27 mV with the well on
+       prefb, on the same samples (extracted core, before the comparator of Y2). The
+       feedback island's junctions now follow pre, so a large negative swing of pre can
+       forward bias them. The recovery bench's shift 30 ms after its burst rose from
+       18.5 to 135.5 mV at fast_hot in a nominal run, and is gone 1 s after it (X9).
+     - ``leakage`` row over 8 samples at every corner; the settled population of
+       ``make mismatch``; the model's drift term.
+   * - Y2
+     - The comparator precharged its tail to vdd and then switched the long gate of
+       its tail device rail to rail while the tail floated. Its channel charge lifted
+       the tail and the pair's drains 0.4 to 0.9 V above vdd at every strobe, which
+       forward-biased the precharge devices' drains into their well.
+     - moderate
+     - The tail is no longer precharged. It is a current source of two units on vbn
+       behind a short switch that is closed while cmp_en is high and the latch has not
+       decided, so the pair's channel forms while the precharge still holds its
+       drains. The logic nets carry small MIM loads and the latch's series pfets are
+       narrower, because fast edges on bare gates coupled up to 340 mV past the rails.
+       The comparator's own bench now prints the highest excursion of any of its nodes
+       above vdd and below vss. The landed comparator gave 724, 598 and 740 mV above
+       vdd and 252, 246 and 256 mV below vss at tt, slow_cold and fast_hot, the present
+       one 65, 42 and 65 mV above and 60, 49 and 69 mV below (schematic). The nominal
+       calibrate runs end on the same codes as before (30, 31 and 30).
+     - ``comparator_overshoot`` and ``comparator_undershoot`` rows at every corner,
+       and at the five crossings.
+   * - Y3
+     - A differential artefact of a few tens of mV for about a millisecond, as a
+       stimulus through the same electrodes makes, rails out for longer than 30 ms at
+       every corner and lets it return only about a second later.
+     - serious for the use, outside the specification's rows
+     - Not built yet: a fast-settle input that holds the preamp in reset through the
+       stimulus and releases it slowly afterwards, keeping the trim code.
+     - ``fast_settle`` in ``signoff/pending``.
+   * - Y4
+     - A field potential below 10 Hz passes at the full gain and rails out, because
+       the islands' own low corner lies far below 10 Hz at tt and slow_cold (M1).
+     - moderate, outside the specification's rows
+     - Not built yet: a spike-band mode with its low corner near 300 Hz at every corner.
+     - ``spike_band_mode`` in ``signoff/pending``.
+   * - Y5
+     - CI took 47 minutes against its 30-minute aim, 332 run-minutes of which the 24
+       calibrate samples took 198, and ``make main`` 11 minutes 20 seconds against 5.
+       The calibrate deck forced the sources' 50 ns noise steps through the 190 us
+       after done, and the comparator's clock toggled its delay line while recording.
+     - moderate
+     - The sources' noise stops 3 us after done, and calibrate takes the mean of out
+       over 10 us from done + 80 us, where out has settled to within 0.05 mV of its
+       value 190 us after done. ``make window-compare`` sets that window against the
+       190 us one on CI's own samples (README, Recorded runs). The record run covers
+       2.25 ms and fits from 0.25 ms, release_step runs its steps for 160 us at a 50 ns
+       step, and the comparator's clock is gated inside the comparator while cmp_en
+       is low. The README gives CI's time and its run-minutes by bench
+       (``sweeps/run_minutes.py``).
+     - CI time in the README; ``ci_time`` in ``signoff/pending`` while it is over 30
+       minutes.
+   * - Y6
+     - The drawn core loses about 10 dB of supply rejection against its schematic:
+       PSRR at 50 Hz of 65.2, 64.7 and 64.3 dB at tt, slow_cold and fast_hot on the
+       extracted core, and 58.1 dB at ff, 1.62 V, 70 C.
+     - moderate
+     - Not built yet: find the couplings that the drawing adds and redraw the core, with
+       a row holding PSRR at 50 Hz at 60 dB or more.
+     - ``psrr_drawn_core`` in ``signoff/pending``.
 
 Cases found while building
 --------------------------

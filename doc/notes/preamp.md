@@ -101,8 +101,9 @@ add is calculated. Both terms are random and are combined by root sum of squares
 - The OTA's own noise is frozen on the feedback island. The loop makes the island follow
   the OTA's input noise up to the crossover f_c = sqrt(GBW / (2 pi R C_isl)), with
   R the switch at the snap, C_isl = 25.2 pF, the island's whole capacitance, and
-  GBW = 121 times the recording loop's crossover from `stab_preamp`. What the 190 us
-  window does not average away is the band from 1/(2 pi 190 us) to (pi/2) f_c. Its
+  GBW = 121 times the recording loop's crossover from `stab_preamp`. The OTA goes on
+  making noise after the snap, so the error that a 190 us mean of `out` would read is
+  the band from 1/(2 pi 190 us) to (pi/2) f_c. Its
   density is the OTA's share of the input density that `preamp_noise` prints at 10 kHz
   (the sources' 4kT x 40 kOhm taken out), and it reaches `pre` at C1/C2.
 
