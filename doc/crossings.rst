@@ -214,3 +214,73 @@ The release sweep gives 24 to 26 degrees with 20 kOhm sources and 16 to 20 degre
 only recording and reset, so these margins while the switch is partly on are reported
 and not judged. At tt the ramp took the switch through that range (about 0.5 to
 10 MOhm) in the first 9 us of the 25 us release (see the preamp note).
+
+Comparator and settled drift
+----------------------------
+
+The comparator with its biased tail and gated clock, and the leakage bench that compares
+the settled recording point with the reset point, were run at the five crossings with
+``signoff sim sweeps/crossings.toml comparator_offset leakage -j 2`` (comparator as its
+schematic, preamp extracted, nominal, no mismatch). The other benches were not run again
+for these changes. Every row was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 14
+
+   * - Figure
+     - Limit
+     - ``ss_1v62_70c``
+     - ``ff_1v62_70c``
+     - ``ff_1v98_0c``
+     - ``ss_1v62_0c_rc_low``
+     - ``ff_1v98_70c_rc_high``
+   * - Comparator nodes above vdd, highest
+     - at most 100 mV
+     - 45.1 mV
+     - 48.8 mV
+     - 63.5 mV
+     - 45.7 mV
+     - 58.5 mV
+   * - Comparator nodes below vss, lowest
+     - at most 100 mV
+     - 80.7 mV
+     - 67.8 mV
+     - 64.7 mV
+     - 70.9 mV
+     - 52.2 mV
+   * - Decision delay from the edge, 1 mV overdrive
+     - reported
+     - 98.6 ns
+     - 73.9 ns
+     - 58.8 ns
+     - 91.2 ns
+     - 62.9 ns
+   * - First decision after ``cmp_en``, rising / falling edge
+     - reported
+     - 99.6 / 73.6 ns
+     - 75.5 / 66.5 ns
+     - 95.8 / 95.8 ns
+     - 92.9 / 78.9 ns
+     - 91.6 / 91.6 ns
+   * - Tail current source, Vds - Vdsat
+     - reported
+     - 90 mV
+     - 124 mV
+     - 272 mV
+     - 78 mV
+     - 286 mV
+   * - Settled drift from the reset point, code 32
+     - at most 10 mV
+     - -0.99 mV
+     - -0.85 mV
+     - +1.06 mV
+     - -0.29 mV
+     - +0.29 mV
+
+At the crossings with 1.62 V the first decision after an enable on a falling edge comes
+up to 26 ns sooner than after a rising one, because ``en_late`` rather than the strobe
+then sets its start, and both stay far inside the half period. The drift row's residue
+here is mostly the DAC's half step, which the bench takes from the supply as at the
+sign-off corners: ``pre`` moves by less than 1 uV between the reset and the recording
+point at every crossing.
