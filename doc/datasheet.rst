@@ -546,8 +546,8 @@ The model's own README lists the parameters.
    :alt: out - vmid, the trim code, en, rstb, done and the switch gate during calibration
 
 The plot is one extracted calibrate run at tt with the sources' noise (seed 1,
-``make plots``). It was recorded with the earlier logic, which decided once per clock
-period and released for 25 us, and ``make plots`` renews it.
+``make plots``), from the supply ramp to the end of the calibrate window. The sources'
+noise runs from 3 us before rstb to 3 us after done.
 
 Frequency response and noise
 ----------------------------

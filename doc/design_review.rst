@@ -460,7 +460,13 @@ specification's rows and are listed in ``signoff/pending`` until they are built.
        above vdd and below vss. The landed comparator gave 724, 598 and 740 mV above
        vdd and 252, 246 and 256 mV below vss at tt, slow_cold and fast_hot, the present
        one 65, 42 and 65 mV above and 60, 49 and 69 mV below (schematic). The nominal
-       calibrate runs end on the same codes as before (30, 31 and 30).
+       calibrate runs end on the same codes as before (30, 31 and 30). Over CI's own 8
+       samples at every corner, 22 of the 24 searches end on the same code as with the
+       landed netlist and two move by one code, fast_hot sample 5 from 30 to 29 and
+       slow_cold sample 7 from 29 to 30. The comparator's own draws, its tail current and
+       its kick on out (0.2 mV against 1.2 to 1.6 mV) all changed, and slow_cold sample
+       7 ended its search 0.04 mV from the threshold (``make window-compare``'s runs
+       against the same samples of the landed netlist, run up to rstb).
      - ``comparator_overshoot`` and ``comparator_undershoot`` rows at every corner,
        and at the five crossings.
    * - Y3
