@@ -547,7 +547,7 @@ The model's own README lists the parameters.
 
 The plot is one extracted calibrate run at tt with the sources' noise (seed 1,
 ``make plots``), from the supply ramp to the end of the calibrate window. The sources'
-noise runs from 3 us before rstb to 3 us after done.
+noise runs from 7 us before rstb to 3 us after done.
 
 Frequency response and noise
 ----------------------------
