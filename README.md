@@ -154,9 +154,10 @@ electrode switch, and have not been repeated since.
 
 | Target | What it runs | Result |
 | --- | --- | --- |
-| `make crossings` | each block's shortest bench at five crossings | 25 us release: every row met, trimmed error 2.9 to 16.8 mV (the crossings record) |
+| `make crossings` | each block's shortest bench at five crossings | 25 us release: every row met, trimmed error 2.9 to 16.8 mV; the comparator and the settled drift alone on the present design: every node within 81 mV of the rails, drift at most 1.1 mV (the crossings record) |
 | `make release-seeds` | calibrate at tt over 16 seeds of the sources' noise, slow against abrupt release | 25 us release: slow: mean -1.2 mV, sigma 8.9 mV, worst 16.0 mV, none over 50 mV; abrupt: -135.5 mV, 33.5 mV, 195.8 mV, 16 over 50 mV |
 | `make mismatch` | calibrate on fresh mismatch draws, 48 samples at fast_hot and 16 at tt and slow_cold, with mean + 3 sigma per corner and the calculated device noise added | mean + 3 sigma 30.8 to 39.4 mV, none of 80 over 50 mV (table below) |
+| `make window-compare` | calibrate on CI's own 8 samples at every corner, with the deck's window and with the earlier 190 us mean and the sources' noise running to its end | the deck's window reads 3.1 to 3.2 mV lower on average, by -7.4 to +1.0 mV a sample; worst of 8 at tt, slow_cold and fast_hot -18.3, -20.7 and +23.5 mV against -13.8, -20.4 and +24.2 mV (table below) |
 | `make mismatch-cmrr` | cmrr, 32 samples at tt | 25 us release: CMRR mean 59.7 dB, sigma 0.8 dB, worst 58.1 dB, 23 under 60 dB |
 | `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | 25 us release: the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
 | `make early-enable` | calibrate at slow_cold with en 1 us into the supply ramp | 25 us release: code 30, as with the normal enable, output 6.3 mV above vmid |
@@ -190,6 +191,31 @@ mismatch, so it misses the spread that mismatch adds to the release part at fast
 and the shift of about -4 mV that it gives the mean at tt and slow_cold. The search
 residue's mean is within 1 mV of zero at tt and slow_cold and 1.35 mV below it at
 fast_hot, which stays open in `signoff/pending`.
+
+### Calibrate's window against the 190 us mean
+
+The calibrate deck stops the sources' noise 3 us after done and takes the mean of
+out - vmid over 10 us from done + 80 us, where out has settled. Earlier it ran the noise
+to the end and took the mean over the 190 us after done. `make window-compare` ran both
+on CI's own 8 samples at every corner (signoff's default seed, extracted core, the
+netlists of this commit), and `sweeps/window_compare.py` gave the table below, first the
+deck's window and second the 190 us mean.
+
+| Corner | Samples | First: mean / sigma / worst | Second: mean / sigma / worst | First less second: mean / largest |
+| --- | --- | --- | --- | --- |
+| tt | 8 | -5.93 / 9.73 / -18.34 mV | -2.80 / 7.92 / -13.81 mV | -3.13 / -7.16 mV |
+| slow_cold | 8 | -6.61 / 9.34 / -20.70 mV | -3.43 / 8.18 / -20.36 mV | -3.19 / -7.13 mV |
+| fast_hot | 8 | +3.79 / 14.21 / +23.54 mV | +6.97 / 12.94 / +24.17 mV | -3.18 / -7.43 mV |
+
+The difference of each sample is nearly the same at the three corners (sample 5:
+-7.16, -7.12 and -7.43 mV), because a sample number carries the same realization of
+the sources' noise at every corner. So the difference is set by the sources' noise
+after done, which the 190 us mean averaged in and which belongs to the noise row rather
+than to the trimmed error, and by the settling in the first tens of microseconds after
+done, which the deck's window leaves out. By calculation the noise's share in a 190 us
+mean is about 2.6 mVrms at out (4kT x 40 kOhm at a gain of 2000, over 2 x 190 us). The 8
+differences spread by 3.7 mV about their mean of -3.1 mV, and these runs do not separate
+the two causes further.
 
 ## Layout of the repository
 
