@@ -53,7 +53,7 @@ main: rtl layout
 	@echo "main: the d_cosim logic and the preamp layout are built"
 	@echo "main: calibrate at tt: supply ramp, enable, six-decision trim search, release with the sources' noise until 3 us after done, then the mean of out over 10 us from 80 us after done (one run, no mismatch)"
 	@echo "main: record at tt: the channel calibrates, then amplifies a 100 uV, 1 kHz sine until 2.25 ms and fits the two periods from 0.25 ms (one run)"
-	@echo "main: both run at once on two cores, 10 to 14 minutes, most of it the recording; signoff prints each figure when its run ends"
+	@echo "main: both run at once on two cores, about 3 minutes, most of it the recording; signoff prints each figure when its run ends"
 	signoff sim $(MAIN_CONFIG) calibrate record --corner tt --samples 0 -j 2 --out build/main
 
 # whole sign-off of every configuration

@@ -119,8 +119,9 @@ make test     # everything that CI runs: build, unit tests, sign-off, open items
 `make main` builds the logic's d_cosim model and the preamp layout, then runs one
 calibration and one recording of the whole channel at the typical corner, side by side
 on two cores. It says what it runs before it starts, and takes
-<!-- main time -->11 minutes 20 seconds on an idle 8-core machine (the calibration ends after
-about 5 minutes, and the 2.4 ms recording on the extracted core takes the rest)<!-- /main time -->. signoff then prints the calibration figures
+<!-- main time -->2 minutes 50 seconds on an idle 8-core machine from a fresh clone, the
+build of the logic and the layout included (170 s; the calibration ends after about two
+minutes, and the 2.25 ms recording on the extracted core takes the rest)<!-- /main time -->. signoff then prints the calibration figures
 (error before and after trim, enable to done) and the recording figures (gain from the
 transient, supply power). `make test` is the command that `.ci/run` calls, and it ends
 with the open items of `signoff/pending`. On a clean clone of commit e9d26e2 with an idle
@@ -156,7 +157,7 @@ electrode switch, and have not been repeated since.
 | --- | --- | --- |
 | `make crossings` | each block's shortest bench at five crossings | 25 us release: every row met, trimmed error 2.9 to 16.8 mV; the comparator and the settled drift alone on the present design: every node within 81 mV of the rails, drift at most 1.1 mV (the crossings record) |
 | `make release-seeds` | calibrate at tt over 16 seeds of the sources' noise, slow against abrupt release | 25 us release: slow: mean -1.2 mV, sigma 8.9 mV, worst 16.0 mV, none over 50 mV; abrupt: -135.5 mV, 33.5 mV, 195.8 mV, 16 over 50 mV |
-| `make mismatch` | calibrate on fresh mismatch draws, 48 samples at fast_hot and 16 at tt and slow_cold, with mean + 3 sigma per corner and the calculated device noise added | mean + 3 sigma 30.8 to 39.4 mV, none of 80 over 50 mV (table below) |
+| `make mismatch` | calibrate and leakage on fresh mismatch draws, 48 samples at fast_hot and 16 at tt and slow_cold, with mean + 3 sigma per corner, the calculated device noise added, transient and settled | mean + 3 sigma 25.0 to 36.8 mV transient and 24.9 to 36.9 mV settled, none of 80 over 50 mV (tables below) |
 | `make window-compare` | calibrate on CI's own 8 samples at every corner, with the deck's window and with the earlier 190 us mean and the sources' noise running to its end | the deck's window reads 3.1 to 3.2 mV lower on average, by -7.4 to +1.0 mV a sample; worst of 8 at tt, slow_cold and fast_hot -18.3, -20.7 and +23.5 mV against -13.8, -20.4 and +24.2 mV (table below) |
 | `make mismatch-cmrr` | cmrr, 32 samples at tt | 25 us release: CMRR mean 59.7 dB, sigma 0.8 dB, worst 58.1 dB, 23 under 60 dB |
 | `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | 25 us release: the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
@@ -168,29 +169,44 @@ electrode switch, and have not been repeated since.
 
 ### Trimmed error over fresh mismatch draws
 
-`make mismatch` ran calibrate on the extracted preamp core with `--seed 7`, a draw that
-CI never uses, with the sources' thermal noise in every sample. The netlists and the
-layout script were those of commit d4e084f, which later commits leave unchanged. The table is the output of
-`sweeps/mismatch_summary.py` on that run. The error is the mean of out - vmid over
-190 us after done. The search part is out - vmid at the final code before the release,
-and the release part is the rest. The device noise is calculated (the transient has
-none) and added in squares to the sigma before mean + 3 sigma is formed.
+`make mismatch` ran calibrate and leakage on the extracted preamp core with `--seed 13`,
+a draw that CI and the earlier records never used, with the sources' thermal noise in
+every calibrate sample (netlists and layout script of this commit). Three fast_hot samples
+(1 to 3 of the seed) found the d_cosim library being rebuilt when they started and did
+not run, so they were run again alone with the same seed, into a folder of their own.
+The tables are the output of `sweeps/mismatch_summary.py` on those runs. The transient
+error is calibrate's mean of out - vmid in its window after done. The search part is
+out - vmid at the final code before the release, and the release part is the rest. The
+settled error adds to each sample the drift that the leakage bench finds for the same
+draw, where the islands settle once the switches are off (tens of milliseconds at
+fast_hot, seconds at tt). The device noise is calculated (the transient has none) and
+added in squares to the sigma before mean + 3 sigma is formed.
+
+Transient error, as calibrate measures it:
 
 | Corner | Samples | Mean | Sigma | Worst | Over 50 mV | Search part, mean / sigma | Release part, mean / sigma | Device noise (calculated) | abs(mean) + 3 sigma | Longest cal_time | Lowest switch resistance at the snap |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fast_hot | 48 | +0.95 mV | 11.68 mV | +28.59 mV | 0 | -1.35 / 3.02 mV | +2.30 / 11.37 mV | 5.32 mVrms | 39.4 mV (within 50 mV) | 89.0 us | 87 MOhm |
-| slow_cold | 16 | -6.71 mV | 6.35 mV | -18.69 mV | 0 | -0.34 / 1.89 mV | -6.37 / 6.08 mV | 5.48 mVrms | 31.9 mV (within 50 mV) | 89.0 us | 32 MOhm |
-| tt | 16 | -7.10 mV | 5.69 mV | -18.73 mV | 0 | -0.85 / 2.67 mV | -6.25 / 5.46 mV | 5.47 mVrms | 30.8 mV (within 50 mV) | 89.0 us | 48 MOhm |
+| tt | 16 | -0.54 mV | 6.10 mV | +11.43 mV | 0 | +1.57 / 2.97 mV | -2.11 / 5.61 mV | 5.39 mVrms | 25.0 mV (within 50 mV) | 89.0 us | 58 MOhm |
+| slow_cold | 16 | -1.62 mV | 5.94 mV | -11.18 mV | 0 | +0.65 / 2.17 mV | -2.27 / 6.29 mV | 5.41 mVrms | 25.7 mV (within 50 mV) | 89.0 us | 38 MOhm |
+| fast_hot | 48 | +6.52 mV | 8.61 mV | +22.99 mV | 0 | +0.24 / 2.78 mV | +6.29 / 8.22 mV | 5.29 mVrms | 36.8 mV (within 50 mV) | 89.0 us | 93 MOhm |
+
+Settled error, the transient error plus each sample's drift:
+
+| Corner | Samples | Mean | Sigma | Worst | Over 50 mV | Drift, mean / sigma | Worst drift | Device noise (calculated) | abs(mean) + 3 sigma |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 16 | -0.62 mV | 6.02 mV | +11.46 mV | 0 | -0.08 / 0.21 mV | -0.58 mV | 5.39 mVrms | 24.9 mV (within 50 mV) |
+| slow_cold | 16 | -1.73 mV | 5.93 mV | -11.38 mV | 0 | -0.11 / 0.21 mV | -0.58 mV | 5.41 mVrms | 25.8 mV (within 50 mV) |
+| fast_hot | 48 | +6.55 mV | 8.63 mV | +23.45 mV | 0 | +0.02 / 0.21 mV | -0.57 mV | 5.29 mVrms | 36.9 mV (within 50 mV) |
 
 The behavioural model, fitted by `make model-params` on the same design, predicts a
-trimmed mean of -3.35, -2.66 and +4.86 mV at tt, slow_cold and fast_hot, with a sigma of
-7.45, 7.28 and 7.64 mV from the sources' noise and the search residue alone (the
-transient's share) and 9.70, 9.53 and 9.89 mV with the device noise
-(`model/params/*.json`, `trimmed_transient_*` and `trimmed_*`). The model has no
-mismatch, so it misses the spread that mismatch adds to the release part at fast_hot
-and the shift of about -4 mV that it gives the mean at tt and slow_cold. The search
-residue's mean is within 1 mV of zero at tt and slow_cold and 1.35 mV below it at
-fast_hot, which stays open in `signoff/pending`.
+trimmed mean of -4.15, -3.62 and +4.10 mV at tt, slow_cold and fast_hot, with a sigma of
+6.99, 6.84 and 7.12 mV from the sources' noise and the search residue alone (the
+transient's share) and 9.35, 9.19 and 9.49 mV with the device noise
+(`model/params/*.json`, `trimmed_transient_*` and `trimmed_*`). Its settled mean moves by
+the nominal drift alone, 0.02 to 0.03 mV. The model has no mismatch, so it misses the
+spread that mismatch adds to the release part at fast_hot. The search residue's mean is
+within 1 mV of zero at slow_cold and fast_hot and 1.57 mV above it at tt, which stays
+open in `signoff/pending`.
 
 ### Calibrate's window against the 190 us mean
 
