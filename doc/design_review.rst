@@ -331,8 +331,9 @@ clone, and run on fresh mismatch draws that CI does not use.
      - moderate
      - ``stab_gain`` prints Vds - Vdsat of the gain stage's input pair and tail at every
        corner. ``comparator_offset`` is a bench of the channel configuration and prints
-       the nominal offset, the pair's Vds - Vdsat and the tail node, whose device works
-       in triode by design. The results tables carry all five.
+       the nominal offset, the pair's Vds - Vdsat and the tail node. The tail was a
+       triode device then, and it is a biased current source behind a switch since Y2,
+       with its own Vds - Vdsat printed. The results tables carry these figures.
      - ``stab_gain`` (``pair_margin_mv``, ``tail_margin_mv``); ``comparator_offset``
        (``offset_mv``, ``pair_margin_mv``, ``tail_vds_mv``).
    * - X5
