@@ -496,10 +496,10 @@ specification's rows and are listed in ``signoff/pending`` until they are built.
        190 us one on CI's own samples (README, Recorded runs). The record run covers
        2.25 ms and fits from 0.25 ms, release_step runs its steps for 160 us at a 50 ns
        step, and the comparator's clock is gated inside the comparator while cmp_en
-       is low. The README gives CI's time and its run-minutes by bench
-       (``sweeps/run_minutes.py``).
-     - CI time in the README; ``ci_time`` in ``signoff/pending`` while it is over 30
-       minutes.
+       is low. A clean clone's ``.ci/run`` then took 18 minutes 41 seconds and 131
+       run-minutes (``sweeps/run_minutes.py``), and ``make main`` 2 minutes 50 seconds
+       from a fresh clone.
+     - CI time and its run-minutes by bench in the README.
    * - Y6
      - The drawn core loses about 10 dB of supply rejection against its schematic:
        PSRR at 50 Hz of 65.2, 64.7 and 64.3 dB at tt, slow_cold and fast_hot on the

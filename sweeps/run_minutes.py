@@ -59,12 +59,16 @@ def runs(folder, label=None):
     found = []
     spec = folder / "spec"
     benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
-    # signoff writes values.csv once every run has ended
-    if benches and not (spec / "values.csv").is_file():
-        raise Unreadable(f"{spec} has no values.csv, so its runs are still going or were cut off")
+    # signoff writes values.csv once every run has ended, and a fault's run only report.json
+    ended = spec / "values.csv"
+    if not ended.is_file():
+        ended = folder / "report.json"
+    if benches and not ended.is_file():
+        raise Unreadable(f"{spec} has no values.csv and {folder} no report.json, "
+                         "so its runs are still going or were cut off")
     for bench in benches:
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            found.append((label or bench.name, run, (spec / "values.csv").stat().st_mtime))
+            found.append((label or bench.name, run, ended.stat().st_mtime))
     for fault in sorted((folder / "faults").glob("*/run")):
         if fault.is_dir():
             found += runs(fault, "faults")

@@ -68,8 +68,11 @@ def test_known_minutes_largest_first(tmp_path, calibrate, record, first):
 
 def test_folders_add_up_and_faults_count_apart(tmp_path):
     lay_out(tmp_path / "main", [60], 120)
-    write_tool(tmp_path / "main" / "faults" / "wide_gain_resistor" / "run" / "spec" / "ac" / "tt", "run", 0, 42)
-    finish(tmp_path / "main" / "faults" / "wide_gain_resistor" / "run")
+    # a fault's run leaves report.json and no values.csv
+    fault = tmp_path / "main" / "faults" / "wide_gain_resistor" / "run"
+    write_tool(fault / "spec" / "ac" / "tt", "run", 0, 42)
+    (fault / "report.json").write_text("{}\n")
+    stamp(fault / "report.json", 10000)
     write_tool(tmp_path / "preamp" / "spec" / "preamp_noise" / "tt", "run", 0, 26)
     finish(tmp_path / "preamp")
     benches, _ = run_minutes.tally([tmp_path / "main", tmp_path / "preamp"])
