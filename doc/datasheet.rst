@@ -599,10 +599,9 @@ with seed 1. It holds 240 biphasic spikes of 50 to 500 uV at random times, a 1 m
 peak-to-peak field potential of five tones from 1.3 to 8.3 Hz, 10 mV of 50 Hz in common
 mode through the CMRR of the model's parameters at tt, a 50 mV electrode offset, and
 the model's noise. Spikes are detected in 300 Hz to 5 kHz at five times the
-median-estimated sigma. The figures below were recorded with the common mode through a
-fixed 58.1 dB, the worst of an earlier mismatch run, and ``make spike-record`` renews
-them once the parameters hold the model bench's CMRR. The 50 Hz tone lies outside the
-detection band, so the CMRR barely moves them.
+median-estimated sigma. The figures below come from ``make spike-record`` on the
+committed parameters, whose CMRR at tt is the nominal channel's 59.9 dB from the model
+bench. The 50 Hz tone lies outside the detection band, so the CMRR barely moves them.
 
 .. list-table::
    :header-rows: 1
@@ -613,11 +612,11 @@ detection band, so the CMRR barely moves them.
    * - Spikes planted, detected, false detections
      - 240, 239, 0
    * - Detection threshold, input-referred
-     - 11.7 uV
+     - 11.6 uV
    * - Spikes whose trough reached a rail
      - 67
    * - Amplitude error of the other 172, mean and worst
-     - -1.8 uV, -15.9 uV
+     - -1.8 uV, -15.8 uV
    * - Time with out at a rail
      - 2.6 %
    * - Noise in 300 Hz to 5 kHz, input-referred

@@ -169,7 +169,7 @@ electrode switch, and have not been repeated since.
 | `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | 25 us release: the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
 | `make early-enable` | calibrate at slow_cold with en 1 us into the supply ramp | 25 us release: code 30, as with the normal enable, output 6.3 mV above vmid |
 | `make model-params` | the `model` bench at the three corners, writing `model/params/*.json` for the logic bench and the spike record | the parameter files |
-| `make spike-record` | 60 s seeded spike record through the model at tt | with the CMRR of the earlier worst mismatch sample (58.1 dB): 239 of 240 spikes detected, none false, 67 clipped by the field potential |
+| `make spike-record` | 60 s seeded spike record through the model at tt | with the nominal channel's CMRR at tt (59.9 dB, model bench): 239 of 240 spikes detected, none false, 67 clipped by the field potential |
 | `make plots` | the datasheet plots, from the `model-params` runs and one calibrate run with waveforms | `doc/plots/*.png` |
 | `make en-toggle` | calibrate at tt with en low 11 us into the release and high 10 us later | 25 us release: gate closed 10.5 ns after rstb fell; the second search ends on code 30, 3.3 mV below vmid |
 

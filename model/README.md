@@ -95,9 +95,9 @@ The transistors' `.noise` gives the island conductances no noise of their own. T
 | Figure | Result |
 | --- | --- |
 | Planted, detected, false | 240, 239, 0 |
-| Threshold, input-referred | 11.7 uV |
+| Threshold, input-referred | 11.6 uV |
 | Spikes that reached a rail | 67 |
-| Amplitude error over the other 172, mean and worst | -1.8 uV, -15.9 uV |
+| Amplitude error over the other 172, mean and worst | -1.8 uV, -15.8 uV |
 | Time with `out` at a rail | 2.6 % |
 | Noise in 300 Hz to 5 kHz | 2.44 uVrms |
 
