@@ -409,3 +409,13 @@ The comparator bench took its largest kick over the 0.45 period after falling ed
 and that window held the next step of its own stimulus, where out lags src by 1.3 mV
 through 50 kOhm and 2 pF. The figure could therefore never read below 1.3 mV. The window
 now ends 2 us after the edge.
+
+Logic library rebuilt under running samples
+-------------------------------------------
+
+Three fast_hot samples of the fresh-draw run started while ``make plots`` was rebuilding
+``build/rtl/cal_sar_cosim.so``, which depends on the Makefile and had just gone stale
+with a Makefile edit. d_cosim could not load the library, the three runs printed no
+trimmed error, and signoff counted them as failed. They were run again alone with the
+same seed. Long sweeps now start only once ``make rtl layout`` is up to date, and no make
+target is started beside them.
