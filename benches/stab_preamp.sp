@@ -15,6 +15,9 @@ rvmid vmid_src vmid 100
 vvpr vpr 0 {vpr_pin}
 rsrcp inp 0 {rsrc}
 rsrcn inn 0 {rsrc}
+* input pad and wiring, 5 pF a side, as in the channel fixture
+cpadp inp 0 5p
+cpadn inn 0 5p
 vrstb rstb 0 {vdd}
 vdone done 0 {vdd}
 

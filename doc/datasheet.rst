@@ -479,6 +479,8 @@ Notes on the table:
   ``release_step`` holds the gate at the worst point, steps the input by 20 uV, and
   gives the time until ``pre`` stays within 1 % of its final value. The ringing lasts
   far longer than the 5 us aim, and the sign-off keeps it as an open item.
+- The preamp phase margin row comes from ``stab_preamp``, whose inputs carry the 5 pF
+  pads of the other figures.
 - The feedback switch's resistance at done is aimed at 100 MOhm. It falls short at tt
   and slow_cold, and the sign-off keeps that as an open item. A faster gate ramp clears
   it but moves the error after trim much further (see the failure notes).

@@ -563,6 +563,12 @@ Cases found while building
        on code 30, as with en 60 us after the ramp, with the output 6.3 mV above vmid.
        Every bench still raises en 60 us after the ramp.
      - ``make early-enable``.
+   * - B7
+     - ``stab_preamp``'s inputs had no pads, and with 5 pF the reset margin fell to
+       54.6 degrees at fast_hot.
+     - moderate
+     - A second Miller capacitor joins Cc in reset.
+     - ``preamp_stability_stretch``, pads on the bench.
 
 Cases found by the model and the logic benches
 ----------------------------------------------

@@ -419,3 +419,40 @@ with a Makefile edit. d_cosim could not load the library, the three runs printed
 trimmed error, and signoff counted them as failed. They were run again alone with the
 same seed. Long sweeps now start only once ``make rtl layout`` is up to date, and no make
 target is started beside them.
+
+Reset loop margin with the input pads
+-------------------------------------
+
+``stab_preamp`` drove each input from 20 kOhm alone, without the 5 pF pad that the
+channel fixture carries. With the pads the reset loop's margin fell from 80.2, 77.1 and
+76.1 degrees to 59.6, 69.1 and 54.6 degrees at tt, slow_cold and fast_hot (extracted
+core), below the 60-degree stretch. In reset the island sees the source and its pad
+through C1, and their pole sits beside the loop's crossover. The bench now carries the
+pads. Four changes were tried on the extracted netlist before the layout was redrawn.
+
+- A feedback switch of twice the width lowered the margin to 57.3 degrees at tt and
+  53.7 at fast_hot, because the crossover rose with the loop's gain.
+- A nulling resistor of 30, 75 or 100 kOhm instead of 51 lowered it at tt and fast_hot
+  in every case.
+- A second capacitor with its own 150 to 300 kOhm to pre in reset gave up to 76 and 71
+  degrees at tt and fast_hot, but 57 to 58 degrees at the crossing ss, 1.62 V, 0 C with
+  low resistors and capacitors, and lower margins with 5 kOhm sources.
+- A second Miller capacitor beside Cc in reset, switched on the nz side, gave 62 to
+  64 degrees at fast_hot and at least 64 at every crossing. A pfet switch on ``run``
+  with its well on vdd lost most of the gain at slow_cold to its body effect, so the
+  switch is a pair of nfets on ``rst``.
+
+The last is built. The margin with the pads and its run are in the results table.
+
+Charge of the reset compensation switch
+---------------------------------------
+
+The first switch of the reset capacitor had no dummies. In noiseless calibrate runs at
+tt the trimmed output moved from -2.99 to -7.07 mV on the schematic and from -1.02 to
+-6.80 mV on the extracted core, with the same code and the same switch resistance at
+done. With an ideal switch it stayed at -2.97 mV, so the nfets' charge and gate edge,
+which reach ``pre`` as the release starts, were the cause. Half-width dummies on both
+sides, gated by ``run``, brought the schematic back to within 0.05 mV at every corner. The
+drawn core then read +0.40 mV, because the ``run`` line passed 2.2 um from Cc's ``nz``
+plates along the whole field (3.2 fF against 0.2 fF from ``rst``). A vss line between
+them gives -1.36 mV, 0.34 mV from the core without the reset capacitor.

@@ -257,6 +257,7 @@ X_RUN, X_VTF, X_VTAIL = 52.0, 48.0, 46.0
 X_VBPF, X_VGD, X_PRE = 18.0, 8.0, -36.0
 X_VMID = -64.0
 X_VSS, X_VDD = 90.0, 94.0
+X_FIELD_SHIELD, X_RUN_FIELD, X_RST = 84.8, 85.9, 86.9
 
 
 # Input capacitor field
@@ -835,7 +836,8 @@ def release_band(top_y):
     # bundles and spine
     for buses in (upper, middle, lower):
         for net, y in buses.items():
-            right = {"swg": 0.25, "run": X_RUN + 0.3 if buses is upper else BUNDLE_RIGHT}.get(net, BUNDLE_RIGHT)
+            ends = {"swg": 0.25, "run": X_RUN_FIELD + 0.3, "rst": X_RST + 0.3} if buses is upper else {"swg": 0.25}
+            right = ends.get(net, BUNDLE_RIGHT)
             hline("met2", y, BUNDLE_LEFT, right, 0.5)
             if net in SPINE:
                 via23(SPINE[net], y)
@@ -846,6 +848,8 @@ def release_band(top_y):
         ys = [buses[net] for buses in (upper, middle, lower) if net in buses]
         vline("met3", spine_x, min(ys) - 0.25, max(ys) + 0.25, 0.4)
     via23(X_RUN, upper["run"])
+    via23(X_RUN_FIELD, upper["run"])
+    via23(X_RST, upper["rst"])
     via23(X_VMID, upper["vmid"])
     label("met2", "rstb", BUNDLE_LEFT + 0.3, middle["rstb"])
     label("met2", "done", BUNDLE_LEFT + 0.3, middle["done"])
@@ -856,12 +860,15 @@ def release_band(top_y):
 # A second field on the same pitch, 14 x 8 slots and a part row below: Cc on
 # the right under the d2 line, then the two filter capacitors, which share
 # their vdd plate, and the ramp's timing capacitor in the left column behind a
-# met4 vss shield. The filter nodes hold every charge for seconds and set the
+# met4 vss shield. The reset capacitor fills six rows under the field and two
+# slots of the part row, its met4 joined to Cc's, and its switch sits in the
+# part row's last slot. The filter nodes hold every charge for seconds and set the
 # OTA's currents: 4.5 fF from swg to vtf, with the timing column beside the
 # tail filter, moved the trimmed output by +82 mV at tt. swg therefore leaves
 # the field on the far left, up to the release band, and crosses no filter line.
 
 FIELD2_COLUMNS, FIELD2_ROWS = 14, 8
+RESET_ROWS = range(-7, -1)
 
 
 def slot2(c, r, base):
@@ -886,12 +893,19 @@ def cap_group(slots, base, plate=True, top_net_straps=True):
                 vline("met4", x + 5, y + 10, y + 12, 1.0)
 
 
-def filter_field(base):
+def filter_field(base, y_run, y_rst):
     cc = [(c, r) for c in range(7, 14) for r in range(8)] + [(c, -1) for c in range(7, 11)]
     ft = [(c, -1) for c in (5, 6)] + [(c, r) for c in (6, 5) for r in range(8)] + [(4, r) for r in range(6)]
     fg = [(4, 6), (4, 7)] + [(c, r) for c in (3, 2) for r in range(8)] + [(1, r) for r in range(6)]
     timing = [(0, r) for r in range(8)]
+    # The shield's via stack at y_low leaves no room for the first two slots of row -2.
+    reset = [(c, r) for c in range(FIELD2_COLUMNS) for r in RESET_ROWS if (c, r) not in ((0, -2), (1, -2))]
+    reset += [(11, -1), (12, -1)]
     cap_group(cc, base)
+    cap_group(reset, base)
+    for c in range(7, 11):
+        x, y = slot2(c, -2, base)
+        vline("met4", x + 5, y + 10, y + 12, 1.0)
     cap_group(ft, base, plate=False)
     cap_group(fg, base, plate=False)
     cap_group(timing, base)
@@ -923,8 +937,69 @@ def filter_field(base):
     via23(x + 0.5, y + 11.0)
     hline("met2", y + 11.0, -X_VDD - 0.25, x + 0.75, 0.5)
     via23(-X_VDD, y + 11.0)
+    reset_switch(base, y_run, y_rst, base + FIELD2_ROWS * PITCH + 1.5)
     return {"d2": slot2(8, 7, base), "swg": slot2(0, 7, base), "vtf": slot2(5, 7, base),
             "vbpf": slot2(2, 7, base), "nz": slot2(8, 7, base)}
+
+
+def reset_switch(base, y_run, y_rst, y_top):
+    """XSCRA and XSCRB between the nz plate above and the ccr plate below, with the dummies."""
+    y0 = base - 8.0
+    main = mos(75.0, y0, 4.0, 0.15, ["nz", "nz", "ccr", "nz"], ["run", "rst", "rst"], pfet=False, heads="top")
+    dummy = mos(77.6, y0, 4.0, 0.15, ["ccr", "ccr"], ["run"], pfet=False, heads="top")
+    nz = [x for x, net in main.sd if net == "nz"]
+    ccr = [x for x, net in main.sd + dummy.sd if net == "ccr"]
+
+    # nz stripes up to Cc's plate in row 0
+    y_nz = y0 + 3.0
+    for x in nz:
+        via12(x, y_nz)
+    x_nz = nz[0] - 1.7
+    hline("met2", y_nz, x_nz - 0.25, nz[-1] + 0.16, 0.5)
+    via23(x_nz, y_nz)
+    vline("met3", x_nz, y_nz - 0.25, slot2(13, 0, base)[1] + 0.3, 0.6)
+
+    # ccr stripes down to the reset capacitor's plate in row -2
+    y_ccr = y0 + 0.8
+    for x in ccr:
+        via12(x, y_ccr)
+    hline("met2", y_ccr, ccr[0] - 0.16, ccr[-1] + 0.16, 0.32)
+    y_drop = y0 - 1.0
+    vline("met2", ccr[0], y_drop - 0.25, y_ccr, 0.32)
+    via23(ccr[0], y_drop)
+    vline("met3", ccr[0], slot2(13, -2, base)[1] + 9.9, y_drop + 0.25, 0.6)
+
+    # rst gates joined, out to the rst line
+    rst = [pad for pad in main.pads if pad[4] == "rst"]
+    y_gate = (rst[0][1] + rst[0][3]) / 2
+    rect("met1", rst[0][0], rst[0][1], rst[-1][2], rst[0][3])
+    x_gate = (rst[0][0] + rst[-1][2]) / 2
+    via12(x_gate, y_gate)
+    hline("met2", y_gate, x_gate - 0.16, X_RST + 0.25, 0.32)
+    via23(X_RST, y_gate)
+    vline("met3", X_RST, y_gate - 0.25, y_rst + 0.25, 0.6)
+
+    # run gates up to a met2 line above them, out to the run line
+    y_run_low = y_gate + 1.0
+    runs = [pad for pad in main.pads + dummy.pads if pad[4] == "run"]
+    for px0, py0, px1, py1, _ in runs:
+        rect("met1", px0, py0, px1, y_run_low + 0.16)
+        via12((px0 + px1) / 2, y_run_low)
+    hline("met2", y_run_low, (runs[0][0] + runs[0][2]) / 2 - 0.16, X_RUN_FIELD + 0.25, 0.32)
+    via23(X_RUN_FIELD, y_run_low)
+    vline("met3", X_RUN_FIELD, y_run_low - 0.25, y_run + 0.25, 0.6)
+
+    # substrate tie to the vss trunk
+    tap(dummy.x1 + 0.5, y0, dummy.x1 + 0.9, y0 + 4.0, False)
+    y_tie = y0 + 2.0
+    via12(dummy.x1 + 0.7, y_tie)
+    hline("met2", y_tie, dummy.x1 + 0.45, X_VSS + 0.25, 0.5)
+    via23(X_VSS, y_tie)
+
+    # The run and rst lines pass Cc's nz plates along the whole field. A vss line between
+    # keeps their edges, which the dummies balance only at the devices, off nz.
+    via23(X_FIELD_SHIELD, y_tie)
+    vline("met3", X_FIELD_SHIELD, y_tie - 0.25, y_top, 0.6)
 
 
 def main(path):
@@ -954,7 +1029,7 @@ def main(path):
     # filter field below; its top plates come in on met4 over the field edge
     field_top = y_res - 6.5
     base = field_top - FIELD2_ROWS * PITCH + 1
-    spots = filter_field(base)
+    spots = filter_field(base, upper["run"], upper["rst"])
     y_upper, y_lower = field_top + 4.2, field_top + 3.3
     y_via = field_top + 2.2
     x, y = spots["d2"]
@@ -998,7 +1073,7 @@ def main(path):
     via34(0.0, Y_SWG)
 
     # supply trunks; vss also holds the dummy ring
-    bottom = base - 1.0 - PITCH - 1.5
+    bottom = base - 1.0 + RESET_ROWS[0] * PITCH - 1.5
     for side in (-1, 1):
         vline("met3", side * X_VSS, bottom, -13.25, 1.0)
         vline("met3", side * X_VDD, bottom, Y_VDD + 0.25, 1.0)

@@ -32,7 +32,7 @@ XC out vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=24                            
 .ends preamp_filter
 
 * two-stage Miller OTA, inp non-inverting
-.subckt preamp_ota vdd vss inp inn vbn vbp run out cs
+.subckt preamp_ota vdd vss inp inn vbn vbp run rst out cs
 * vbp is unused; the port keeps the common bias interface. cs, the tail node, is
 * brought out so that benches probe it by one name on the schematic and the extraction.
 
@@ -90,6 +90,22 @@ XM7 out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 m=8 ad=1.16 as=1.16 pd=
 * Miller compensation with nulling resistor
 XCC d2 nz sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=60                        $ 12.4 pF, GBW about 2.1 MHz with 167 uS
 XRZ nz out vss sky130_fd_pr__res_high_po W=0.35 L=50                      $ about 51 kOhm, above 1/gm6, so the zero sits in the left half-plane near the reset loop's second pole
+
+* reset compensation
+* In reset the loop closes through the switch onto the island, which sees the source and
+* its pad through C1, and their pole near 1.6 MHz sits beside the reset loop's crossover.
+* A second Miller capacitor joins Cc while rst is high and moves the zero 2.4 times lower.
+* Above the zero the gain rests on Rz, so the crossover stays and the zero adds lead. The
+* switch is on the nz side, and in recording the capacitor floats on d2 behind it.
+XCCR d2 ccr sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=84                      $ 17.3 pF, 1.4 times Cc; 28 more units gain under a degree
+XSCRA ccr rst nz vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.72 as=0.72 pd=4.36 ps=4.36    $ a few kOhm against Rz; ccr shared in the middle, for little leakage
+XSCRB ccr rst nz vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.72 as=1.44 pd=4.36 ps=8.72
+
+* The switch's channel charge and gate edge reach pre at the start of the release, as the
+* feedback switch begins to fade, and moved the trimmed output by -4.1 mV at tt. A dummy
+* of half its width on each side, gated by run, takes that charge back.
+XSDN nz run nz vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.44 as=0.72 pd=8.72 ps=4.36
+XSDC ccr run ccr vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
 
 .ends preamp_ota
 
@@ -162,6 +178,6 @@ XSWNB xn swg prefb prefb sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.45 as=0.9 pd=
 XSWPA xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=2.3 L=0.15 ad=0.414 as=0.828 pd=2.66 ps=5.32   $ electrode switch, balances the islands' ramp charge
 XSWPB xp swg vmid vmid sky130_fd_pr__pfet_01v8 W=2.3 L=0.15 ad=0.414 as=0.828 pd=2.66 ps=5.32
 
-XOTA vdd vss xp xn vbn vbp run pre cs preamp_ota
+XOTA vdd vss xp xn vbn vbp run rst pre cs preamp_ota
 
 .ends preamp

@@ -35,7 +35,8 @@ routed logic. Calibration figures are the worst over the fixed-seed mismatch sam
 each corner, with the sources' thermal noise in every sample. They hold for 5 pF of pad
 and wiring capacitance on each input, as in the testbench: that capacitance band-limits
 the sources' noise that the release freezes onto the preamp's islands, and less of it
-freezes more. Rows without a limit are reported only.
+freezes more. The preamp phase margin is taken with the same pads. Rows without a limit
+are reported only.
 
 <!-- begin generated table readme -->
 

@@ -36,6 +36,21 @@ of the load's W/L at 8 uA with an lvt current source. Cc is 12.4 pF with a 51 kO
 nulling resistor. The tail node `cs` is a port of the OTA, so that the `ac` bench reads
 the tail's source-drain voltage by one name on the schematic and on the extraction.
 
+In reset the loop closes through the feedback switch onto `xn`, which sees the source
+and its 5 pF pad through C1. Their pole, near 1.6 MHz for 20 kOhm, lies beside the reset
+loop's crossover of 0.5 to 1.3 MHz and takes up to 21 degrees of its margin. Above the
+Miller zero the OTA's gain is flat at about gm1 times Rz, so a larger Cc lowers the zero
+without moving the crossover and gives the loop that phase back. A second Miller
+capacitor of 84 units (17.3 pF, node `ccr`) therefore joins Cc while `rst` is high,
+through two W = 4, L = 0.15 nfets on the `nz` side. In recording the switch is off and
+the capacitor floats on `d2`, so the recording loop and the release keep their margins.
+The switch opens as the release starts, and its channel charge and gate edge reach `pre`
+just as the feedback switch begins to fade, where part of any step on `pre` freezes onto
+the island. A dummy of half the switch's width on each side, gated by `run`, takes that
+charge back.
+A larger Cc in every mode would have lowered the recording loop's crossover, and with it
+the high corner, by the same factor of 2.4.
+
 The tail and the second-stage source are each fed from a local diode through a filter
 of an off pfet and 5 pF. The mirror-loaded first stage turns a few percent of tail
 current noise into a differential signal, and without the filters the bias reference's
@@ -291,7 +306,10 @@ settled point, so the wells stay on the references.
 vertical axis, each with its C2 unit inside and a ring of dummy units. The input pair is
 four rows of fingers in a common centroid (ABBA, BAAB) with a cs shield between the top
 row and the reset buses. The mirror load is interdigitated. Cc, the two filter
-capacitors and the timing capacitor share a second field below. The timing column is the
+capacitors and the timing capacitor share a second field below, and the reset capacitor
+takes six rows under it, with its switch and dummies beside Cc's plate at the field's
+right end. The `rst` and `run` lines reach them on met3 outside the field's right edge,
+behind a vss line that keeps their edges off Cc's `nz` plates. The timing column is the
 field's left edge, behind a met4 vss line, and its lead leaves on the far left, and cs
 and vdd metal lie under `swg` where it crosses the tail and the `vbpf` bar. The islands
 see 1.218 fF (`xn`) and 1.150 fF (`xp`) of `swg`.
