@@ -284,3 +284,54 @@ then sets its start, and both stay far inside the half period. The drift row's r
 here is mostly the DAC's half step, which the bench takes from the supply as at the
 sign-off corners: ``pre`` moves by less than 1 uV between the reset and the recording
 point at every crossing.
+
+Preamp stability with the input pads
+------------------------------------
+
+``stab_preamp`` with the 5 pF pad on each input and the reset compensation capacitor was
+run at the five crossings with ``signoff sim sweeps/crossings.toml stab_preamp -j 4`` on
+commit b8007fa (preamp extracted, nominal). The figures in the first table above come
+from a bench without the pads and a preamp without that capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 14
+
+   * - Figure
+     - Limit
+     - ``ss_1v62_70c``
+     - ``ff_1v62_70c``
+     - ``ff_1v98_0c``
+     - ``ss_1v62_0c_rc_low``
+     - ``ff_1v98_70c_rc_high``
+   * - Preamp phase margin, worst of recording and reset
+     - at least 45 deg
+     - 66.8 deg
+     - 73.7 deg
+     - 63.7 deg
+     - 74.1 deg
+     - 67.7 deg
+   * - Preamp reset loop, 5 kOhm sources
+     - reported
+     - 63.0 deg
+     - 66.5 deg
+     - 65.1 deg
+     - 58.3 deg
+     - 64.8 deg
+   * - Preamp release sweep, worst, 20 kOhm sources
+     - reported
+     - 25.0 deg
+     - 24.0 deg
+     - 25.3 deg
+     - 24.7 deg
+     - 25.7 deg
+   * - Preamp release sweep, worst, 5 kOhm sources
+     - reported
+     - 17.4 deg
+     - 17.6 deg
+     - 18.3 deg
+     - 15.8 deg
+     - 19.5 deg
+
+The reset loop sets the row at every crossing, and the recording loop stays between
+93.5 and 94.3 degrees. The margin is at least the 60-degree stretch at every crossing.
