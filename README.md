@@ -164,7 +164,7 @@ electrode switch, and have not been repeated since.
 | --- | --- | --- |
 | `make crossings` | each block's shortest bench at five crossings | 25 us release: every row met, trimmed error 2.9 to 16.8 mV; the comparator and the settled drift alone on the present design: every node within 81 mV of the rails, drift at most 1.1 mV (the crossings record) |
 | `make release-seeds` | calibrate at tt over 16 seeds of the sources' noise, slow against abrupt release | 25 us release: slow: mean -1.2 mV, sigma 8.9 mV, worst 16.0 mV, none over 50 mV; abrupt: -135.5 mV, 33.5 mV, 195.8 mV, 16 over 50 mV |
-| `make mismatch` | calibrate and leakage on fresh mismatch draws, 48 samples at fast_hot and 16 at tt and slow_cold, with mean + 3 sigma per corner, the calculated device noise added, transient and settled | mean + 3 sigma 25.0 to 36.8 mV transient and 24.9 to 36.9 mV settled, none of 80 over 50 mV (tables below) |
+| `make mismatch` | calibrate and leakage on fresh mismatch draws, 48 samples at fast_hot and 16 at tt and slow_cold, with mean + 3 sigma per corner, the calculated device noise added, transient and settled | mean + 3 sigma 39.8 to 42.2 mV transient and 39.9 to 42.3 mV settled, none of 80 over 50 mV (tables below) |
 | `make window-compare` | calibrate on CI's own 8 samples at every corner, with the deck's window and with the earlier 190 us mean and the sources' noise running to its end | the deck's window reads 3.1 to 3.2 mV lower on average, by -7.4 to +1.0 mV a sample; worst of 8 at tt, slow_cold and fast_hot -18.3, -20.7 and +23.5 mV against -13.8, -20.4 and +24.2 mV (table below) |
 | `make mismatch-cmrr` | cmrr, 32 samples at tt | 25 us release: CMRR mean 59.7 dB, sigma 0.8 dB, worst 58.1 dB, 23 under 60 dB |
 | `make noise-convergence` | calibrate with the noise step halved, and with tight tolerances | 25 us release: the mean moves by at most 0.12 mV, and by 0.01 mV (schematic) |
@@ -176,12 +176,17 @@ electrode switch, and have not been repeated since.
 
 ### Trimmed error over fresh mismatch draws
 
-`make mismatch` ran calibrate and leakage on the extracted preamp core with `--seed 13`,
-a draw that CI and the earlier records never used, with the sources' thermal noise in
-every calibrate sample (netlists and layout script of this commit). Three fast_hot samples
-(1 to 3 of the seed) found the d_cosim library being rebuilt when they started and did
-not run, so they were run again alone with the same seed, into a folder of their own.
-The tables are the output of `sweeps/mismatch_summary.py` on those runs. The transient
+`make mismatch JOBS=5` ran calibrate and leakage on the extracted preamp core with
+`--seed 13`, which CI does not use, with the sources' thermal noise in every calibrate
+sample (netlists and layout script of commit b8007fa). The tables are the output of
+`sweeps/mismatch_summary.py` on those runs. The seed is that of the earlier record,
+but a draw follows the order of the devices in the netlist, and the extraction of the
+core with the reset capacitor orders them anew, so these are other draws. Their spread
+is wider than that record's (a sigma of 6.10, 5.94 and 8.61 mV). The same seed on the
+schematic at tt, with and without the reset capacitor, gives a sigma of 9.25 and
+9.86 mV (`signoff sim signoff/mekspikefront.toml calibrate --corner tt --samples 16
+--seed 13 --schematic` on b8007fa and on 9e86374), and CI's own 8 samples of the earlier
+core gave 9.73 mV at tt, so the difference lies in the draws. The transient
 error is calibrate's mean of out - vmid in its window after done. The search part is
 out - vmid at the final code before the release, and the release part is the rest. The
 settled error adds to each sample the drift that the leakage bench finds for the same
@@ -193,27 +198,28 @@ Transient error, as calibrate measures it:
 
 | Corner | Samples | Mean | Sigma | Worst | Over 50 mV | Search part, mean / sigma | Release part, mean / sigma | Device noise (calculated) | abs(mean) + 3 sigma | Longest cal_time | Lowest switch resistance at the snap |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 16 | -0.54 mV | 6.10 mV | +11.43 mV | 0 | +1.57 / 2.97 mV | -2.11 / 5.61 mV | 5.39 mVrms | 25.0 mV (within 50 mV) | 89.0 us | 58 MOhm |
-| slow_cold | 16 | -1.62 mV | 5.94 mV | -11.18 mV | 0 | +0.65 / 2.17 mV | -2.27 / 6.29 mV | 5.41 mVrms | 25.7 mV (within 50 mV) | 89.0 us | 38 MOhm |
-| fast_hot | 48 | +6.52 mV | 8.61 mV | +22.99 mV | 0 | +0.24 / 2.78 mV | +6.29 / 8.22 mV | 5.29 mVrms | 36.8 mV (within 50 mV) | 89.0 us | 93 MOhm |
+| tt | 16 | -3.20 mV | 10.96 mV | +17.02 mV | 0 | +0.68 / 2.70 mV | -3.88 / 9.48 mV | 5.37 mVrms | 39.8 mV (within 50 mV) | 89.0 us | 45 MOhm |
+| slow_cold | 16 | -3.82 mV | 11.57 mV | -20.02 mV | 0 | +0.75 / 2.98 mV | -4.57 / 10.63 mV | 5.43 mVrms | 42.2 mV (within 50 mV) | 89.0 us | 31 MOhm |
+| fast_hot | 48 | +3.07 mV | 11.77 mV | -25.96 mV | 0 | +0.54 / 2.43 mV | +2.53 / 11.90 mV | 5.36 mVrms | 41.9 mV (within 50 mV) | 89.0 us | 79 MOhm |
 
 Settled error, the transient error plus each sample's drift:
 
 | Corner | Samples | Mean | Sigma | Worst | Over 50 mV | Drift, mean / sigma | Worst drift | Device noise (calculated) | abs(mean) + 3 sigma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 16 | -0.62 mV | 6.02 mV | +11.46 mV | 0 | -0.08 / 0.21 mV | -0.58 mV | 5.39 mVrms | 24.9 mV (within 50 mV) |
-| slow_cold | 16 | -1.73 mV | 5.93 mV | -11.38 mV | 0 | -0.11 / 0.21 mV | -0.58 mV | 5.41 mVrms | 25.8 mV (within 50 mV) |
-| fast_hot | 48 | +6.55 mV | 8.63 mV | +23.45 mV | 0 | +0.02 / 0.21 mV | -0.57 mV | 5.29 mVrms | 36.9 mV (within 50 mV) |
+| tt | 16 | -3.30 mV | 10.96 mV | +16.78 mV | 0 | -0.10 / 0.19 mV | +0.38 mV | 5.37 mVrms | 39.9 mV (within 50 mV) |
+| slow_cold | 16 | -3.96 mV | 11.56 mV | -20.21 mV | 0 | -0.14 / 0.19 mV | -0.39 mV | 5.43 mVrms | 42.3 mV (within 50 mV) |
+| fast_hot | 48 | +3.08 mV | 11.79 mV | -25.94 mV | 0 | +0.01 / 0.22 mV | +0.48 mV | 5.36 mVrms | 41.9 mV (within 50 mV) |
 
 The behavioural model, fitted by `make model-params` on the same design, predicts a
-trimmed mean of -4.15, -3.62 and +4.10 mV at tt, slow_cold and fast_hot, with a sigma of
-6.99, 6.84 and 7.12 mV from the sources' noise and the search residue alone (the
-transient's share) and 9.35, 9.19 and 9.49 mV with the device noise
+trimmed mean of -4.42, -3.76 and +3.82 mV at tt, slow_cold and fast_hot, with a sigma of
+6.99, 6.85 and 7.12 mV from the sources' noise and the search residue alone (the
+transient's share) and 9.35, 9.20 and 9.49 mV with the device noise
 (`model/params/*.json`, `trimmed_transient_*` and `trimmed_*`). Its settled mean moves by
-the nominal drift alone, 0.02 to 0.03 mV. The model has no mismatch, so it misses the
-spread that mismatch adds to the release part at fast_hot. The search residue's mean is
-within 1 mV of zero at slow_cold and fast_hot and 1.57 mV above it at tt, which stays
-open in `signoff/pending`.
+the nominal drift alone, 0.02 to 0.04 mV. The model has no mismatch, so it misses the
+spread that mismatch adds to the release part. The search residue's mean is within 1 mV
+of zero at every corner on these draws. On the earlier record's draws it was 1.57 mV
+above zero at tt, and with a sigma near 2.7 mV, 16 draws place the mean only to about
+0.7 mV, so the aim stays open in `signoff/pending`.
 
 ### Calibrate's window against the 190 us mean
 
@@ -221,7 +227,7 @@ The calibrate deck stops the sources' noise 3 us after done and takes the mean o
 out - vmid over 10 us from done + 80 us, where out has settled. Earlier it ran the noise
 to the end and took the mean over the 190 us after done. `make window-compare` ran both
 on CI's own 8 samples at every corner (signoff's default seed, extracted core, the
-netlists of this commit), and `sweeps/window_compare.py` gave the table below, first the
+netlists before the reset capacitor of b8007fa), and `sweeps/window_compare.py` gave the table below, first the
 deck's window and second the 190 us mean.
 
 | Corner | Samples | First: mean / sigma / worst | Second: mean / sigma / worst | First less second: mean / largest |
