@@ -312,7 +312,7 @@ right end. The `rst` and `run` lines reach them on met3 outside the field's righ
 behind a vss line that keeps their edges off Cc's `nz` plates. The timing column is the
 field's left edge, behind a met4 vss line, and its lead leaves on the far left, and cs
 and vdd metal lie under `swg` where it crosses the tail and the `vbpf` bar. The islands
-see 1.218 fF (`xn`) and 1.150 fF (`xp`) of `swg`.
+see 1.218 fF (`xn`) and 1.177 fF (`xp`) of `swg` in the extraction of commit 57954cc.
 
 Each pseudo-resistor sits in its own well, and both wells of a side go to its reference.
 The inner device's well is tapped at its inner end, and the outer device's at its outer
