@@ -438,7 +438,7 @@ pads. Four changes were tried on the extracted netlist before the layout was red
   degrees at tt and fast_hot, but 57 to 58 degrees at the crossing ss, 1.62 V, 0 C with
   low resistors and capacitors, and lower margins with 5 kOhm sources.
 - A second Miller capacitor beside Cc in reset, switched on the nz side, gave 62 to
-  64 degrees at fast_hot and at least 64 at every crossing. A pfet switch on ``run``
+  64 degrees at fast_hot for 56 to 112 units, and at least 63.9 at every crossing. A pfet switch on ``run``
   with its well on vdd lost most of the gain at slow_cold to its body effect, so the
   switch is a pair of nfets on ``rst``.
 
@@ -452,7 +452,7 @@ tt the trimmed output moved from -2.99 to -7.07 mV on the schematic and from -1.
 -6.80 mV on the extracted core, with the same code and the same switch resistance at
 done. With an ideal switch it stayed at -2.97 mV, so the nfets' charge and gate edge,
 which reach ``pre`` as the release starts, were the cause. Half-width dummies on both
-sides, gated by ``run``, brought the schematic back to within 0.05 mV at every corner. The
+sides, gated by ``run``, brought the schematic back to within 0.06 mV at every corner. The
 drawn core then read +0.40 mV, because the ``run`` line passed 2.2 um from Cc's ``nz``
 plates along the whole field (3.2 fF against 0.2 fF from ``rst``). A vss line between
 them gives -1.36 mV, 0.34 mV from the core without the reset capacitor.

@@ -862,8 +862,8 @@ def release_band(top_y):
 # their vdd plate, and the ramp's timing capacitor in the left column behind a
 # met4 vss shield. The reset capacitor fills six rows under the field and two
 # slots of the part row, its met4 joined to Cc's, and its switch sits in the
-# part row's last slot. The filter nodes hold every charge for seconds and set the
-# OTA's currents: 4.5 fF from swg to vtf, with the timing column beside the
+# part row's last slot. The filter nodes hold every charge for seconds and set
+# the OTA's currents: 4.5 fF from swg to vtf, with the timing column beside the
 # tail filter, moved the trimmed output by +82 mV at tt. swg therefore leaves
 # the field on the far left, up to the release band, and crosses no filter line.
 
@@ -945,10 +945,10 @@ def filter_field(base, y_run, y_rst):
 def reset_switch(base, y_run, y_rst, y_top):
     """XSCRA and XSCRB between the nz plate above and the ccr plate below, with the dummies."""
     y0 = base - 8.0
-    main = mos(75.0, y0, 4.0, 0.15, ["nz", "nz", "ccr", "nz"], ["run", "rst", "rst"], pfet=False, heads="top")
+    switch = mos(75.0, y0, 4.0, 0.15, ["nz", "nz", "ccr", "nz"], ["run", "rst", "rst"], pfet=False, heads="top")
     dummy = mos(77.6, y0, 4.0, 0.15, ["ccr", "ccr"], ["run"], pfet=False, heads="top")
-    nz = [x for x, net in main.sd if net == "nz"]
-    ccr = [x for x, net in main.sd + dummy.sd if net == "ccr"]
+    nz = [x for x, net in switch.sd if net == "nz"]
+    ccr = [x for x, net in switch.sd + dummy.sd if net == "ccr"]
 
     # nz stripes up to Cc's plate in row 0
     y_nz = y0 + 3.0
@@ -970,7 +970,7 @@ def reset_switch(base, y_run, y_rst, y_top):
     vline("met3", ccr[0], slot2(13, -2, base)[1] + 9.9, y_drop + 0.25, 0.6)
 
     # rst gates joined, out to the rst line
-    rst = [pad for pad in main.pads if pad[4] == "rst"]
+    rst = [pad for pad in switch.pads if pad[4] == "rst"]
     y_gate = (rst[0][1] + rst[0][3]) / 2
     rect("met1", rst[0][0], rst[0][1], rst[-1][2], rst[0][3])
     x_gate = (rst[0][0] + rst[-1][2]) / 2
@@ -981,7 +981,7 @@ def reset_switch(base, y_run, y_rst, y_top):
 
     # run gates up to a met2 line above them, out to the run line
     y_run_low = y_gate + 1.0
-    runs = [pad for pad in main.pads + dummy.pads if pad[4] == "run"]
+    runs = [pad for pad in switch.pads + dummy.pads if pad[4] == "run"]
     for px0, py0, px1, py1, _ in runs:
         rect("met1", px0, py0, px1, y_run_low + 0.16)
         via12((px0 + px1) / 2, y_run_low)

@@ -44,12 +44,13 @@ without moving the crossover and gives the loop that phase back. A second Miller
 capacitor of 84 units (17.3 pF, node `ccr`) therefore joins Cc while `rst` is high,
 through two W = 4, L = 0.15 nfets on the `nz` side. In recording the switch is off and
 the capacitor floats on `d2`, so the recording loop and the release keep their margins.
+A larger Cc in every mode would have lowered the recording loop's crossover, and with it
+the high corner, by the same factor of 2.4.
+
 The switch opens as the release starts, and its channel charge and gate edge reach `pre`
 just as the feedback switch begins to fade, where part of any step on `pre` freezes onto
 the island. A dummy of half the switch's width on each side, gated by `run`, takes that
 charge back.
-A larger Cc in every mode would have lowered the recording loop's crossover, and with it
-the high corner, by the same factor of 2.4.
 
 The tail and the second-stage source are each fed from a local diode through a filter
 of an off pfet and 5 pF. The mirror-loaded first stage turns a few percent of tail
