@@ -123,8 +123,8 @@ make test     # everything that CI runs: build, unit tests, sign-off, open items
 calibration and one recording of the whole channel at the typical corner, side by side
 on two cores. It says what it runs before it starts, and takes
 <!-- main time -->2 minutes 46 seconds on an idle 8-core machine from a fresh clone of
-commit 57954cc, the build of the logic and the layout included (166 s; the calibration ends after about two
-minutes, and the 2.25 ms recording on the extracted core takes the rest)<!-- /main time -->. signoff then prints the calibration figures
+commit 57954cc, the build of the logic and the layout included (166 s; the calibration
+ends after about two minutes, and the 2.25 ms recording on the extracted core takes the rest)<!-- /main time -->. signoff then prints the calibration figures
 (error before and after trim, enable to done) and the recording figures (gain from the
 transient, supply power). `make test` is the command that `.ci/run` calls, and it ends
 with the open items of `signoff/pending`. On a clean clone of commit 57954cc with an idle
@@ -227,7 +227,8 @@ The calibrate deck stops the sources' noise 3 us after done and takes the mean o
 out - vmid over 10 us from done + 80 us, where out has settled. Earlier it ran the noise
 to the end and took the mean over the 190 us after done. `make window-compare` ran both
 on CI's own 8 samples at every corner (signoff's default seed, extracted core, the
-netlists before the reset capacitor of b8007fa), and `sweeps/window_compare.py` gave the table below, first the
+netlists before the reset capacitor of b8007fa), and `sweeps/window_compare.py` gave
+the table below, first the
 deck's window and second the 190 us mean.
 
 | Corner | Samples | First: mean / sigma / worst | Second: mean / sigma / worst | First less second: mean / largest |
